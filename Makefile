@@ -1,0 +1,44 @@
+# swaref make targets; run from the project root
+PYTHON ?= python3
+CONFIG := signoff/swaref.toml
+BENCH ?= vref
+CORNER ?= tt
+TEMP ?=
+
+# Short process names map to the sign-off corner of that process
+corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_hot,$(patsubst fs,fs_cold,$(CORNER))))))
+
+.PHONY: all tables size sim signoff test deps trim-table checks layout mc-trim datasheet clean
+
+all: test signoff
+
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy "pytest==9.2.0"
+
+tables:
+	$(PYTHON) -m swaref.tables
+
+size:
+	$(PYTHON) -m swaref.size
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(corner_name) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
+
+signoff:
+	signoff run $(CONFIG)
+
+test: deps
+	$(PYTHON) -m pytest -q
+
+trim-table:
+	$(PYTHON) -m swaref.trim --table
+
+checks:
+	$(PYTHON) -m swaref.check all
+
+layout mc-trim datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

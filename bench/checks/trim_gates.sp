@@ -1,0 +1,40 @@
+* unselected trim gates against vreg, codes 0 to 7 and back to 0
+.param bit0=0 bit1=0 bit2=0
+.include ../trim_fixture.sp
+
+.control
+op
+let supply = v(vsup)
+set supply = "$&supply"
+set worst = 0
+foreach code 0 1 2 3 4 5 6 7 6 5 4 3 2 1 0
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4) % 2
+  set b0 = "$&b0"
+  set b1 = "$&b1"
+  set b2 = "$&b2"
+  let level = $b0 * $supply
+  alter vbit0 dc = $&level
+  let level = $b1 * $supply
+  alter vbit1 dc = $&level
+  let level = $b2 * $supply
+  alter vbit2 dc = $&level
+  op
+
+  * an unselected gate must sit at vreg, a selected one at vss
+  let off = (1 - $b0) * abs(v(xdut.vreg) - v(xdut.xcore.xptype.gate0))
+  let off = max(off, (1 - $b1) * abs(v(xdut.vreg) - v(xdut.xcore.xptype.gate1)))
+  let off = max(off, (1 - $b2) * abs(v(xdut.vreg) - v(xdut.xcore.xptype.gate2)))
+  let on = max($b0 * v(xdut.xcore.xptype.gate0), $b1 * v(xdut.xcore.xptype.gate1))
+  let on = max(on, $b2 * v(xdut.xcore.xptype.gate2))
+  let worst = max($worst, off)
+  set worst = "$&worst"
+  let off_mv = off * 1000
+  let on_mv = on * 1000
+  let vref_mv = v(vref) * 1000
+  echo "code $code: vref $&vref_mv mV, unselected gate $&off_mv mV from vreg, selected gate $&on_mv mV"
+end
+let off_gate_mv = $worst * 1000
+echo "off_gate_mv = $&off_gate_mv"
+.endc

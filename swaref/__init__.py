@@ -1,0 +1,1 @@
+"""swaref: design scripts for the all-MOS nanopower voltage reference."""

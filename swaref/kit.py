@@ -1,0 +1,85 @@
+"""Model headers for ngspice runs outside sign-off (tables, sizing, checks)."""
+
+import os
+import tomllib
+from pathlib import Path
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# The sign-off corners of the limits file, as (process, vdd, temp, res/cap)
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "nom"),
+    "ss_cold": ("ss", 1.4, 0, "high"),
+    "ff_hot": ("ff", 1.95, 70, "low"),
+    "sf_hot": ("sf", 1.4, 70, "nom"),
+    "fs_cold": ("fs", 1.95, 0, "nom"),
+}
+
+
+def combined_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    if not (path / "continuous" / "models_fet.spice").is_file():
+        raise RuntimeError(f"no sky130 models under {path}")
+    return path
+
+
+def header(process, passives="nom", mismatch=False):
+    """The .param and .include lines of one process corner, as sign-off loads them.
+
+    The section's files are included one by one, which loads in about a second
+    against about 12 s for the .lib call of the same section.
+    """
+    if process not in PROCESSES:
+        raise ValueError(f"unknown process {process!r}")
+    if passives not in ("nom", "high", "low"):
+        raise ValueError(f"unknown passives {passives!r}")
+    base = combined_dir()
+    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
+              "low": "res_low__cap_low"}[passives]
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{passives}.spice",
+             f"continuous/parameters_cap_{passives}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    lines = [
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    for name in files:
+        if not (base / name).is_file():
+            raise RuntimeError(f"missing model file {base / name}")
+        lines.append(f".include {base / name}")
+    return "\n".join(lines) + "\n"
+
+
+def spice_options(root):
+    """The [spice] options of the sign-off configuration, for runs outside it."""
+    with open(Path(root) / "signoff" / "swaref.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    spice = config.get("spice")
+    options = spice.get("options") if isinstance(spice, dict) else None
+    if not isinstance(options, str) or not options.strip():
+        raise ValueError("signoff/swaref.toml has no [spice] options")
+    return options
+
+
+def corner_header(corner, root, vdd=None, temp=None):
+    """A header like the one sign-off writes for a corner, for runs outside it.
+
+    vdd and temp default to the corner's own supply and temperature.
+    """
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    process, corner_vdd, corner_temp, passives = CORNERS[corner]
+    vdd = corner_vdd if vdd is None else vdd
+    temp = corner_temp if temp is None else temp
+    return (header(process, passives) + f".option {spice_options(root)}\n"
+            + f".temp {temp}\n.param vdd={vdd}\n")

@@ -1,0 +1,159 @@
+"""Figures of the reference benches: box TC, line sensitivity and settling time."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from swaref.ngspice import SimulationError, read_columns
+
+TEMP_RANGE = (0.0, 70.0)
+TEMP_STEP = 5.0
+SUPPLY_RANGE = (1.4, 1.95)
+SUPPLY_POINTS = 12
+
+# Sweep ends printed by ngspice can be off by a rounding error
+EDGE = 1e-6
+
+STARTUP_NODES = ("vref", "vreg", "vb", "vcore")
+
+
+def finite_array(values, name, minimum=2):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name}: not a list of numbers") from exc
+    if array.ndim != 1:
+        raise ValueError(f"{name}: expected a flat list")
+    if array.size < minimum:
+        raise ValueError(f"{name}: {array.size} points, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: holds a value that is not finite")
+    return array
+
+
+def sweep(axis, values, axis_name, minimum):
+    axis = finite_array(axis, axis_name, minimum)
+    values = finite_array(values, "values", minimum)
+    if values.size != axis.size:
+        raise ValueError(f"{axis.size} {axis_name} against {values.size} values")
+    if np.any(np.diff(axis) <= 0):
+        raise ValueError(f"{axis_name}: not strictly increasing")
+    return axis, values
+
+
+def covers(axis, span, axis_name, unit):
+    low, high = span
+    if axis[0] > low + EDGE or axis[-1] < high - EDGE:
+        raise ValueError(f"{axis_name} run {axis[0]:g} to {axis[-1]:g} {unit}, "
+                         f"which does not cover {low:g} to {high:g} {unit}")
+
+
+def spread_ppm(axis, values):
+    mean = values.mean()
+    if mean <= 0:
+        raise ValueError(f"mean value {mean:g} is not positive")
+    return (values.max() - values.min()) / (mean * (axis[-1] - axis[0])) * 1e6
+
+
+def box_tc_ppm(temps, values):
+    temps, values = sweep(temps, values, "temperatures", 2)
+    covers(temps, TEMP_RANGE, "temperatures", "C")
+    widest = np.diff(temps).max()
+    if widest > TEMP_STEP + EDGE:
+        raise ValueError(f"temperature step of {widest:g} C, at most {TEMP_STEP:g} C allowed")
+    return float(spread_ppm(temps, values))
+
+
+def line_sensitivity_ppm_per_v(supplies, values):
+    supplies, values = sweep(supplies, values, "supplies", SUPPLY_POINTS)
+    covers(supplies, SUPPLY_RANGE, "supplies", "V")
+    return float(spread_ppm(supplies, values))
+
+
+def settling_time(times, values, final, tolerance=0.01, start=0.0):
+    times, values = sweep(times, values, "times", 2)
+    final, tolerance, start = finite_array([final, tolerance, start], "final, tolerance and start", 3)
+    if final == 0:
+        raise ValueError("final value is zero, so the band has no width")
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    if start >= times[-1]:
+        raise ValueError(f"start {start:g} lies after the trace, which ends at {times[-1]:g}")
+    band = tolerance * abs(final)
+
+    # ngspice drops the t = 0 row of a uic transient, so a trace may begin after start.
+    # It is decided only when its first point lies outside the band.
+    if start > times[0]:
+        later = times > start
+        first = np.interp(start, times, values)
+        times = np.concatenate(([start], times[later]))
+        values = np.concatenate(([first], values[later]))
+    elif start < times[0] and abs(values[0] - final) <= band:
+        raise ValueError(f"the trace begins at {times[0]:g}, after start, already inside the band")
+
+    outside = np.abs(values - final) > band
+    if outside[-1]:
+        raise ValueError(f"the trace ends {values[-1] - final:+g} from its final value, "
+                         f"outside the band of {band:g}")
+    if not outside.any():
+        return 0.0
+
+    # Interpolate where the trace last enters the band
+    last = np.flatnonzero(outside)[-1]
+    edge = final + np.sign(values[last] - final) * band
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+def line_figures(folder):
+    supplies, columns = read_columns(folder / "line.txt", ["vref", "vreg"])
+    vreg = finite_array(columns["vreg"], "vreg", SUPPLY_POINTS)
+    return {
+        "ls_ppm_per_v": line_sensitivity_ppm_per_v(supplies, columns["vref"]),
+        "vreg_move_mv": float(vreg.max() - vreg.min()) * 1e3,
+    }
+
+
+def startup_figures(folder):
+    _, finals = read_columns(folder / "final.txt", STARTUP_NODES)
+    if len(finals["vref"]) != 1:
+        raise ValueError(f"final.txt holds {len(finals['vref'])} rows, expected one operating point")
+    times, traces = read_columns(folder / "startup.txt", STARTUP_NODES)
+    figures = {}
+    for node in STARTUP_NODES:
+        name = "settle_ms" if node == "vref" else f"{node}_settle_ms"
+        try:
+            figures[name] = settling_time(times, traces[node], finals[node][0]) * 1e3
+        except ValueError as exc:
+            raise ValueError(f"{node}: {exc}") from exc
+    return figures
+
+
+COMMANDS = {"line": line_figures, "startup": startup_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        print("usage: python -m swaref.measure line|startup", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("swaref.measure: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    # Print nothing until every figure is known, so a failure leaves no partial result
+    try:
+        figures = COMMANDS[argv[0]](Path(folder))
+    except (OSError, ValueError, SimulationError) as exc:
+        print(f"swaref.measure {argv[0]}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
