@@ -1,59 +1,19 @@
 * swaref pre-regulator: lvt VGS = 0 source over a stacked nfet_01v8 diode
 .subckt swaref_prereg vdd vreg vss
 
-* M1 source, a self-cascode of 36 x 100 um over 12 x 100 um
+* M1 source, a self-cascode of 3600 um over 1200 um, L = 0.5
 * The p-well sits in a deep n-well with the body tied to vreg, because with the
 * body at vss the 0.5 V of source bias cuts the current per um about tenfold.
 * The wide upper part holds the lower part's drain about 45 mV above vreg, so
 * the current moves about 3% over 1.4 to 1.95 V against 10% for one long device.
-xm1t0 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t1 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t2 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t3 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t4 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t5 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t6 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t7 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t8 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t9 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t10 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t11 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t12 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t13 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t14 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t15 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t16 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t17 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t18 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t19 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t20 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t21 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t22 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t23 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t24 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t25 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t26 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t27 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t28 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t29 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t30 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t31 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t32 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t33 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t34 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1t35 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b0 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b1 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b2 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b3 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b4 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b5 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b6 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b7 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b8 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b9 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b10 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-xm1b11 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+* Widths of 7 to 1010 um share one model bin, so the 900 um and 600 um devices
+* behave as their 100 um fingers will.
+xm1t0 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
+xm1t1 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
+xm1t2 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
+xm1t3 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
+xm1b0 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1200.6 ps=1200.6
+xm1b1 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1200.6 ps=1200.6
 
 * M2 diode, twenty series devices at 0.42/0.18
 * Each short device keeps its halo-raised threshold, so the stack sits about

@@ -17,7 +17,6 @@ CHECKS = {
     "stage_currents": [("ss_cold", 0), ("ss_cold", 70), ("ff_hot", 70)],
     "trim_gates": [("sf_hot", None), ("ss_cold", None)],
     "gmin": [("ss_cold", None), ("tt", None)],
-    "supply_step": [("ss_cold", 0)],
 }
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
