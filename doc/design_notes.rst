@@ -12,14 +12,23 @@ How the core works
 The pre-regulator makes VREG, about 0.5 V, from the supply. The n-type 2T
 stage (M7 over M6) makes VB, which rises by about 0.8 mV/K, and VB drives the
 n-well of the p-type stage's load. The p-type stage (M9 over M8 and the trim
-units) makes VCORE near 210 mV at tt. Its own curve is set by the balance of
+units) makes VCORE near 205 mV at tt. Its own curve is set by the balance of
 the load's threshold against M9's, the width ratio of M9 to the load adds the
 PTAT part, and VB adds a PTAT part through the load's body effect. The buffer
 copies VCORE onto VREF.
 
+The buffer is a pMOS-input five-transistor OTA in unity feedback. Its tail is
+30 copies of a bias diode fed by a VGS = 0 lvt sink of 1280 um. A cascode on
+the sink keeps the sink's DIBL out of the tail current, and a cascode on the
+mirror's diode side brings that drain close to VOUT, which keeps the error at
+low VIN small. A VGS = 0 keep-alive finger and a 0.17 pF capacitor on the bias
+node make sure the tail starts during the supply ramp. Tail and bias take
+10 nA at tt.
+
 A trim code c turns c extra load units on beside M8, so a higher code makes
 VCORE more CTAT. M8 is 4 units and the trim adds 1, 2 and 4 units, so the load
-runs from 4 to 11 units. At tt the search picks code 4.
+runs from 4 to 11 units. At tt the search picks code 3, and the five corners
+pick codes 0 to 6 (trim_tc bench, CI sign-off run).
 
 The start-up kick is a fifth leaf cell, ``swaref_startup``. Its MOS capacitor
 couples the supply ramp onto the kick node, three nfet_01v8 devices lift VREG,
@@ -94,10 +103,11 @@ Each entry gives what failed, why, and what was changed.
 5. **Trim range too narrow for the corners.** With M8 at 8 units the search
    picked code 7 at ff_hot with 172 ppm/C (limit 120). The slopes of the five
    corners span about 8 code steps. Fix: M8 at 4 units and M9 at 450 um, so the
-   7 trim units span a load ratio of 2.75. The corners now pick codes 1 to 7 and
-   the worst TC is 112.7 ppm/C at ff_hot (trim_tc bench, CI sign-off run).
-   The price is a coarser step near the middle of the range, about 60 ppm/C, so
-   tt lands at 47.8 ppm/C rather than below 30.
+   7 trim units span a load ratio of 2.75. The price is a coarser step near
+   the middle of the range, about 60 ppm/C, against the plan's half step of
+   20 ppm/C. With the final buffer the corners pick codes 0 to 6, tt lands at
+   34.0 ppm/C and the worst corner is ss_cold at 75.7 ppm/C (trim_tc bench, CI
+   sign-off run).
 6. **Figures outside sign-off differed by millivolts.** Stand-alone runs gave
    VCORE 3.3 mV lower at ss, 0 C than ``signoff sim``. Sign-off runs ngspice
    with ``set ngbehavior=hsa``, as the kit's own start-up file does, and the
@@ -140,25 +150,56 @@ Each entry gives what failed, why, and what was changed.
 15. **Buffer phase margin with a stiff 300 Mohm stand-in.** With the pair's
     well tied to the tail, its gate-to-well capacitance bootstraps a
     high-impedance input. Fix: pair area from 80 to 20 um2. With the real core
-    the margin is 88 degrees or more at every corner.
+    the margin is 87 degrees or more at every corner.
+16. **Buffer line error.** The VGS = 0 sink's current rose by 17 to 21% over
+    1.4 to 1.95 V through DIBL, and the tail followed it, so the buffer alone
+    moved VREF by 45 to 65 uV. That was most of the line budget at fs_cold,
+    where VREF is 113 mV, and the row failed there at 1541 ppm/V. Fix: an
+    nfet_01v8 cascode on the sink, gated from the tail, which holds the sink's
+    drain near 0.35 V. The buffer now moves VOUT - VIN by at most 10 uV and the
+    worst line figure is 471 ppm/V.
+17. **The sink cascode made a zero-current state.** The tail, the cascode and
+    the bias node can all sit at zero current, and the fs_cold start-up stuck
+    at VREF = 9 mV. A 2 pF capacitor on the bias node started the buffer but
+    dropped the whole IP's PSRR at ss_cold from 19 to 6.7 dB, because the bias
+    node no longer followed the supply at 100 Hz. Fix: a VGS = 0 keep-alive
+    finger beside the cascode, smaller tail units (1/2) and a 0.17 pF start-up
+    capacitor. A slow supply ramp relies on the keep-alive alone and was not
+    simulated.
+18. **Mirror VDS mismatch at low VIN.** The mirror's output device sits at
+    VDS = VOUT while the diode side sits at its VGS, and at fs_cold, where VIN is
+    113 mV, the error grew. Fix: a 1/20 nfet_01v8 cascode on the diode side
+    that brings its drain down to about VIN + 0.15 V. A stack of three such
+    devices met a 2 mV error everywhere but put the diode side into triode at
+    70 C and pushed tc_corners at fs_cold from 49 to 125 ppm/C, so one device
+    was kept.
+19. **A larger input pair slowed start-up.** A 40/2 or 60/3 pair removed the
+    pair's DIBL part of the error, but its gate-to-well charge on VCORE added
+    3 to 4 ms to the fs_cold start-up. The pair stays at 20/1.
+20. **NaN operating point.** An nfet_01v8 of W = 0.42 um and L = 20 um gave NaN
+    node voltages at ss, and a leaker of that size in the start-up cell stopped
+    the operating point converging. No device of that bin is used.
 
 Open cases
 ----------
 
 These stand in ``signoff/pending`` with their figures.
 
-* Line sensitivity at fs_cold is 1146 ppm/V at 27 C and 1541 ppm/V at 70 C
-  (limit 1000). VCORE is only about 113 mV at fs, so the same absolute movement
-  is twice as large in ppm. Of the 100 uV VREF moves over the supply range at
-  70 C, about 36 uV comes through VREG and the rest from the buffer's bias
-  sink.
-* A supply drop from 1.95 V to 1.4 V in 10 us at ss, 0 C moves VREF by 15%
-  (limit 1%, supply_step row). VREG drops by 440 mV, below VCORE, so M1's
-  gate-drain capacitance is about four times VREG's capacitance to ground, and
-  VREG then recovers on M1's 36 pA. By estimate from the capacitances (not
-  simulated), a capacitor on VREG would not cure it, because M9's gate-drain
-  capacitance passes about a seventh of any VREG dip on to VCORE. A stiff VREG
-  needs another pre-regulator topology.
+* A supply drop from 1.95 V to 1.4 V in 10 us at ss, 0 C moves VREF by 18.1%
+  (limit 1%, supply_step row, CI sign-off run). VREG drops by 440 mV, below
+  VCORE, so M1's gate-drain capacitance is about four times VREG's capacitance
+  to ground, and VREG then recovers on M1's 36 pA. Attempt 1 added lvt MOS
+  capacitors of 400 to 1200 um2 from VREG to VSS (supply_step bench, ss_cold,
+  on a trial copy with the first buffer). VREG's dip fell from 440 mV to 254
+  and 126 mV, but VREF still moved by 6.7% and 8.9%. With 1200 um2, M9's
+  gate-drain capacitance passes the dip on to VCORE (down by 25 mV at 1.5 ms),
+  and VCORE then overshoots to 235 mV at 9.4 ms while VREG is still 100 mV
+  low. A stiff VREG needs another pre-regulator topology.
 * At ss, 70 C the n-type stage carries 7.9 times the junction current on VB
-  (rule: at least 10 times). Most of that current is M7's own source junction,
-  which scales with M7's width as its channel current does.
+  (rule: at least 10 times, ``make checks`` stage_currents). Most of that
+  current is M7's own source junction, which scales with M7's width as its
+  channel current does.
+* PSRR at 100 Hz is 20 dB at ss_cold and 21 dB at fs_cold (stretch row, 40 dB).
+  When cold the core's nodes have poles of a few hertz, so at 100 Hz VREG
+  follows the supply through M1's gate-drain capacitance and VCORE follows
+  VREG through M9's, as in the supply step.

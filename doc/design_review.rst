@@ -8,8 +8,8 @@ the end of the table. The plan was fixed for each fault and no limit was
 eased. Figures below come from the schematic, from the runs named in the
 last column.
 
-Sign-off rows are judged by ``signoff run signoff/swaref.toml``. The checks
-named ``make checks NAME`` are ``python -m swaref.check NAME``, which runs
+Sign-off rows are judged by ``signoff run signoff/swaref.toml``. The runs of
+``make checks`` are ``python -m swaref.check NAME``, each of which runs
 ``bench/checks/NAME.sp`` on the whole IP at the corners listed in
 ``swaref/check.py``. They are run outside CI, and their last figures are
 recorded here.
@@ -31,7 +31,7 @@ recorded here.
      - M9 is a VGS = 0 nfet_01v8_lvt and the p-type stage is a pMOS-load 2T.
        Each stage must carry at least 10 times the junction current on its
        output.
-     - Tables and ``swaref.size``; startup row; ``make checks`` stage_currents:
+     - Tables and ``swaref.size``; startup row; ``make checks``, stage_currents:
        at ss, 0 C the p-type stage carries 3.9 pA (339 times its junction
        current) and the n-type stage 2.2 pA (402 times). At ss, 70 C the
        n-type stage is only 7.9 times its junction current, which stands in
@@ -41,17 +41,17 @@ recorded here.
        pure PTAT (about 3200 ppm/C at 200 mV) and the trim cannot reach zero.
      - blocks both TC rows
      - The first-order balance comes from the load's threshold against M9's,
-       with M8 L = 0.25 um and the M9 width landing the zero-TC point at code 4
-       at tt.
-     - ``swaref.size`` output in the design notes; tc_typical (47.8 ppm/C at
-       tt, code 4) and tc_corners (at most 112.7 ppm/C) rows.
+       with M8 L = 0.25 um and the M9 width landing the zero-TC point near the
+       middle code at tt.
+     - ``swaref.size`` output in the design notes; tc_typical (34.0 ppm/C at
+       tt, code 3) and tc_corners (at most 75.7 ppm/C) rows.
    * - 3
      - An inverter on VREG cannot hold an unselected trim gate at VREG, so
        every unit is on at every code.
      - blocks both TC rows
      - Each unit gate goes to VSS or VREG through nfet_01v8 switches driven
        from VDD-level bits and an inverter on VDD.
-     - ``make checks`` trim_gates, codes 0 to 7 to 0: worst unselected gate
+     - ``make checks``, trim_gates, codes 0 to 7 to 0: worst unselected gate
        0.11 uV from VREG at sf_hot and 0.4 nV at ss_cold; the vref bench
        prints off_gate_mv.
    * - 4
@@ -60,15 +60,15 @@ recorded here.
      - blocks line_sensitivity
      - VREG sits 300 mV or more above VCORE and VB, M1 is a self-cascode, and
        M7 and M9 use L = 0.5 um against DIBL.
-     - line row, which prints vreg_move_mv. The row is met at four corners
-       and missed at fs_cold (see signoff/pending).
+     - line row, which prints vreg_move_mv (at most 471 ppm/V, at fs_cold and
+       70 C).
    * - 5
      - A VGS = 0 source is mostly its own capacitance, so at ss, 0 C every
        node takes tens to hundreds of milliseconds to come up.
      - blocks start-up at 0 C
      - A start-up kick couples the supply ramp onto three nMOS devices that
        lift VREG, VB and VCORE, and turns itself off once VB is up.
-     - startup row, which prints each node's settling time (worst 20.5 ms at
+     - startup row, which prints each node's settling time (worst 21.3 ms at
        fs_cold, 0 C).
    * - 6
      - ngspice's default gmin and abstol hide femtoamp junction currents and
@@ -76,8 +76,8 @@ recorded here.
      - blocks the truth of the TC rows
      - gmin = abstol = 1e-17 in the configuration, 1000 times below the
        smallest branch current.
-     - ``make checks`` gmin: the operating point repeated with both at 1e-20
-       moves no node by more than 4.6 uV at ss_cold (1.9 uV at tt).
+     - ``make checks``, gmin: the operating point repeated with both at 1e-20
+       moves no node by more than 7.0 uV at ss_cold (0.6 uV at tt).
    * - 7
      - VB rises with temperature while VCORE is trimmed flat, so the load's
        forward bias is largest when cold.
@@ -96,7 +96,7 @@ recorded here.
        the mismatch row fail by chance.
      - costs margin
      - Allotments as fractions of VREF, sigma/mean designed below 2.5%.
-     - vref_spread (0.0246) and vref_corners rows.
+     - vref_spread (0.0224) and vref_corners rows.
    * - 10
      - A capacitive start-up aid on VREG collapses VREG when the supply drops
        quickly within its range.
@@ -104,6 +104,6 @@ recorded here.
      - The kick device is off after start-up, with its gate held at VSS. The
        case still fails for another reason: M1's own gate-drain capacitance
        couples the drop onto VREG.
-     - ``make checks`` supply_step at ss, 0 C, 1.95 V to 1.4 V in 10 us:
-       VREF moves 15% (limit 1%), VREG drops by 440 mV. Open, in
-       signoff/pending.
+     - supply_step row of the configuration, ss_cold at 0 C, 1.95 V to 1.4 V
+       in 10 us: VREF moves by 18.1% (limit 1%) and VREG drops by 440 mV.
+       Open, in signoff/pending.

@@ -5,13 +5,11 @@
 .control
 op
 
-* stage currents
+* stage currents, and M2's share of all the current that reaches vreg
 let ptype = @m.xdut.xcore.xptype.xm9a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xptype.xm9b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xptype.xm9c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xptype.xm9d.msky130_fd_pr__nfet_01v8_lvt[id]
 let ptype = ptype + @m.xdut.xcore.xptype.xm9e.msky130_fd_pr__nfet_01v8_lvt[id]
 let ntype = @m.xdut.xcore.xntype.xm7a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xntype.xm7b.msky130_fd_pr__nfet_01v8_lvt[id]
-let m1 = @m.xdut.xcore.xprereg.xm1b0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b3.msky130_fd_pr__nfet_01v8_lvt[id]
-let m1 = m1 + @m.xdut.xcore.xprereg.xm1b4.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b5.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b6.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b7.msky130_fd_pr__nfet_01v8_lvt[id]
-let m1 = m1 + @m.xdut.xcore.xprereg.xm1b8.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b9.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b10.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b11.msky130_fd_pr__nfet_01v8_lvt[id]
+let m1 = @m.xdut.xcore.xprereg.xm1b0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b1.msky130_fd_pr__nfet_01v8_lvt[id]
 let m2 = @m.xdut.xcore.xprereg.xm2s0.msky130_fd_pr__nfet_01v8[id]
 
 * junction currents on vcore: M9 sources and the load's sources
@@ -36,7 +34,7 @@ let vb_leak = vb_leak + abs(@m.xdut.xcore.xptype.xu2b.msky130_fd_pr__pfet_01v8[i
 let ptype_pa = ptype * 1e12
 let ntype_pa = ntype * 1e12
 let m1_pa = m1 * 1e12
-let m2_share = m2 / m1
+let m2_share = m2 / (m2 + ptype + ntype)
 let vcore_leak_fa = vcore_leak * 1e15
 let vb_leak_fa = vb_leak * 1e15
 let ptype_over_leak = ptype / vcore_leak

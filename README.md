@@ -32,7 +32,7 @@ nfet_01v8_lvt and pfet_01v8 are used.
 |---|---|---|
 | vdd | supply | 1.4 to 1.95 V |
 | vss | supply | ground |
-| vref | output | buffered reference, about 210 mV at tt, into 5 pF |
+| vref | output | buffered reference, about 205 mV at tt, into 5 pF |
 | trim0, trim1, trim2 | input | TC trim code, CMOS levels at vdd from the fuse register; a 1 adds 1, 2 or 4 load units |
 
 ## Results
@@ -43,18 +43,18 @@ specification holds on the extracted core are shown here on the schematic.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| VREF (vref) | 100 to 400 mV at tt, 80 to 450 mV at every corner | 206.6 mV | 115.3 mV at fs_cold |
-| Buffer error (vref) | at most 5 mV | 1.38 mV | 11.9 mV at fs_cold, not met |
-| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 47.8 ppm/C, code 4 | 112.7 ppm/C at ff_hot, code 7 |
-| Load forward bias (trim_tc) | at most 150 mV | 16.4 mV | 108.2 mV at sf_hot |
-| Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | 616 and 647 ppm/V | 1567 ppm/V at fs_cold, 70 C, not met |
-| VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0246 | |
-| Phase margin into 5 pF (loop) | at least 55 degrees | 88.8 degrees | 88.3 degrees at sf_hot |
-| Start-up to 1%, 0 and 70 C, 1.4 V (startup) | at most 25 ms | 7.2 ms at 0 C | 20.5 ms at fs_cold, 0 C |
-| Whole-IP power, 1.8 V, 27 C (power) | at most 80 nW | 22.0 nW | |
-| VREF step after a 1.95 to 1.4 V supply drop in 10 us (supply_step) | at most 1% | | 15.1% at ss_cold, 0 C, not met |
-| PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | 51.6 dB | 18.4 dB at ss_cold, not met |
-| Model agreement, trimmed population | | | not built |
+| VREF (vref) | 100 to 400 mV at tt, 80 to 450 mV at every corner | 204.5 mV | 113.3 mV at fs_cold |
+| Buffer error (vref) | at most 5 mV | 0.98 mV | 1.23 mV at fs_cold |
+| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 34.0 ppm/C, code 3 | 75.7 ppm/C at ss_cold, code 0 |
+| Load forward bias (trim_tc) | at most 150 mV | 19.4 mV | 108.2 mV at sf_hot |
+| Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | 187 and 266 ppm/V | 471 ppm/V at fs_cold, 70 C |
+| VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0224 | |
+| Phase margin into 5 pF (loop) | at least 55 degrees | 87.4 degrees | 86.9 degrees at ss_cold |
+| Start-up to 1%, 0 and 70 C, 1.4 V (startup) | at most 25 ms | 7.4 ms at 0 C | 21.3 ms at fs_cold, 0 C |
+| Whole-IP power, 1.8 V, 27 C (power) | at most 80 nW | 19.1 nW | |
+| VREF excursion after a 1.95 to 1.4 V supply drop in 10 us (supply_step) | at most 1% | | 18.1% at ss_cold, 0 C, not met |
+| PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | 48.1 dB | 20.1 dB at ss_cold, not met |
+| Model agreement, trimmed population (model, trim_population) | at most 1.5 mV, 100 ppm/C | | not built |
 
 Everything that is not met or not built stands in `signoff/pending`, which CI
 prints. The design and its failures are explained in `doc/design_notes.rst`,
