@@ -55,6 +55,8 @@ of this landing it showed:
   difference of the pMOS and nMOS thresholds. For M9 nfet_01v8_lvt at
   L = 0.5 um and M8 at L = 0.25 um the tool gives 323 mV at tt, 218 mV at fs
   and 427 mV at sf, with about 400 M9 units of 1 um per M8 unit.
+* The load's body coupling ratio C3 is 0.31 at tt and 27 C, so VB reaches
+  VCORE with a weight of about 0.24.
 * No zero-TC VB exists in 150 to 300 mV. The n-type stage is PTAT at 0.8 to
   1.0 mV/K, which the design uses.
 * With M1's body at VSS, M1 delivers about 20 fA per um at VGS = 0 with 0.4 V
@@ -81,7 +83,9 @@ The choices, each checked by direct simulation of the stages:
 Design failures
 ---------------
 
-Each entry gives what failed, why, and what was changed.
+Each entry gives what failed, why, and what was changed. Where no bench is
+named, the figures come from direct simulations of the stages on the schematic,
+made while sizing, and were not kept as benches.
 
 1. **Pre-regulator starved.** The lvt VGS = 0 current per um drops about
    tenfold with 0.4 V of source bias (33 fA/um against 320 fA/um at L = 1 um
@@ -91,9 +95,9 @@ Each entry gives what failed, why, and what was changed.
    n-well with the body tied to VREG, and 4800 um of M1 in total.
 2. **VREG too low for two stages below it.** A single nfet_01v8 diode for M2
    gave VREG of 220 to 280 mV, less than VCORE + 130 mV. Fix: M2 as a stack of
-   twenty short devices, which gives 480 to 550 mV at tt.
+   twenty short devices, which puts VREG near 0.5 V at tt.
 3. **Line rejection lost to DIBL.** With M7 and M9 at L = 0.15 um, VCORE moved
-   by 1/18 of VREG's movement (3900 ppm/V at tt, 27 C). Fix: L = 0.5 um for
+   by 1/18 of VREG's movement (3900 ppm/V of VCORE at tt, 27 C). Fix: L = 0.5 um for
    both, which gives about 1/50 and costs some I/C at start-up.
 4. **VREG moved 5 to 7 mV over the supply range.** One level of M1 changes its
    current by 7 to 10% over 1.4 to 1.95 V. Fix: M1 is a self-cascode, 36 x 100
@@ -116,7 +120,7 @@ Each entry gives what failed, why, and what was changed.
 7. **gmin current on femtoamp nodes.** At gmin = 1e-15 S the current across
    each junction was of the order of the cold junction leakage itself. Fix:
    gmin = abstol = 1e-17 in the configuration. The gmin check (``make checks``)
-   moves no node by more than 4.6 uV with both at 1e-20.
+   moves no node by more than 7.0 uV with both at 1e-20.
 8. **Operating point lost at fs, 0 C, 1.4 V.** Every stepping method failed and
    ngspice fell back to a pseudo-transient solution with the core off (VREF
    0.2 mV), which the startup bench then took as its final value. Fix: a
@@ -128,14 +132,15 @@ Each entry gives what failed, why, and what was changed.
    is still 0 V.
 10. **The kick ended before VB was up.** With the leaker on VREG, VREG rose in
     microseconds, the leaker discharged the kick node within 20 us, and VB
-    (loaded by 0.5 pF of M6 gates) stayed at 90 mV and crept up for 30 ms. A
+    (loaded by about 0.5 pF of M6 gate area, by estimate) stayed at 90 mV and crept up for 30 ms. A
     longer leaker (L = 20 um) made the operating point fail to converge at
     ss_cold. Fix: the leaker is an lvt device gated by VB, the node that comes
     up last, and the VB and VCORE kick devices are 2 um wide. Start-up at ss,
     0 C went from 28 ms to 16 ms.
-11. **VB too slow at ss, 0 C.** With M7 at 20 um the wells and wires on VB
-    halved the node's I/C. Fix: M7 at 200 um, so M7 is its own main load, and
-    ten M6 devices to keep VB where it was.
+11. **VB too slow at ss, 0 C.** With M7 at 20 um, VB at ss, 0 C had not
+    settled 40 ms after the ramp (startup bench), because the wells and wires
+    on VB outweighed M7's own capacitance. Fix: M7 at 200 um, so M7 is its own
+    main load, and ten M6 devices to keep VB where it was.
 12. **Buffer tail ratio 2.3 instead of 10.** A 1 um diode against a 10 um tail
     skews the ratio through the pfet's narrow-width threshold shift. Fix: the
     tail is thirty copies of the diode device.

@@ -90,7 +90,7 @@ everything that failed stands in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit a block |
+| netlist/ | one SPICE subcircuit a block, written by hand (the buffer's thirty identical tail lines were typed out by a one-off command) |
 | bench/ | ngspice testbenches, one for each row, and bench/checks/ |
 | swaref/ | Python package: tables, sizing, trim search, measurements, checks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
