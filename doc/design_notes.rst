@@ -94,14 +94,14 @@ made while sizing, and were not kept as benches.
    collapse to 177 mV at 70 C under 600 um of M9. Fix: M1's p-well in a deep
    n-well with the body tied to VREG, and 4800 um of M1 in total.
 2. **VREG too low for two stages below it.** A single nfet_01v8 diode for M2
-   gave VREG of 220 to 280 mV, less than VCORE + 130 mV. Fix: M2 as a stack of
+   gave VREG of 200 to 330 mV, less than VCORE + 130 mV. Fix: M2 as a stack of
    twenty short devices, which puts VREG near 0.5 V at tt.
 3. **Line rejection lost to DIBL.** With M7 and M9 at L = 0.15 um, VCORE moved
    by 1/18 of VREG's movement (3900 ppm/V of VCORE at tt, 27 C). Fix: L = 0.5 um for
    both, which gives about 1/50 and costs some I/C at start-up.
 4. **VREG moved 5 to 7 mV over the supply range.** One level of M1 changes its
-   current by 7 to 10% over 1.4 to 1.95 V. Fix: M1 is a self-cascode, 36 x 100
-   um over 12 x 100 um. The wide upper part holds the lower part's drain about
+   current by 7 to 10% over 1.4 to 1.95 V. Fix: M1 is a self-cascode, 3600 um
+   over 1200 um. The wide upper part holds the lower part's drain about
    45 mV above VREG and the current now moves about 3% (VREG moves 2.3 mV at
    fs, 70 C).
 5. **Trim range too narrow for the corners.** With M8 at 8 units the search
@@ -132,9 +132,9 @@ made while sizing, and were not kept as benches.
    is still 0 V.
 10. **The kick ended before VB was up.** With the leaker on VREG, VREG rose in
     microseconds, the leaker discharged the kick node within 20 us, and VB
-    (loaded by about 0.5 pF of M6 gate area, by estimate) stayed at 90 mV and crept up for 30 ms. A
-    longer leaker (L = 20 um) made the operating point fail to converge at
-    ss_cold. Fix: the leaker is an lvt device gated by VB, the node that comes
+    (loaded by about 0.5 pF of M6 gate area, by estimate) stayed at 90 mV and
+    crept up for 30 ms. A longer leaker (L = 20 um) made the operating point
+    fail to converge at ss_cold. Fix: the leaker is an lvt device gated by VB, the node that comes
     up last, and the VB and VCORE kick devices are 2 um wide. Start-up at ss,
     0 C went from 28 ms to 16 ms.
 11. **VB too slow at ss, 0 C.** With M7 at 20 um, VB at ss, 0 C had not
@@ -203,7 +203,10 @@ These stand in ``signoff/pending`` with their figures.
 * At ss, 70 C the n-type stage carries 7.9 times the junction current on VB
   (rule: at least 10 times, ``make checks`` stage_currents). Most of that
   current is M7's own source junction, which scales with M7's width as its
-  channel current does.
+  channel current does. At ss, 0 C the p-type stage carries 3.9 pA and the
+  n-type stage 2.2 pA, under the review's floor of 4 pA. Both currents are
+  set by the zero-TC ratio and the load's mismatch area, and the start-up row
+  that the floor protects is met.
 * PSRR at 100 Hz is 20 dB at ss_cold and 21 dB at fs_cold (stretch row, 40 dB).
   When cold the core's nodes have poles of a few hertz, so at 100 Hz VREG
   follows the supply through M1's gate-drain capacitance and VCORE follows

@@ -34,8 +34,8 @@ recorded here.
      - Tables and ``swaref.size``; startup row; ``make checks``, stage_currents:
        at ss, 0 C the p-type stage carries 3.9 pA (339 times its junction
        current) and the n-type stage 2.2 pA (402 times). At ss, 70 C the
-       n-type stage is only 7.9 times its junction current, which stands in
-       signoff/pending.
+       n-type stage is only 7.9 times its junction current, and both stages
+       at ss, 0 C are under the 4 pA floor, which stands in signoff/pending.
    * - 2
      - With both 2T devices pfet_01v8 the threshold terms cancel, the stage is
        pure PTAT (about 3200 ppm/C at 200 mV) and the trim cannot reach zero.
