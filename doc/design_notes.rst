@@ -46,7 +46,7 @@ Sizing gates
 ``make tables`` writes the device tables to ``build/tables`` and
 ``python -m swaref.size`` works the gates out from them. Its candidate
 families follow the plan: M1 with its body at VSS, and single devices for M2,
-M6 and the load. The run in CI prints the same numbers each time. At the time
+M6 and the load. CI runs both and keeps the output in build/size.txt. At the time
 of this landing it showed:
 
 * No candidate keeps its zero-TC VCORE (well tied to the source) inside 200 to
