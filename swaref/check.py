@@ -8,9 +8,6 @@ from pathlib import Path
 from swaref import kit
 from swaref.ngspice import SimulationError, run
 
-CELLS = ("swaref_prereg", "swaref_ntype", "swaref_ptype", "swaref_startup",
-         "swaref_buffer", "swaref_core", "swaref")
-
 # Each check and the (corner, temperature) pairs it runs at; None keeps the
 # corner's own temperature.
 CHECKS = {
@@ -20,7 +17,6 @@ CHECKS = {
 }
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
-
 
 def body(path):
     """The check deck with its relative .include paths made absolute."""
@@ -36,15 +32,13 @@ def body(path):
 
     return INCLUDE.sub(absolute, text)
 
-
 def run_check(name, corner, temp, root):
     deck_path = root / "bench" / "checks" / f"{name}.sp"
     lines = [f"* swaref check {name}, {corner}", kit.corner_header(corner, root, temp=temp)]
-    lines += [f".include {root / 'netlist' / cell}.spice" for cell in CELLS]
+    lines += [f".include {root / 'netlist' / cell}.spice" for cell in kit.LEAVES + kit.LEVELS]
     lines += [body(deck_path), ".end"]
     label = corner if temp is None else f"{corner}_temp_{temp}"
     return run("\n".join(lines), root / "build" / "checks" / name / label, name)
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m swaref.check")
@@ -65,7 +59,6 @@ def main(argv=None):
             shown = ", ".join(f"{key}={value:.5g}" for key, value in figures.items())
             print(f"{name} {where}: {shown}")
     return 1 if failed else 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -6,6 +6,10 @@ from pathlib import Path
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# Netlist cells in include order: the leaves sign-off lists, then the levels above
+LEAVES = ("swaref_prereg", "swaref_ntype", "swaref_ptype", "swaref_startup", "swaref_buffer")
+LEVELS = ("swaref_core", "swaref")
+
 # The sign-off corners of the limits file, as (process, vdd, temp, res/cap)
 CORNERS = {
     "tt": ("tt", 1.8, 27, "nom"),

@@ -18,8 +18,8 @@ PICK_SWEEP = (0, 70, 70)
 TC_SWEEP = (0, 70, 5)
 TRIM_VDD = 1.8
 
-LEAVES = ("swaref_prereg", "swaref_ntype", "swaref_ptype", "swaref_startup", "swaref_buffer")
-LEVELS = ("swaref_core", "swaref")
+LEAVES = kit.LEAVES
+LEVELS = kit.LEVELS
 FIXTURE = Path("bench") / "trim_fixture.sp"
 VECTORS = ("vref", "vcore", "vb")
 PROBES = "v(vref) v(xdut.vcore) v(xdut.vb)"
