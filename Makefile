@@ -8,7 +8,7 @@ TEMP ?=
 # Short process names map to the sign-off corner of that process
 corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_hot,$(patsubst fs,fs_cold,$(CORNER))))))
 
-.PHONY: all tables size sim signoff test deps trim-table checks layout mc-trim datasheet clean
+.PHONY: all tables size sim signoff test deps trim-table layout mc-trim datasheet clean
 
 all: test signoff
 
@@ -32,9 +32,6 @@ test: deps
 
 trim-table:
 	$(PYTHON) -m swaref.trim --table
-
-checks:
-	$(PYTHON) -m swaref.check all
 
 layout mc-trim datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2

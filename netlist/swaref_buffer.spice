@@ -1,5 +1,5 @@
 * swaref output buffer, a pMOS-input 5T OTA follower (vfb is tied to vout one level up)
-.subckt swaref_buffer vdd vin vfb vout vss
+.subckt swaref_buffer vdd vin vfb vout kick vss
 
 * nrd = nrs = 0 on every device
 * The kit's default of 0.14/w puts 0.1 to 120 ohm in series with each device

@@ -1,5 +1,5 @@
 * swaref start-up kick, off once the core is up
-.subckt swaref_startup vdd vreg vb vcore vss
+.subckt swaref_startup vdd vreg vb vcore kick vss
 
 * Kick node, lifted by the supply ramp
 * The MOS capacitor couples the ramp onto kick and the kick devices pull the

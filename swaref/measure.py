@@ -17,6 +17,11 @@ SUPPLY_POINTS = 12
 EDGE = 1e-6
 
 STARTUP_NODES = ("vref", "vreg", "vb", "vcore")
+STEP_NODES = ("vsup", "vref", "vreg", "tail", "kick")
+
+# A supply step is judged for 30 ms after its last edge
+STEP_HOLD = 30e-3
+SUPPLY_QUIET = 1e-3
 
 
 def finite_array(values, name, minimum=2):
@@ -131,13 +136,59 @@ def startup_figures(folder):
     return figures
 
 
-COMMANDS = {"line": line_figures, "startup": startup_figures}
+def step_figures(times, traces):
+    """VREF's largest excursion after a supply step, with the nodes that explain it.
+
+    The step starts where the supply first leaves its starting value, and the
+    trace must run on for STEP_HOLD after the supply last moves.
+    """
+    times = finite_array(times, "times", 3)
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times: not strictly increasing")
+    traces = {node: finite_array(traces[node], node, times.size) for node in STEP_NODES}
+    if any(trace.size != times.size for trace in traces.values()):
+        raise ValueError("traces and times differ in length")
+    supply = traces["vsup"]
+    moving = np.flatnonzero(np.abs(supply - supply[0]) > SUPPLY_QUIET)
+    if moving.size == 0:
+        raise ValueError("the supply never moves, so no step was applied")
+    first = moving[0] - 1 if moving[0] > 0 else 0
+    if first == 0:
+        raise ValueError("the supply moves from the first point, so there is no value before the step")
+    settled = np.flatnonzero(np.abs(np.diff(supply)) > SUPPLY_QUIET * 1e-3)
+    last_edge = times[settled[-1] + 1]
+    if times[-1] - last_edge < STEP_HOLD * (1 - 1e-6):
+        raise ValueError(f"the trace ends {(times[-1] - last_edge) * 1e3:.3g} ms after the last "
+                         f"supply edge, {STEP_HOLD * 1e3:g} ms needed")
+
+    def deviation(node):
+        trace = traces[node]
+        return float(np.abs(trace[first:] - trace[first]).max())
+
+    before = traces["vref"][first]
+    if before <= 0:
+        raise ValueError(f"VREF before the step is {before:g} V, not positive")
+    return {
+        "step_v": deviation("vsup"),
+        "step_dev_pct": deviation("vref") / before * 100,
+        "vreg_dev_mv": deviation("vreg") * 1e3,
+        "tail_dev_mv": deviation("tail") * 1e3,
+        "kick_mv": float(traces["kick"][first:].max()) * 1e3,
+    }
+
+
+def supply_step_figures(folder):
+    times, traces = read_columns(folder / "step.txt", STEP_NODES)
+    return step_figures(times, traces)
+
+
+COMMANDS = {"line": line_figures, "startup": startup_figures, "step": supply_step_figures}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in COMMANDS:
-        print("usage: python -m swaref.measure line|startup", file=sys.stderr)
+        print("usage: python -m swaref.measure line|startup|step", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -1,6 +1,9 @@
-* operating point again with gmin and abstol 1000 times smaller
+swaref operating point again with gmin and abstol 1000 times smaller
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
+
 .param bit0=0 bit1=0 bit2=1
-.include ../trim_fixture.sp
+.include trim_fixture.sp
 
 .control
 op
@@ -20,3 +23,4 @@ let moved = max(moved, max(abs(v(xdut.vb) - $vb_a), abs(v(xdut.vreg) - $vreg_a))
 let moved_mv = moved * 1000
 echo "moved_mv = $&moved_mv"
 .endc
+.end

@@ -1,6 +1,9 @@
-* unselected trim gates against vreg, codes 0 to 7 and back to 0
+swaref unselected trim gates against vreg, codes 0 to 7 and back to 0
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
+
 .param bit0=0 bit1=0 bit2=0
-.include ../trim_fixture.sp
+.include trim_fixture.sp
 
 .control
 op
@@ -38,3 +41,4 @@ end
 let off_gate_mv = $worst * 1000
 echo "off_gate_mv = $&off_gate_mv"
 .endc
+.end

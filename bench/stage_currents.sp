@@ -1,6 +1,9 @@
-* stage currents against the junction leakage on their output nodes
+swaref stage currents against the junction leakage on their output nodes
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
+
 .param bit0=0 bit1=0 bit2=1
-.include ../trim_fixture.sp
+.include trim_fixture.sp
 
 .control
 op
@@ -48,3 +51,4 @@ echo "vb_leak_fa = $&vb_leak_fa"
 echo "ptype_over_leak = $&ptype_over_leak"
 echo "ntype_over_leak = $&ntype_over_leak"
 .endc
+.end
