@@ -8,6 +8,6 @@ vsup vsup 0 dc {vdd} pwl(0 {vdd} 1m {vdd} 1.01m 1.4 2.01m 1.4 2.02m {vdd})
 
 .control
 tran 20u 32.02m
-wrdata step.txt v(vsup) v(vref) v(xdut.vreg) v(xdut.xbuffer.tail) v(xdut.kick)
+wrdata step.txt v(vsup) v(vref) v(xdut.vcore) v(xdut.vreg) v(xdut.xbuffer.tail) v(xdut.kick)
 .endc
 .end

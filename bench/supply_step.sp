@@ -7,6 +7,6 @@ vsup vsup 0 dc 1.95 pwl(0 1.95 1m 1.95 1.01m {vdd})
 
 .control
 tran 20u 31.01m
-wrdata step.txt v(vsup) v(vref) v(xdut.vreg) v(xdut.xbuffer.tail) v(xdut.kick)
+wrdata step.txt v(vsup) v(vref) v(xdut.vcore) v(xdut.vreg) v(xdut.xbuffer.tail) v(xdut.kick)
 .endc
 .end

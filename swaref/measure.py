@@ -17,7 +17,7 @@ SUPPLY_POINTS = 12
 EDGE = 1e-6
 
 STARTUP_NODES = ("vref", "vreg", "vb", "vcore")
-STEP_NODES = ("vsup", "vref", "vreg", "tail", "kick")
+STEP_NODES = ("vsup", "vref", "vcore", "vreg", "tail", "kick")
 
 # A supply step is judged for 30 ms after its last edge
 STEP_HOLD = 30e-3
@@ -165,12 +165,16 @@ def step_figures(times, traces):
         trace = traces[node]
         return float(np.abs(trace[first:] - trace[first]).max())
 
+    error = traces["vref"] - traces["vcore"]
+
     before = traces["vref"][first]
     if before <= 0:
         raise ValueError(f"VREF before the step is {before:g} V, not positive")
     return {
         "step_v": deviation("vsup"),
         "step_dev_pct": deviation("vref") / before * 100,
+        "vcore_dev_pct": deviation("vcore") / traces["vcore"][first] * 100,
+        "buffer_dev_mv": float(np.abs(error[first:] - error[first]).max()) * 1e3,
         "vreg_dev_mv": deviation("vreg") * 1e3,
         "tail_dev_mv": deviation("tail") * 1e3,
         "kick_mv": float(traces["kick"][first:].max()) * 1e3,
