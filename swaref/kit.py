@@ -10,14 +10,26 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEAVES = ("swaref_prereg", "swaref_ntype", "swaref_ptype", "swaref_startup", "swaref_buffer")
 LEVELS = ("swaref_core", "swaref")
 
-# The sign-off corners of the limits file, as (process, vdd, temp, res/cap)
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "nom"),
-    "ss_cold": ("ss", 1.4, 0, "high"),
-    "ff_hot": ("ff", 1.95, 70, "low"),
-    "sf_hot": ("sf", 1.4, 70, "nom"),
-    "fs_cold": ("fs", 1.95, 0, "nom"),
-}
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "swaref.limits.toml"
+
+
+def read_corners(path=LIMITS):
+    """The sign-off corners of the limits file, as name: (process, vdd, temp, res/cap)."""
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = {}
+    for corner in limits.get("corner", []):
+        passives = {corner.get("res", "nom"), corner.get("cap", "nom")}
+        if len(passives) != 1:
+            raise ValueError(f"{path}: corner {corner.get('name')} mixes res and cap")
+        corners[corner["name"]] = (corner["process"], float(corner["vdd"]), float(corner["temp"]),
+                                   passives.pop())
+    if not corners:
+        raise ValueError(f"{path} has no [[corner]]")
+    return corners
+
+
+CORNERS = read_corners()
 
 
 def combined_dir():

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from swaref.measure import box_tc_ppm, line_sensitivity_ppm_per_v, settling_time
+from swaref.measure import box_tc_ppm, line_sensitivity_ppm_per_v, settling_time, step_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -213,3 +213,90 @@ def test_startup_post_needs_both_files(tmp_path):
     done, figures = post("startup", tmp_path)
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+# Supply steps
+
+STEP_TIMES = np.round(np.arange(0, 31.02e-3, 10e-6), 9)
+
+
+def step_traces(dip=0.003, rise=0.0, times=STEP_TIMES):
+    """A 0.55 V drop at 1 ms, VREF dipping then overshooting, and a buffer error that moves."""
+    supply = np.interp(times, [0, 1e-3, 1.01e-3, 1], [1.95, 1.95, 1.4, 1.4])
+    after = np.clip(times - 1.01e-3, 0, None)
+    swing = -dip * np.exp(-after / 1e-3) * (times > 1.005e-3) + rise * (after > 5e-3) * np.exp(-after / 20e-3)
+    vref = 0.2 + swing
+    vcore = 0.199 + swing * 0.5
+    return times, {"vsup": supply, "vref": vref, "vcore": vcore,
+                   "vreg": 0.5 - 0.01 * (times > 1e-3), "tail": 0.9 + 0.02 * (times > 1e-3),
+                   "kick": 0.004 * (times > 2e-3)}
+
+
+def test_step_takes_the_deeper_side():
+    times, traces = step_traces(dip=0.003, rise=0.001)
+    figures = step_figures(times, traces)
+    assert figures["step_v"] == pytest.approx(0.55, rel=1e-9)
+    assert figures["step_dev_pct"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["vcore_dev_pct"] == pytest.approx(0.0015 / 0.199 * 100, rel=1e-3)
+    assert figures["buffer_dev_mv"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["vreg_dev_mv"] == pytest.approx(10.0, rel=1e-9)
+    assert figures["tail_dev_mv"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["kick_mv"] == pytest.approx(4.0, rel=1e-9)
+
+
+def test_step_takes_the_higher_side():
+    times, traces = step_traces(dip=0.001, rise=0.006)
+    rise = 0.006 * math.exp(-5e-3 / 20e-3)
+    assert step_figures(times, traces)["step_dev_pct"] == pytest.approx(rise / 0.2 * 100, rel=1e-2)
+
+
+def test_step_of_a_rising_supply():
+    times, traces = step_traces()
+    traces["vsup"] = 3.35 - traces["vsup"]
+    assert step_figures(times, traces)["step_v"] == pytest.approx(0.55, rel=1e-9)
+
+
+def test_step_post(tmp_path):
+    times, traces = step_traces()
+    columns = []
+    for node in ("vsup", "vref", "vcore", "vreg", "tail", "kick"):
+        columns += [times, traces[node]]
+    np.savetxt(tmp_path / "step.txt", np.column_stack(columns))
+    done, figures = post("step", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["step_dev_pct"] == pytest.approx(1.5, rel=1e-3)
+
+
+def short_trace():
+    times, traces = step_traces(times=STEP_TIMES[STEP_TIMES < 30e-3])
+    return times, traces
+
+
+def no_step():
+    times, traces = step_traces()
+    traces["vsup"] = np.full(times.size, 1.95)
+    return times, traces
+
+
+def step_at_start():
+    times, traces = step_traces()
+    traces["vsup"] = np.interp(times, [0, 10e-6, 1], [1.95, 1.4, 1.4])
+    return times, traces
+
+
+def nan_in_vref():
+    times, traces = step_traces()
+    traces["vref"][500] = math.nan
+    return times, traces
+
+
+def missing_kick():
+    times, traces = step_traces()
+    traces["kick"] = traces["kick"][:-3]
+    return times, traces
+
+
+@pytest.mark.parametrize("case", [short_trace, no_step, step_at_start, nan_in_vref, missing_kick])
+def test_step_refuses_an_undecided_trace(case):
+    with pytest.raises(ValueError):
+        step_figures(*case())
