@@ -1,9 +1,16 @@
+import collections
 import math
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from swaref import size, tables
+
+ROOT = Path(__file__).resolve().parents[1]
 
 N = 1.3
 BODY = 0.2
@@ -161,3 +168,82 @@ def test_missing_curve_raises(tmp_path):
     rows = size.read_table(tmp_path, "zero_vgs")
     with pytest.raises(size.TableError, match="too few"):
         size.group(rows, ("process", "temp_c", "device", "l_um", "vds_v"), "vsb_v", "zero_vgs.csv")
+
+
+# The sizes against the netlists
+
+NETLISTS = sorted((ROOT / "netlist").glob("swaref_*.spice"))
+
+
+def netlist_devices(text):
+    """Kit devices of each subcircuit, counted by (cell, model, w, l, nf)."""
+    counts = collections.Counter()
+    cell = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            cell = words[1]
+            continue
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        if not words[0].lower().startswith("x") or not models:
+            continue
+        if re.search(r"\bm\s*=", line):
+            raise ValueError(f"{cell}: m= on {words[0]}")
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        key = (cell, models[0].removeprefix("sky130_fd_pr__"), float(params["w"]), float(params["l"]),
+               int(params.get("nf", 1)))
+        counts[key] += 1
+    return counts
+
+
+def printed_devices(text):
+    counts = collections.Counter()
+    lines = text.splitlines()
+    assert lines[0].split()[:7] == ["cell", "device", "model", "w_um", "l_um", "nf", "copies"]
+    for line in lines[2:]:
+        if not line.strip():
+            break
+        cell, _, model, width, length, fingers, copies = line.split()[:7]
+        counts[(cell, model, float(width), float(length), int(fingers))] += int(copies)
+    return counts
+
+
+def size_printout():
+    done = subprocess.run([sys.executable, "-m", "swaref.size", "--devices"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_sizes_are_the_netlists():
+    netlist = netlist_devices("\n".join(path.read_text() for path in NETLISTS))
+    printed = printed_devices(size_printout())
+    assert set(cell for cell, *_ in printed) == set(size.BLOCKS)
+    differences = {key: (printed.get(key, 0), netlist.get(key, 0)) for key in set(printed) | set(netlist)
+                   if printed.get(key, 0) != netlist.get(key, 0)}
+    assert not differences, f"(printed, netlist) copies differ: {differences}"
+
+
+def test_a_changed_width_is_found():
+    text = (ROOT / "netlist" / "swaref_ptype.spice").read_text()
+    assert " w=0.42 l=0.25 " in text
+    changed = text.replace(" w=0.42 l=0.25 ", " w=0.36 l=0.25 ", 1)
+    assert netlist_devices(changed) != netlist_devices(text)
+    assert netlist_devices(changed)[("swaref_ptype", "pfet_01v8", 0.36, 0.25, 1)] == 1
+
+
+def test_trim_units_follow_the_load_unit():
+    sizes = size.read_sizes()
+    units = size.trim_units(sizes["swaref_ptype"]["m8"])
+    assert [unit.copies for unit in units] == [1, 2, 4]
+    assert {(unit.w, unit.l) for unit in units} == {(sizes["swaref_ptype"]["m8"].w, sizes["swaref_ptype"]["m8"].l)}
+
+
+def test_a_size_table_without_a_reason_fails(tmp_path):
+    text = size.SIZES.read_text()
+    bad = tmp_path / "sizes.toml"
+    bad.write_text(re.sub(r"^reason = .*\n", "", text, count=1, flags=re.M))
+    with pytest.raises(ValueError, match="lacks reason"):
+        size.read_sizes(bad)
