@@ -8,7 +8,7 @@ TEMP ?=
 # Short process names map to the sign-off corner of that process
 corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_hot,$(patsubst fs,fs_cold,$(CORNER))))))
 
-.PHONY: all tables size sim signoff test deps trim-table layout mc-trim datasheet clean
+.PHONY: all tables size sim signoff test deps trim-table crossings layout mc-trim datasheet clean
 
 all: test signoff
 
@@ -32,6 +32,17 @@ test: deps
 
 trim-table:
 	$(PYTHON) -m swaref.trim --table
+
+# The corners that the specification's ranges allow beyond the five sign-off corners
+CROSSINGS := ss_cold:vdd=1.95 ff_hot:vdd=1.4 sf_hot:temp=0 fs_cold:temp=70
+CROSSING_BENCHES := vref loop startup line power
+
+crossings:
+	@for point in $(CROSSINGS); do \
+	  corner=$${point%%:*}; at=$${point#*:}; \
+	  echo "== $$corner at $$at"; \
+	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$at --samples 0 --out build/signoff/crossings || exit 1; \
+	done
 
 layout mc-trim datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
