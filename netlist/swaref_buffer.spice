@@ -24,58 +24,42 @@ xm4 vout mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 * more than the trim can take and lets the error follow the supply.
 xm3c mirror tail diode vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 
-* Tail, 30 copies of the bias diode
-* Separate instances, because one fingered pfet of the same total width is
-* binned by its total width and misses the ratio.
-xm5_01 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_02 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_03 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_04 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_05 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_06 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_07 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_08 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_09 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_10 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_11 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_12 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_13 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_14 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_15 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_16 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_17 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_18 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_19 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_20 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_21 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_22 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_23 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_24 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_25 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_26 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_27 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_28 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_29 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_30 tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+* Tail, six short devices in series
+* The tail runs at the VSG of a long diode. A pfet_01v8 of L = 0.18 has an
+* onset about 0.3 V below one of L = 8, and the current ratio that this gap
+* makes falls as the thermal voltage grows, so the tail grows about 16 times
+* from 0 to 70 C at tt against about 70 times for the VGS = 0 sink. In series
+* the short devices keep their low onset while their DIBL drops to a few
+* percent over the supply range.
+xm5_1 tail1 bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xm5_2 tail2 bias tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xm5_3 tail3 bias tail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xm5_4 tail4 bias tail3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xm5_5 tail5 bias tail4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xm5_6 tail bias tail5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 
 * Bias diode
-xm6 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xm6 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 
-* Bias sink, lvt at VGS = 0, two halves of 32 fingers of 20 um
+* Bias sink, lvt at VGS = 0
 * The cascode xm8 is gated from the tail, so the sink's drain sits near
-* 0.35 V whatever the supply. Uncascoded, the sink's DIBL moved the tail current
-* by 17% over 1.4 to 1.95 V and the output by about 50 uV. Two instances,
-* because the lvt bins stop at W = 1010 um.
+* 0.55 V whatever the supply, and the sink's DIBL stays out of the tail
+* current and so out of the line sensitivity.
 xm8 bias tail sink vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm7a sink vss vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=2 nf=32 ad=92.8 as=98.6 pd=649.28 ps=689.86 nrd=0 nrs=0
-xm7b sink vss vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=2 nf=32 ad=92.8 as=98.6 pd=649.28 ps=689.86 nrd=0 nrs=0
+xm7 sink vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0
+
+* Bias capacitor to vdd
+* A supply step must leave the tail's VSG alone, so the bias node's
+* capacitance goes to vdd. This gate gives about 440 times the node's
+* capacitance to vss, and a 0.55 V step in 10 us moves the VSG by about 1.4 mV.
+xm11 vdd bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
 
 * Start-up
-* The cascode loop (tail, xm8, bias) also has a state with no current. xm9 is
-* one uncascoded finger of the sink, so that state is not a DC solution, and
-* the gate capacitance of xm10 holds bias low through the supply ramp, so the
-* tail starts on. xm10 is kept small because bias must follow vdd at 100 Hz
-* for the supply rejection at the cold corners.
-xm9 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
-xm10 vss bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0
+* The loop of tail, xm8 and bias also has a state with no current. xm9 is an
+* uncascoded sink finger, so that state is not a DC solution, and xm10 holds
+* bias low while the core's kick is up during power-up, so the tail starts on
+* with no capacitor to vss. Note that kick must stay at vss through later
+* supply steps, because the bias node runs on picoamps when cold.
+xm9 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xm10 bias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0
 .ends swaref_buffer
