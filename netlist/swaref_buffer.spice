@@ -8,8 +8,11 @@
 * steps. At these currents the resistance is worth nanovolts.
 
 * Input pair in its own n-well, tied to the common source
-xm1 mirror vin tail tail sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
-xm2 vout vfb tail tail sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
+* 40/1.5 holds the offset under mismatch to about 1.1 mV sigma. A wider or
+* shorter pair lowers the tail and with it xm3's drain, which bends the
+* error against temperature at fs, 70 C.
+xm1 mirror vin tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0
+xm2 vout vfb tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0
 
 * Mirror load
 xm3 diode mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0
@@ -18,11 +21,12 @@ xm4 vout mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 * Diode-side cascode
 * xm4 has VDS = vout, which falls to 100 mV, while a plain diode would hold
 * xm3 at its VGS of 0.4 to 0.5 V. The long cascode gated from the tail drops
-* xm3's drain to about vin + 0.15 V, which cuts the systematic error at 100 mV
-* by about a third. Keep it to one device. A longer stack takes xm3 into
-* triode at 70 C and low vin, which bends the output against temperature by
-* more than the trim can take and lets the error follow the supply.
-xm3c mirror tail diode vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+* xm3's drain to about vin + 0.08 to 0.16 V. The error follows that gap, so
+* the width sets the error's slope against temperature: 3/20 keeps it within
+* about 0.2 mV over 0 to 70 C at every corner. Keep it to one device. A longer
+* stack takes xm3 into triode at 70 C and low vin, which bends the output
+* against temperature by more than the trim can take.
+xm3c mirror tail diode vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0
 
 * Tail, six short devices in series
 * The tail runs at the VSG of a long diode. A pfet_01v8 of L = 0.18 has an
