@@ -30,7 +30,7 @@ xm3c mirror tail diode vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6
 
 * Tail, six short devices in series
 * The tail runs at the VSG of a long diode. A pfet_01v8 of L = 0.18 has an
-* onset about 0.3 V below one of L = 8, and the current ratio that this gap
+* onset 0.4 to 0.5 V below one of L = 8, and the current ratio that this gap
 * makes falls as the thermal voltage grows, so the tail grows about 16 times
 * from 0 to 70 C at tt against about 70 times for the VGS = 0 sink. In series
 * the short devices keep their low onset while their DIBL drops to a few
