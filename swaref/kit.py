@@ -32,6 +32,29 @@ def read_corners(path=LIMITS):
 CORNERS = read_corners()
 
 
+def subcircuit_names(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def without_subcircuits(text, names):
+    """The netlist with the named subcircuits taken out."""
+    names = {name.lower() for name in names}
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    if skipping:
+        raise ValueError("a subcircuit has no .ends")
+    return "\n".join(kept) + "\n"
+
+
 def combined_dir():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -4,9 +4,11 @@ import os
 import sys
 from pathlib import Path
 
+from swaref import kit
 from swaref.ngspice import SimulationError, run
 
 CORE = "swaref_core"
+CORE_BLOCKS = ("swaref_prereg", "swaref_ntype", "swaref_ptype", "swaref_startup", CORE)
 PREFIX = "sky130_fd_pr__"
 TERMINALS = ("d", "g", "s", "b")
 
@@ -89,9 +91,15 @@ def stage_lines(devices, node, name):
 
 
 def deck(header, netlist, root):
+    """The stage-current deck on the core's schematic.
+
+    Device currents need the schematic's device names, which an extraction
+    renumbers, so the core's blocks come from netlist/ and only the rest
+    (the buffer) from the netlist that sign-off supplies.
+    """
     devices = core_devices(root)
-    lines = ["* swaref stage currents", f".include {header}", f".include {netlist}"]
-    lines += [f".include {Path(root) / 'netlist' / level}.spice" for level in ("swaref_core", "swaref")]
+    lines = ["* swaref stage currents, core from its schematic", f".include {header}", f".include {netlist}"]
+    lines += [f".include {Path(root) / 'netlist' / cell}.spice" for cell in CORE_BLOCKS + ("swaref",)]
     lines += [".param bit0=0 bit1=0 bit2=1", f".include {Path(root) / 'bench' / 'trim_fixture.sp'}",
               ".control", "set num_threads=1", "op"]
     lines += stage_lines(devices, "vcore", "ptype") + stage_lines(devices, "vb", "ntype")
@@ -106,10 +114,13 @@ def main():
         print(f"swaref.stage: {', '.join(unset)} not set", file=sys.stderr)
         return 1
     root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        text = deck(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                    root)
-        figures = run(text, os.environ["SIGNOFF_DIR"], "stage")
+        supplied = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        others = folder / "others.spice"
+        others.write_text(kit.without_subcircuits(supplied, CORE_BLOCKS))
+        text = deck(Path(os.environ["SIGNOFF_HEADER"]).resolve(), others.resolve(), root)
+        figures = run(text, folder, "stage")
     except (OSError, ValueError, SimulationError) as exc:
         print(f"swaref.stage: {exc}", file=sys.stderr)
         return 1

@@ -44,10 +44,10 @@ def pick_code(cold, hot):
     return min(CODES, key=lambda code: (abs(float(hot[code]) - float(cold[code])), code))
 
 
-def deck(header, netlist, root, code, sweep, data):
+def deck(header, netlist, root, code, sweep, data, levels=LEVELS):
     start, stop, step = sweep
     bits = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(3))
-    includes = [header, netlist] + [root / "netlist" / f"{level}.spice" for level in LEVELS]
+    includes = [header, netlist] + [root / "netlist" / f"{level}.spice" for level in levels]
     lines = [f"* swaref trim search, code {code}"]
     lines += [f".include {path}" for path in includes]
     lines += [
@@ -66,10 +66,10 @@ def deck(header, netlist, root, code, sweep, data):
     return "\n".join(lines) + "\n"
 
 
-def sweep_code(folder, header, netlist, root, code, sweep, name):
+def sweep_code(folder, header, netlist, root, code, sweep, name, levels=LEVELS):
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
-    figures = run(deck(header, netlist, root, code, sweep, data.name), folder, name)
+    figures = run(deck(header, netlist, root, code, sweep, data.name, levels), folder, name)
 
     start, stop, step = sweep
     expected = np.arange(start, stop + step / 2, step)
@@ -84,13 +84,18 @@ def sweep_code(folder, header, netlist, root, code, sweep, name):
 
 def search(folder, header, netlist, root):
     folder = Path(folder)
+
+    # A drawn core comes extracted in the supplied netlist, so its schematic level is left out
+    defined = kit.subcircuit_names(Path(netlist).read_text()) if Path(netlist).is_file() else set()
+    levels = [level for level in LEVELS if level not in defined]
+
     cold, hot = {}, {}
     for code in CODES:
-        _, columns = sweep_code(folder, header, netlist, root, code, PICK_SWEEP, f"code{code}")
+        _, columns = sweep_code(folder, header, netlist, root, code, PICK_SWEEP, f"code{code}", levels)
         cold[code], hot[code] = columns["vref"][0], columns["vref"][-1]
     code = pick_code(cold, hot)
 
-    temps, columns = sweep_code(folder, header, netlist, root, code, TC_SWEEP, "chosen")
+    temps, columns = sweep_code(folder, header, netlist, root, code, TC_SWEEP, "chosen", levels)
     return {
         "tc_ppm": box_tc_ppm(temps, columns["vref"]),
         "code": code,

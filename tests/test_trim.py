@@ -164,3 +164,31 @@ def test_command_with_an_unknown_corner_fails():
     done = command(["--corner", "tt_hot"], dict(os.environ))
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+def test_search_leaves_out_a_core_that_the_netlist_holds(tmp_path, monkeypatch):
+    decks = []
+
+    def recording(deck_text, folder, name):
+        decks.append(deck_text)
+        return fake_run(deck_text, folder, name)
+
+    monkeypatch.setattr(trim, "run", recording)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt swaref_buffer a b\n.ends\n.SUBCKT swaref_core vdd vss\n.ends\n")
+    trim.search(tmp_path, Path("header"), netlist, ROOT)
+    assert decks and all("netlist/swaref_core.spice" not in text for text in decks)
+    assert all("netlist/swaref.spice" in text for text in decks)
+
+
+def test_subcircuits_are_taken_out_by_name():
+    text = "* cells\n.subckt a x\nm1\n.ends a\n.subckt b y\nm2\n.ends\n.subckt c z\nm3\n.ends c\n"
+    assert kit.subcircuit_names(text) == {"a", "b", "c"}
+    kept = kit.without_subcircuits(text, ["B", "a"])
+    assert kit.subcircuit_names(kept) == {"c"}
+    assert "m3" in kept and "m1" not in kept and "m2" not in kept
+
+
+def test_a_subcircuit_without_its_end_fails():
+    with pytest.raises(ValueError):
+        kit.without_subcircuits(".subckt a x\nm1\n", ["a"])
