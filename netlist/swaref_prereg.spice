@@ -1,19 +1,17 @@
-* swaref pre-regulator: lvt VGS = 0 source over a stacked nfet_01v8 diode
-.subckt swaref_prereg vdd vreg vss
+* swaref pre-regulator: lvt VGS = 0 source over a stacked nfet_01v8 diode, behind a cascode
+.subckt swaref_prereg vdd vreg kick vss
 
-* M1 source, a self-cascode of 3600 um over 1200 um, L = 0.5
-* The p-well sits in a deep n-well with the body tied to vreg, because with the
-* body at vss the 0.5 V of source bias cuts the current per um about tenfold.
-* The wide upper part holds the lower part's drain about 45 mV above vreg, so
-* the current moves about 3% over 1.4 to 1.95 V against 10% for one long device.
-* Widths of 7 to 1010 um share one model bin, so the 900 um and 600 um devices
-* behave as their 100 um fingers will.
-xm1t0 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
-xm1t1 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
-xm1t2 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
-xm1t3 vdd vreg m1mid vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
-xm1b0 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1200.6 ps=1200.6
-xm1b1 m1mid vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1200.6 ps=1200.6
+* M1 source, 3600 um of lvt at L = 0.5 in four devices
+* The p-well sits in a deep n-well tied to vreg, because with the body at vss
+* the 0.5 V of source bias cuts the current per um about tenfold. The drain
+* goes to the cascode node x, not to vdd. The drain junction into the p-well
+* is about 2 pF to vreg, so any movement of x lands almost whole on vreg.
+* Widths of 7 to 1010 um share one model bin, so the 900 um devices behave as
+* their 100 um fingers will.
+xm1a x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
+xm1b x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
+xm1c x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
+xm1d x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
 
 * M2 diode, twenty series devices at 0.42/0.18
 * Each short device keeps its halo-raised threshold, so the stack sits about
@@ -38,4 +36,35 @@ xm2s16 m2n16 vreg m2n17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0
 xm2s17 m2n17 vreg m2n18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2s18 m2n18 vreg m2n19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2s19 m2n19 vreg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Cascode from vdd onto x
+* The gate sits on vg, which barely moves with vdd, so x holds about 0.2 V
+* above vreg through a supply step. The device is small and long: its drain
+* junction is the only path left from vdd into the vreg p-well, and L = 8
+* keeps the DIBL shift of x near 4 mV in a 0.55 V step.
+xmc vdd vg x vreg sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cascode gate, a small 2T of its own
+* The lvt VGS = 0 source sits in a second deep n-well with its p-well at vg,
+* so its drain junction lands on vg, whose capacitance is a thousand times
+* larger. The pfet diode puts vg one VSG above vreg and returns the current
+* to vreg.
+xt vdd vg vg vg sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsg vreg vreg vg vg sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gate capacitor, about 1.9 pF
+* Sized to match M1's drain junction. During start-up vg falls slowly from
+* vdd, and the charge it returns to vreg through the diode then equals the
+* charge that x draws out of vreg through that junction, so vreg stays put.
+xcg1 vss vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcg2 vss vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcg3 vss vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcg4 vss vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Start-up pull-up on vg
+* The source above carries femtoamps when cold, so vg is lifted to vdd while
+* kick is high and settles from above.
+xlp lift kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln lift kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup vg lift vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends swaref_prereg

@@ -1,14 +1,23 @@
-* swaref start-up kick, off once the core is up
+* swaref start-up kick, latched off once the core is up
 .subckt swaref_startup vdd vreg vb vcore kick vss
 
 * Kick node, lifted by the supply ramp
-* The MOS capacitor couples the ramp onto kick and the kick devices pull the
-* three core nodes up. The leaker watches vb, the node that comes up last, and
-* discharges kick once vb passes about 0.35 V. In steady state vb keeps the
-* leaker on, so kick sits at vss with no DC path, and a later supply drop only
-* pushes it further off.
+* The MOS capacitor couples the ramp onto kick, which holds hold at vss
+* through the inverter while the kick devices lift the core nodes.
 xcap vdd kick vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Latch
+* Once vb is up the lvt leaker pulls kick down, the inverter raises hold, and
+* the clamp then holds kick at vss with the full supply on its gate. A later
+* supply rise couples about 7 nA onto kick for 10 us, which the clamp sinks
+* within a millivolt, so the kick fires once per power-up. Neither state has
+* a DC path. The capacitor on hold keeps it low while the ramp couples the
+* pfet's drain junction upward.
 xleak kick vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp hold kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhn hold kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhc vss hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp kick hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Kick devices
 xk1 vdd kick vreg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
