@@ -1,17 +1,15 @@
 * swaref pre-regulator: lvt VGS = 0 source over a stacked nfet_01v8 diode, behind a cascode
 .subckt swaref_prereg vdd vreg kick vss
 
-* M1 source, 3600 um of lvt at L = 0.5 in four devices
+* M1 source, 1200 um of lvt at L = 0.5 in two devices
 * The p-well sits in a deep n-well tied to vreg, because with the body at vss
 * the 0.5 V of source bias cuts the current per um about tenfold. The drain
 * goes to the cascode node x, not to vdd. The drain junction into the p-well
 * is about 2 pF to vreg, so any movement of x lands almost whole on vreg.
 * Widths of 7 to 1010 um share one model bin, so the 900 um devices behave as
 * their 100 um fingers will.
-xm1a x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
-xm1b x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
-xm1c x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
-xm1d x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=900 l=0.5 ad=261 as=261 pd=1800.6 ps=1800.6
+xm1a x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1200.6 ps=1200.6
+xm1b x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1200.6 ps=1200.6
 
 * M2 diode, twenty series devices at 0.42/0.18
 * Each short device keeps its halo-raised threshold, so the stack sits about
@@ -53,9 +51,9 @@ xt vdd vg vg vg sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 xsg vreg vreg vg vg sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Gate capacitor, about 1.9 pF
-* Sized to match M1's drain junction. During start-up vg falls slowly from
-* vdd, and the charge it returns to vreg through the diode then equals the
-* charge that x draws out of vreg through that junction, so vreg stays put.
+* It holds vg to about 0.3% of a supply step. Its charge returns to vreg
+* through the diode while vg settles from above after start-up, which keeps
+* vreg above its final value, the side from which it settles fast.
 xcg1 vss vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcg2 vss vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcg3 vss vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
