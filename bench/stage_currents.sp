@@ -13,7 +13,6 @@ let ptype = @m.xdut.xcore.xptype.xm9a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut
 let ptype = ptype + @m.xdut.xcore.xptype.xm9e.msky130_fd_pr__nfet_01v8_lvt[id]
 let ntype = @m.xdut.xcore.xntype.xm7a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xntype.xm7b.msky130_fd_pr__nfet_01v8_lvt[id]
 let m1 = @m.xdut.xcore.xprereg.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
-let m1 = m1 + @m.xdut.xcore.xprereg.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xprereg.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
 let m2 = @m.xdut.xcore.xprereg.xm2s0.msky130_fd_pr__nfet_01v8[id]
 
 * junction currents on vcore: M9 sources and the load's sources

@@ -12,8 +12,8 @@ cvref vref vss 20f
 
 * Deep n-well of M1 to the substrate, for its leakage and capacitance
 * LVS of the core cannot match a kit diode, so it is placed here. The area is
-* the drawn estimate: 12 fingers of 100 um at a 0.79 um pitch, the cascode
-* beside them and the p-well tap give about 22 x 103 um, and the n-well ring
-* on the edge brings the deep n-well to about 27 x 108 um.
-xdnw vss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=2860 perim=268
+* the drawn estimate: 14 fingers of 100 um at a 0.79 um pitch, the cascode
+* beside them and the p-well tap give about 23 x 103 um, and the n-well ring
+* on the edge brings the deep n-well to about 28 x 108 um.
+xdnw vss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=3020 perim=272
 .ends swaref

@@ -1,15 +1,15 @@
 * swaref pre-regulator: lvt VGS = 0 source over a stacked nfet_01v8 diode, behind a cascode
 .subckt swaref_prereg vdd vreg kick vss
 
-* M1 source, 1200 um of lvt at L = 0.5 in two devices
+* M1 source, 1400 um of lvt at L = 0.5 in two devices
 * The p-well sits in a deep n-well tied to vreg, because with the body at vss
 * the 0.5 V of source bias cuts the current per um about tenfold. The drain
 * goes to the cascode node x, not to vdd. The drain junction into the p-well
 * is about 2 pF to vreg, so any movement of x lands almost whole on vreg.
 * Widths of 7 to 1010 um share one model bin, so the 900 um devices behave as
 * their 100 um fingers will.
-xm1a x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1200.6 ps=1200.6
-xm1b x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 ad=174 as=174 pd=1200.6 ps=1200.6
+xm1a x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 ad=203 as=203 pd=1400.6 ps=1400.6
+xm1b x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 ad=203 as=203 pd=1400.6 ps=1400.6
 
 * M2 diode, twenty series devices at 0.42/0.18
 * Each short device keeps its halo-raised threshold, so the stack sits about
