@@ -4,10 +4,11 @@
 * M1 source, 1400 um of lvt at L = 0.5 in two devices
 * The p-well sits in a deep n-well tied to vreg, because with the body at vss
 * the 0.5 V of source bias cuts the current per um about tenfold. The drain
-* goes to the cascode node x, not to vdd. The drain junction into the p-well
-* is about 2 pF to vreg, so any movement of x lands almost whole on vreg.
-* Widths of 7 to 1010 um share one model bin, so the 900 um devices behave as
-* their 100 um fingers will.
+* goes to the cascode node x, not to vdd, because the drain junction into the
+* p-well (about 0.8 pF) passes any movement of the drain onto vreg. Behind
+* the cascode one level is enough, and the width sets the same current as the
+* self-cascode that M1 used to be. Widths of 7 to 1010 um share one model bin,
+* so the 700 um devices behave as their 100 um fingers will.
 xm1a x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 ad=203 as=203 pd=1400.6 ps=1400.6
 xm1b x vreg vreg vreg sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 ad=203 as=203 pd=1400.6 ps=1400.6
 
