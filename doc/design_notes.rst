@@ -9,7 +9,15 @@ models, and names the run that made it.
 How the core works
 ------------------
 
-The pre-regulator makes VREG, about 0.5 V, from the supply. The n-type 2T
+The pre-regulator makes VREG, about 0.55 V, from the supply. M1, an lvt
+source at VGS = 0 in a deep n-well tied to VREG, feeds M2, a stack of short
+nfet_01v8 devices with their gates at VREG. M1's drain does not see the supply.
+A small lvt cascode sits between VDD and M1's drain (node x), and its gate (vg)
+comes from a 2T of its own: an lvt source at VGS = 0 in a second deep n-well
+over a long pfet diode that returns its current to VREG, with a 1.9 pF MOS
+capacitor on vg. A 0.55 V supply step moves vg by about 2 mV, x by about 5 mV
+and VREG by 2 to 3 mV, where the first cut, with M1's drain on VDD, moved VREG
+by 440 mV. The n-type 2T
 stage (M7 over M6) makes VB, which rises by about 0.8 mV/K, and VB drives the
 n-well of the p-type stage's load. The p-type stage (M9 over M8 and the trim
 units) makes VCORE near 205 mV at tt. Its own curve is set by the balance of
@@ -31,14 +39,48 @@ runs from 4 to 11 units. At tt the search picks code 3, and the five corners
 pick codes 0 to 6 (trim_tc bench, CI sign-off run).
 
 The start-up kick is a fifth leaf cell, ``swaref_startup``. Its MOS capacitor
-couples the supply ramp onto the kick node, three nfet_01v8 devices lift VREG,
-VB and VCORE, and an lvt leaker on VB discharges the kick node once VB is up.
-It has no DC path, and in steady state its gate sits at VSS.
+couples the supply ramp onto the kick node, and three nfet_01v8 devices lift
+VREG, VB and VCORE. In ``swaref_prereg`` an inverter on kick drives a pfet that
+lifts vg to VDD at the same time, because vg's own source carries femtoamps
+when cold. Once VB is up, an lvt leaker on VB pulls kick down, an inverter
+raises its output (hold), and a clamp nfet gated by hold keeps kick at VSS with
+the full supply as gate drive. The latch has no DC path in either state, so
+the kick fires once per power-up and a later supply rise cannot fire it again.
+Kick is a port of the core, so that the buffer's tail can start from it. Its
+behaviour after a 10 us ramp, from a probe of the kick node in the startup
+deck (schematic) at all five corners, 0 and 70 C, 1.4 and 1.95 V:
+
+==============================  ==============================================
+Quantity                        Figure
+==============================  ==============================================
+Peak during the ramp            0.80 V (ff_hot, 70 C, 1.4 V) to 1.16 V
+                                (fs_cold, 0 C, 1.95 V)
+Above 0.6 V                     from 4 to 6 us after the ramp starts until
+                                7 to 14 us
+From 1 ms on                    within 0.004 mV of VSS
+Through later supply steps      at most 0.08 mV (kick_mv, step benches)
+Clamp current at fs, 0 C        0.14 uA at 1 mV and 12 uA at 0.1 V on kick,
+                                gate at 1.4 V
+==============================  ==============================================
 
 Ports differ from the plan in two places. The trim pins are ``trim0``,
 ``trim1`` and ``trim2``, because ngspice reads brackets in node names as vector
 indices. The buffer has a separate inverting input ``vfb``, tied to ``vout`` in
 ``swaref``, so that the loop bench can break the loop at the inverting input.
+The pre-regulator also takes ``kick`` (``swaref_prereg vdd vreg kick vss``) for
+the start-up pull-up on vg.
+
+M1's deep n-well meets the substrate in a junction that the core's LVS cannot
+match, so ``swaref`` carries it as the kit's
+``sky130_fd_pr__model__parasitic__diode_ps2dn`` (anode at VSS, cathode at
+VREG). Its area and perimeter are estimated from the planned drawing: 14
+fingers of 100 um at a 0.79 um pitch, the cascode beside them and the p-well
+tap make about 23 x 103 um, and the n-well ring on the edge brings the deep
+n-well to about 28 x 108 um (3020 um2, 272 um). That is 0.3 pF on VREG's
+ground side and 0.35 pA of leakage at 27 C. The deep n-well of vg's source
+(about 112 um2 and 43 um) has no diode, because vg is not a port of the core.
+In a scratch copy with that diode placed on vg, vg fell by 30 mV and x by
+25 mV at ss, 70 C, and VREF moved by less than 0.01 mV.
 
 Sizing gates
 ------------
@@ -185,29 +227,120 @@ made while sizing, and were not kept as benches.
     node voltages at ss, and a leaker of that size in the start-up cell stopped
     the operating point converging. No device of that bin is used.
 
+21. **VREG followed the supply step.** With M1's drain on VDD, M1's drain
+    junction into its p-well (1.6 pF) coupled about 0.8 of a 0.55 V step onto
+    VREG, 440 mV, and VCORE moved by up to 60% (supply_step bench, CI sign-off
+    run). MOS capacitors of 400 to 1200 um2 on VREG cut the dip to 126 mV but
+    not VCORE's excursion (6.7% to 8.9% at ss, 0 C, trial copy with the first
+    buffer). Fix: a cascode between VDD and M1 whose gate vg sits on a small 2T
+    with a 1.9 pF MOS capacitor, so that the two dividers multiply.
+22. **The cascode's own junctions reached VREG.** In the first cascode trial the
+    vg source (20/0.5) and the cascode (10/4) sat in M1's p-well, and their drain
+    junctions, about 60 um of edge, coupled VDD straight into VREG, which still
+    dipped by 14.5 mV at ss, 0 C (supply_step deck on a scratch copy of the
+    netlists). Fix: the vg source in a deep n-well of its own with its p-well at
+    vg, and a 2/8 cascode. VREG now dips by 1.6 to 3.0 mV.
+23. **vg did not come up.** Lifted by an nfet gated by kick, vg stopped at
+    0.52 V at ss, 0 C, because the kick ends about 10 us after the ramp and the
+    follower loses a body-biased threshold. vg's source then charges 2 pF on
+    0.2 pA, so VREG stayed at 0.36 V for the whole 40 ms of the startup deck.
+    Fix: a pfet from VDD gated by an inverter on kick lifts vg to VDD, and vg
+    settles from above. The charge that vg returns to VREG through its diode
+    keeps VREG above its final value while it settles.
+24. **A single-level M1 of 3600 um drew four times the current.** Behind the
+    cascode M1's drain no longer moves with the supply, so the self-cascode of
+    failure 4 was dropped. Its upper part alone, 3600 um at VDS = 0.2 V, carried
+    143 pA at ss, 0 C and 22 nA at tt, 70 C, VREG rose by 45 mV and grew steeper
+    with temperature, and tc_typical went from 34.0 to 48.6 ppm/C (trim_tc
+    bench, tt). At 1200 um the TC came back (32.7 ppm/C), but ntype_over_leak
+    at fs, 70 C fell from 5.961 to 5.956. Fix: 1400 um, which keeps every
+    stage_currents figure at or above the first cut's and gives 31.2 ppm/C.
+25. **Gate capacitor matched to M1's drain junction.** With 0.97 pF on vg
+    (M1 at 1200 um) VREG settled in 6 ms instead of 20 ms at fs, 0 C, but VREF
+    settled later (23.8 against 23.1 ms) and VCORE moved more in the drop
+    (0.30% against 0.27%, buffer on a quiet rail). The 1.9 pF was kept.
+26. **The kick fired again on every supply rise.** A 0.55 V rise lifted kick by
+    about 0.5 V through its capacitor, and the leaker, gated by VB, needed
+    milliseconds to discharge it (kick_mv of 520 mV, supply_rise bench). Fix:
+    the latch described above. kick_mv is now at most 0.08 mV in every step
+    bench at every corner.
+
+Settling of the core nodes
+--------------------------
+
+Each node recovers from a step on its own branch current, with a time
+constant of C/g, where g is the node's small-signal conductance to its final
+value (I/nVT for a VGS = 0 source or a diode). C and g come from an AC probe
+of each node at 10 kHz and 1 mHz around the operating point, and the last
+column gives the time to 1% after a 10 us ramp from the startup deck (all
+schematic, M1 at 1400 um, code 4).
+
+=====  =====  ==========  ========  =======  ========  ========
+Node   Case   C (pF)      I (pA)    g        C/g       Start-up
+=====  =====  ==========  ========  =======  ========  ========
+VREG   ss     0.99        50 (M2)   1.7 nS   0.57 ms   10.1 ms
+VREG   fs     1.03        32 (M2)   1.1 nS   0.93 ms   15.2 ms
+x      ss     0.54        56 (Mc)   2.3 nS   0.23 ms
+x      fs     0.57        40 (Mc)   1.7 nS   0.34 ms
+vg     ss     2.01        0.19      6.4 pS   0.32 s
+vg     fs     2.00        0.14      4.7 pS   0.43 s
+VB     ss     0.51        2.3 (M7)  78 pS    6.5 ms    20.5 ms
+VB     fs     0.51        1.5 (M7)  54 pS    9.5 ms    29.1 ms
+VCORE  ss     0.75        3.9 (M9)  180 pS   4.2 ms    16.5 ms
+VCORE  fs     0.80        6.3 (M9)  285 pS   2.8 ms    22.7 ms
+kick   ss     0.13        clamp     125 uS   1 ns
+kick   fs     0.13        clamp     136 uS   1 ns
+=====  =====  ==========  ========  =======  ========  ========
+
+The table holds at 0 C and 1.4 V. At 1.95 V the capacitances and currents
+change by less than 1%, except vg, whose source carries 25% more (C/g of 0.26
+and 0.35 s), and the start-up times become 9.6 and 4.4 ms (VREG), 20.5 and
+29.0 ms (VB), and 18.4 and 27.5 ms (VCORE) at ss and fs. The hand check holds
+on the conductances, which are M2's and M7's currents over nVT with n near
+1.25. vg's capacitance is the four 64 um2 gates at about 8 fF/um2, and its
+time constant is long because its source is small. That costs nothing,
+because vg moves by less than 2 mV in a step and is lifted past its final
+value at start-up.
+
+In the step traces (buffer on a quiet rail) VREG and x move together, and
+VREG falls to 1/e of its dip in 1.7 ms at ss and 2.9 ms at fs, about
+(C_VREG + C_x)/g with a slow part from the cascode's DIBL. VB, the slowest
+node at fs, reaches its start-up band on the 9.5 ms constant, and VCORE, which
+sees VB with a weight of about 0.24, follows it. At 1.95 V the buffer adds its
+own delay at fs, 0 C: VREF is 10 mV above VCORE at 20 ms, against 1.4 mV at
+1.4 V, and it disturbs VCORE by 4 mV when it catches up at 21 ms.
+
 Open cases
 ----------
 
-These stand in ``signoff/pending`` with their figures.
+These stand in ``signoff/pending`` with their figures. Figures below come
+from ``signoff sim`` on the schematic at every corner at 0 and 70 C unless
+they say otherwise.
 
-* A supply drop from 1.95 V to 1.4 V in 10 us at ss, 0 C moves VREF by 18.1%
-  (limit 1%, supply_step row, CI sign-off run). VREG drops by 440 mV, below
-  VCORE, so M1's gate-drain capacitance is about four times VREG's capacitance
-  to ground, and VREG then recovers on M1's 36 pA. Attempt 1 added lvt MOS
-  capacitors of 400 to 1200 um2 from VREG to VSS (supply_step bench, ss_cold,
-  on a trial copy with the first buffer). VREG's dip fell from 440 mV to 254
-  and 126 mV, but VREF still moved by 6.7% and 8.9%. With 1200 um2, M9's
-  gate-drain capacitance passes the dip on to VCORE (down by 25 mV at 1.5 ms),
-  and VCORE then overshoots to 235 mV at 9.4 ms while VREG is still 100 mV
-  low. A stiff VREG needs another pre-regulator topology.
-* At ss, 70 C the n-type stage carries 7.9 times the junction current on VB
-  (rule: at least 10 times, ``make checks`` stage_currents). Most of that
-  current is M7's own source junction, which scales with M7's width as its
-  channel current does. At ss, 0 C the p-type stage carries 3.9 pA and the
-  n-type stage 2.2 pA, under the review's floor of 4 pA. Both currents are
-  set by the zero-TC ratio and the load's mismatch area, and the start-up row
-  that the floor protects is met.
-* PSRR at 100 Hz is 20 dB at ss_cold and 21 dB at fs_cold (stretch row, 40 dB).
-  When cold the core's nodes have poles of a few hertz, so at 100 Hz VREG
-  follows the supply through M1's gate-drain capacitance and VCORE follows
-  VREG through M9's, as in the supply step.
+* The supply-step rows still fail, now through the buffer alone: VREF moves by
+  up to 57% (drop and dip at fs, 70 C) and 18.7% (rise at fs, 0 C). VREG
+  moves by 1.5 to 5.4 mV, except in the dip at ff and sf, 0 C (8.7 and
+  11.2 mV), where the buffer drags VCORE and M9 carries it back onto VREG. The
+  buffer's tail node moves by 76 to 422 mV. With the buffer on a quiet rail
+  (a diagnosis on a scratch copy only), VCORE moves by at most 0.30% and VREF
+  by at most 0.21% in every step bench at every corner, and VREG by at most
+  3.0 mV.
+* Start-up after a ramp to 1.95 V takes 27.8 ms at fs, 0 C (startup_top row,
+  limit 25 ms). The buffer settles late at the top of the supply, as the
+  settling section above shows, and VB's 9.5 ms constant sets VCORE's own
+  22.7 ms. The ramp to 1.4 V is met at 23.2 ms.
+* At ss, 70 C the n-type stage carries 7.98 times the junction current on VB
+  and at fs, 70 C 5.97 times (rule: at least 10 times, stage_currents bench).
+  Most of that current is M7's own source junction, which scales with M7's
+  width as its channel current does. At ss, 0 C the p-type stage carries
+  3.9 pA and the n-type stage 2.3 pA, under the review's floor of 4 pA. Both
+  currents are set by the zero-TC ratio and the load's mismatch area.
+* PSRR at 100 Hz is 39.6 dB at ss_cold and 36.1 dB at fs_cold (stretch row,
+  40 dB). With the buffer on a quiet rail it is 66.5 and 66.3 dB, so the rest
+  comes through the buffer.
+* A supply dip below vg, which lies outside the supply range, discharges vg
+  through its source, and vg then recovers on femtoamps. After 1 ms at 0.7 V,
+  vg stays near 0.85 V and x only 55 to 65 mV above VREG, and VREG settles
+  6 mV low. VREF is back within 1% 3 to 4 ms after the dip (scratch deck, ss
+  and fs, 0 C). A ramp much slower than 10 us couples too little onto kick, and vg
+  then comes up on its source alone. Neither case is a bench yet.
