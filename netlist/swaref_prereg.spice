@@ -40,13 +40,13 @@ xm2s19 m2n19 vreg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1
 * The gate sits on vg, which barely moves with vdd, so x holds about 0.2 V
 * above vreg through a supply step. The device is small and long: its drain
 * junction is the only path left from vdd into the vreg p-well, and L = 8
-* keeps the DIBL shift of x near 4 mV in a 0.55 V step.
+* keeps its DIBL share of the movement of x near 3 mV in a 0.55 V step.
 xmc vdd vg x vreg sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cascode gate, a small 2T of its own
 * The lvt VGS = 0 source sits in a second deep n-well with its p-well at vg,
-* so its drain junction lands on vg, whose capacitance is a thousand times
-* larger. The pfet diode puts vg one VSG above vreg and returns the current
+* so its drain junction lands on vg, whose capacitance is several hundred
+* times larger. The pfet diode puts vg one VSG above vreg and returns the current
 * to vreg.
 xt vdd vg vg vg sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsg vreg vreg vg vg sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
