@@ -53,10 +53,11 @@ deck (schematic) at all five corners, 0 and 70 C, 1.4 and 1.95 V:
 ==============================  ==============================================
 Quantity                        Figure
 ==============================  ==============================================
-Peak during the ramp            0.80 V (ff_hot, 70 C, 1.4 V) to 1.16 V
-                                (fs_cold, 0 C, 1.95 V)
-Above 0.6 V                     from 4 to 6 us after the ramp starts until
-                                7 to 14 us
+Peak during the ramp            0.91 V (sf_hot, 70 C, 1.4 V) to 1.19 V
+                                (ss_cold, 0 C, 1.95 V)
+Above 0.6 V                     from 3 to 5 us after the ramp starts until
+                                8 to 13 us
+Peak with 30 fF more on kick    0.84 V (ff_hot, 70 C, 1.4 V) or more
 From 1 ms on                    within 0.004 mV of VSS
 Through later supply steps      at most 0.08 mV (kick_mv, step benches)
 Clamp current at fs, 0 C        0.14 uA at 1 mV and 12 uA at 0.1 V on kick,
