@@ -310,7 +310,7 @@ VREG falls to 1/e of its dip in 1.7 ms at ss and 2.9 ms at fs, about
 node at fs, reaches its start-up band on the 9.5 ms constant, and VCORE, which
 sees VB with a weight of about 0.24, follows it. At 1.95 V the buffer adds its
 own delay at fs, 0 C: VREF is 10 mV above VCORE at 20 ms, against 1.4 mV at
-1.4 V, and it disturbs VCORE by 4 mV when it catches up at 21 ms.
+1.4 V, and it pushes VCORE up by 5 mV when it catches up at 22 ms.
 
 Open cases
 ----------
