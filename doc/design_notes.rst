@@ -290,8 +290,8 @@ VB     ss     0.51        2.3 (M7)  78 pS    6.5 ms    20.5 ms
 VB     fs     0.51        1.5 (M7)  54 pS    9.5 ms    28.9 ms
 VCORE  ss     0.75        3.9 (M9)  180 pS   4.2 ms    16.4 ms
 VCORE  fs     0.80        6.3 (M9)  285 pS   2.8 ms    22.3 ms
-kick   ss     0.13        clamp     125 uS   1 ns
-kick   fs     0.13        clamp     136 uS   1 ns
+kick   ss     0.47        clamp     125 uS   4 ns
+kick   fs     0.48        clamp     136 uS   4 ns
 =====  =====  ==========  ========  =======  ========  ========
 
 The table holds at 0 C and 1.4 V. At 1.95 V the capacitances and currents
@@ -300,9 +300,10 @@ and 0.35 s), and the start-up times become 9.4 and 14.4 ms (VREG), 20.5 and
 29.0 ms (VB), and 18.6 and 27.7 ms (VCORE) at ss and fs. The hand check holds
 on the conductances, which are M2's and M7's currents over nVT with n near
 1.25. vg's capacitance is the four 64 um2 gates at about 8 fF/um2, and its
-time constant is long because its source is small. That costs nothing,
-because vg moves by less than 2 mV in a step and is lifted past its final
-value at start-up.
+time constant is long because its source is small. That costs little,
+because vg moves by only 1 to 4 mV in a step when cold (up to 12 mV at 70 C,
+where its source's DIBL shifts it) and is lifted past its final value at
+start-up.
 
 In the step traces (buffer on a quiet rail) VREG and x move together, and
 VREG falls to 1/e of its dip in 1.7 ms at ss and 2.9 ms at fs, about
