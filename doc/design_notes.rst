@@ -53,11 +53,11 @@ deck (schematic) at all five corners, 0 and 70 C, 1.4 and 1.95 V:
 ==============================  ==============================================
 Quantity                        Figure
 ==============================  ==============================================
-Peak during the ramp            0.91 V (sf_hot, 70 C, 1.4 V) to 1.19 V
-                                (ss_cold, 0 C, 1.95 V)
+Peak during the ramp            0.89 V (ff_hot, 70 C, 1.4 V) to 1.18 V
+                                (fs_cold, 0 C, 1.95 V)
 Above 0.6 V                     from 3 to 5 us after the ramp starts until
-                                8 to 13 us
-Peak with 30 fF more on kick    0.84 V or more (ff_hot and fs_cold, 0 and
+                                10 to 13 us
+Peak with 20 fF more on kick    0.84 V or more (ff_hot and fs_cold, 0 and
                                 70 C, 1.4 V)
 From 1 ms on                    within 0.004 mV of VSS
 Through later supply steps      at most 0.3 mV (kick_mv, step benches)
@@ -281,7 +281,7 @@ schematic, M1 at 1400 um, code 4).
 Node   Case   C (pF)      I (pA)    g        C/g       Start-up
 =====  =====  ==========  ========  =======  ========  ========
 VREG   ss     0.99        50 (M2)   1.7 nS   0.57 ms   10.2 ms
-VREG   fs     1.03        32 (M2)   1.1 nS   0.93 ms   16.1 ms
+VREG   fs     1.03        32 (M2)   1.1 nS   0.93 ms   15.9 ms
 x      ss     0.54        56 (Mc)   2.3 nS   0.23 ms
 x      fs     0.57        40 (Mc)   1.7 nS   0.34 ms
 vg     ss     2.01        0.19      6.4 pS   0.32 s
@@ -289,15 +289,15 @@ vg     fs     2.00        0.14      4.7 pS   0.43 s
 VB     ss     0.51        2.3 (M7)  78 pS    6.5 ms    20.5 ms
 VB     fs     0.51        1.5 (M7)  54 pS    9.5 ms    28.9 ms
 VCORE  ss     0.75        3.9 (M9)  180 pS   4.2 ms    16.4 ms
-VCORE  fs     0.80        6.3 (M9)  285 pS   2.8 ms    22.3 ms
+VCORE  fs     0.80        6.3 (M9)  285 pS   2.8 ms    22.4 ms
 kick   ss     0.47        clamp     125 uS   4 ns
 kick   fs     0.48        clamp     136 uS   4 ns
 =====  =====  ==========  ========  =======  ========  ========
 
 The table holds at 0 C and 1.4 V. At 1.95 V the capacitances and currents
 change by less than 1%, except vg, whose source carries 25% more (C/g of 0.26
-and 0.35 s), and the start-up times become 9.4 and 14.4 ms (VREG), 20.5 and
-29.0 ms (VB), and 18.6 and 27.7 ms (VCORE) at ss and fs. The hand check holds
+and 0.35 s), and the start-up times become 9.3 and 14.1 ms (VREG), 20.5 and
+29.0 ms (VB), and 18.6 and 27.8 ms (VCORE) at ss and fs. The hand check holds
 on the conductances, which are M2's and M7's currents over nVT with n near
 1.25. vg's capacitance is the four 64 um2 gates at about 8 fF/um2, and its
 time constant is long because its source is small. That costs little,
@@ -331,7 +331,7 @@ they say otherwise.
 * Start-up after a ramp to 1.95 V takes 28.1 ms at fs, 0 C (startup_top row,
   limit 25 ms). The buffer settles late at the top of the supply, as the
   settling section above shows, and VB's 9.5 ms constant sets VCORE's own
-  22.3 ms. The ramp to 1.4 V is met at 23.0 ms.
+  22.4 ms. The ramp to 1.4 V is met at 23.0 ms.
 * At ss, 70 C the n-type stage carries 7.98 times the junction current on VB
   and at fs, 70 C 5.97 times (rule: at least 10 times, stage_currents bench).
   Most of that current is M7's own source junction, which scales with M7's

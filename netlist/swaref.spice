@@ -9,6 +9,7 @@ cvreg vreg vss 50f
 cvb vb vss 40f
 cvcore vcore vss 30f
 cvref vref vss 20f
+ckick kick vss 10f
 
 * Deep n-well of M1 to the substrate, for its leakage and capacitance
 * LVS of the core cannot match a kit diode, so it is placed here. The area is

@@ -3,16 +3,16 @@
 
 * Kick node, lifted by the supply ramp
 * The MOS capacitor couples the ramp onto kick, which holds hold at vss
-* through the inverter while the kick devices lift the core nodes. At 8/8 it
-* still lifts kick above 0.8 V at every corner with 30 fF more on kick, for
+* through the inverter while the kick devices lift the core nodes. At 8/8
+* kick still rises above 0.8 V with 30 fF more on it, which leaves room for
 * the buffer's start-up device.
 xcap vdd kick vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Latch
 * Once vb is up the lvt leaker pulls kick down, the inverter raises hold, and
 * the clamp then holds kick at vss with the full supply on its gate. A later
-* supply rise couples about 7 nA onto kick for 10 us, which the clamp sinks
-* within a millivolt, so the kick fires once per power-up. Neither state has
+* supply rise couples about 20 nA onto kick for 10 us, which the clamp sinks
+* within 0.3 mV, so the kick fires once per power-up. Neither state has
 * a DC path. The capacitor on hold keeps it low while the ramp couples the
 * pfet's drain junction upward.
 xleak kick vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
