@@ -15,9 +15,9 @@ nfet_01v8 devices with their gates at VREG. M1's drain does not see the supply.
 A small lvt cascode sits between VDD and M1's drain (node x), and its gate (vg)
 comes from a 2T of its own: an lvt source at VGS = 0 in a second deep n-well
 over a long pfet diode that returns its current to VREG, with a 1.9 pF MOS
-capacitor on vg. A 0.55 V supply step moves vg by about 2 mV, x by about 5 mV
-and VREG by 2 to 3 mV, where the first cut, with M1's drain on VDD, moved VREG
-by 440 mV. The n-type 2T
+capacitor on vg. A 0.55 V supply step moves vg by 1 to 4 mV when cold (up to
+12 mV at 70 C), x by 4 to 13 mV and VREG by 1.5 to 3 mV, where the first cut,
+with M1's drain on VDD, moved VREG by 440 mV. The n-type 2T
 stage (M7 over M6) makes VB, which rises by about 0.8 mV/K, and VB drives the
 n-well of the p-type stage's load. The p-type stage (M9 over M8 and the trim
 units) makes VCORE near 205 mV at tt. Its own curve is set by the balance of
