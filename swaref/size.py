@@ -361,6 +361,7 @@ class Core:
         self.m9_length = ptype["m9"].l
         self.m7 = ntype["m7"]
         self.m6 = ntype["m6"]
+        self.m1 = sizes["swaref_prereg"]["m1"]
 
     def load_width(self, code):
         return self.m8.width + code * self.m8.w
@@ -409,6 +410,14 @@ class Core:
         slope = self.tables.slope_factor(process, temp, self.m7.model, 0.5)
         return settle_time(capacitance, vb, current, slope, temp)
 
+    def m1_current(self, process, temp, vds=VDS_LOW):
+        """M1's VGS = 0 current, its body tied to VREG in the deep n-well."""
+        return self.m1.width * float(self.tables.top(process, temp, self.m1.model, self.m1.l, 0.0, vds))
+
+    def m2_share(self, process, temp):
+        stages = self.ptype_current(process, temp) + self.ntype_current(process, temp)
+        return 1 - stages / self.m1_current(process, temp)
+
     def trim_span(self, process, temp):
         """Change of the p-type stage's PTAT slope over the whole code, in V/K."""
         slope = self.tables.slope_factor(process, temp, "pfet_01v8", 0.5)
@@ -432,12 +441,19 @@ def core_gates(core):
                  f"C3/(1 + C3) of VB - VCORE, with C3 = {core.tables.c3('tt', ROOM, core.m8.l):.2f} "
                  f"at tt and 27 C.")
 
+    lines.append("Stage currents below are taken at these table solutions; the stage_currents bench "
+                 "gives the simulated ones.")
     ptype = core.ptype_current("ss", COLD)
     ntype = core.ntype_current("ss", COLD)
     for name, current in (("p-type", ptype), ("n-type", ntype)):
         verdict = "met" if current >= STAGE_MINIMUM else "NOT MET"
         lines.append(f"{name} stage current at ss and 0 C: {1e12 * current:.2f} pA "
                      f"(floor {1e12 * STAGE_MINIMUM:g} pA, {verdict})")
+    for process, temp in (("ss", COLD), ("ff", HOT)):
+        share = core.m2_share(process, temp)
+        verdict = "met" if share >= M2_SHARE else "NOT MET"
+        lines.append(f"M2's share of M1's {1e12 * core.m1_current(process, temp):.3g} pA at {process} and "
+                     f"{temp:g} C: {100 * share:.0f}% (at least {100 * M2_SHARE:.0f}%, {verdict})")
     settle = core.vb_settling("ss", COLD)
     lines.append(f"VB would take {1e3 * settle:.1f} ms at ss and 0 C to settle from 0 V on M7's current into "
                  f"M7's own capacitance, without the start-up kick (budget {1e3 * STARTUP_BUDGET['vb']:g} ms)")
