@@ -1,0 +1,471 @@
+"""Draws swaref_core (pre-regulator, both 2T stages, start-up kick) into build/gds."""
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+NWELL = (64, 20)
+DNWELL = (64, 18)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+
+SD = 0.29
+CUT = 0.17
+BUS = 0.34
+BUS_PITCH = 0.68
+TRUNK = 0.3
+TRUNK_PITCH = 0.7
+
+# Global nets run as met2 trunks on the left of every block, one column each
+GLOBAL = ("vdd", "vreg", "vb", "vcore", "kick", "trim0", "trim1", "trim2", "vss")
+PORTS = ("vdd", "vreg", "vb", "vcore", "kick", "trim0", "trim1", "trim2", "vss")
+TRUNK_X = {net: -TRUNK_PITCH * (len(GLOBAL) - k) for k, net in enumerate(GLOBAL)}
+BLOCK_GAP = 3.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cut(cell, layer, x, y, size=CUT):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts_along(cell, layer, start, stop, fixed, pitch, vertical, margin):
+    """A line of cuts between start and stop, centred, at least margin from each end."""
+    span = stop - start - 2 * margin
+    count = max(1, int(math.floor((span - CUT) / pitch + 1e-9)) + 1)
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    for k in range(count):
+        position = first + k * pitch
+        if vertical:
+            cut(cell, layer, fixed, position)
+        else:
+            cut(cell, layer, position, fixed)
+
+
+class Block:
+    """One block cell: devices, met1 buses by net, and the trunks they end on."""
+
+    def __init__(self, name, local=()):
+        self.cell = gdstk.Cell(name)
+        self.buses = []
+        self.local_x = {net: 0.8 + TRUNK_PITCH * k for k, net in enumerate(local)}
+        self.start = 0.8 + TRUNK_PITCH * len(local) + 1.0
+        self.right = self.start
+
+    def band(self, nets, y, step=1):
+        """Bus rows for nets starting at y and going up (step 1) or down (step -1)."""
+        return {net: y + step * k * BUS_PITCH for k, net in enumerate(nets)}
+
+    def mos(self, x, y, w, l, strips, gates, kind, below, above, lvt=False, flip=False,
+            tie_gates=False, dummies=False):
+        """A row of fingers on one diffusion, S/D contacts run to below, gates to above.
+
+        strips holds the net of each source/drain strip, or None for an uncontacted
+        one between series devices. With flip the row is mirrored about y.
+
+        Dummies are poly lines on the field just past each end of the diffusion.
+        Fully shorted dummy transistors were tried first, but Magic gives the
+        terminal that it leaves at zero area the whole net's junction area, so the
+        extracted netlist gained a false junction (68 um2 of vss in the vb well).
+        """
+        cell = self.cell
+        sign = -1 if flip else 1
+
+        def box(layer, x0, d0, x1, d1):
+            rect(cell, layer, x0, y + sign * d0, x1, y + sign * d1)
+
+        widths = [SD if net else 0.21 for net in strips]
+        edges = [x]
+        for k, width in enumerate(widths):
+            edges.append(edges[-1] + width)
+            if k < len(gates):
+                edges.append(edges[-1] + l)
+        end = edges[-1]
+        self.right = max(self.right, end)
+
+        box(DIFF, x, 0, end, w)
+        if dummies:
+            box(POLY, x - 0.08 - l, -0.13, x - 0.08, w + 0.13)
+            box(POLY, end + 0.08, -0.13, end + 0.08 + l, w + 0.13)
+        box(NSDM if kind == "n" else PSDM, x - 0.125, -0.125, end + 0.125, w + 0.125)
+        if lvt:
+            box(LVTN, x - 0.18, -0.18, end + 0.18, w + 0.18)
+
+        # Source and drain contacts, each down to its bus
+        for k, net in enumerate(strips):
+            if not net:
+                continue
+            left = edges[2 * k]
+            centre = left + SD / 2
+            cuts_along_d = []
+            span = w - 0.16
+            count = max(1, int(math.floor((span - CUT) / 0.34 + 1e-9)) + 1)
+            first = w / 2 - (count - 1) * 0.17
+            for j in range(count):
+                cuts_along_d.append(first + j * 0.34)
+                box(LICON, centre - CUT / 2, cuts_along_d[-1] - CUT / 2,
+                    centre + CUT / 2, cuts_along_d[-1] + CUT / 2)
+            top = cuts_along_d[-1] + CUT / 2 + 0.08
+            bus_y = below[net]
+            box(LI, centre - CUT / 2, top, centre + CUT / 2, sign * (bus_y - y) - CUT / 2)
+            cut(cell, MCON, centre, bus_y)
+
+        # Gates, with a contacted pad above the diffusion
+        pad_low, pad_high = w + 0.17, w + 0.5
+        centres = []
+        for k in range(len(gates)):
+            left, right = edges[2 * k + 1], edges[2 * k + 2]
+            centres.append((left + right) / 2)
+            box(POLY, left, -0.13, right, pad_high if not tie_gates else pad_low + 0.01)
+        if tie_gates:
+            box(POLY, edges[1], pad_low, edges[-2], pad_high)
+            contacted = [(centres[len(centres) // 2], gates[0])]
+        else:
+            contacted = list(zip(centres, gates))
+        for centre, net in contacted:
+            box(POLY, centre - max(l, 0.27) / 2, pad_low, centre + max(l, 0.27) / 2, pad_high)
+            box(LICON, centre - CUT / 2, w + 0.25, centre + CUT / 2, w + 0.42)
+            bus_y = above[net]
+            box(LI, centre - CUT / 2, w + 0.17, centre + CUT / 2, sign * (bus_y - y) + CUT / 2)
+            cut(cell, MCON, centre, bus_y)
+        low = min(c for c, _ in contacted) - 0.235
+        high = max(c for c, _ in contacted) + 0.235
+        box(NPC, low, w + 0.15, high, w + 0.52)
+        return end
+
+    def tap(self, x0, x1, y, kind):
+        """A contacted tap strip under a bus at y (p tap to the substrate, n tap to a well)."""
+        cell = self.cell
+        rect(cell, TAP, x0, y - 0.145, x1, y + 0.145)
+        rect(cell, PSDM if kind == "p" else NSDM, x0 - 0.125, y - 0.27, x1 + 0.125, y + 0.27)
+        cuts_along(cell, LICON, x0, x1, y, 0.34, False, 0.12)
+        rect(cell, LI, x0 + 0.04, y - CUT / 2, x1 - 0.04, y + CUT / 2)
+        cuts_along(cell, MCON, x0 + 0.04, x1 - 0.04, y, 0.36, False, 0.0)
+
+    def buses_for(self, rows):
+        """Remember the bus rows of a band so that finish() draws them."""
+        for net, y in rows.items():
+            self.buses.append((net, y))
+
+    def finish(self):
+        """Draw every bus from its trunk to the right end of the block."""
+        cell = self.cell
+        for net, y in self.buses:
+            x = TRUNK_X.get(net, self.local_x.get(net))
+            rect(cell, MET1, x - 0.16, y - BUS / 2, self.right + 0.3, y + BUS / 2)
+            cut(cell, VIA, x, y, 0.15)
+            rect(cell, MET2, x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
+        for net, x in self.local_x.items():
+            ys = [y for name, y in self.buses if name == net]
+            rect(cell, MET2, x - TRUNK / 2, min(ys) - 0.25, x + TRUNK / 2, max(ys) + 0.25)
+        return self.cell
+
+
+def ring_tap(cell, x0, y0, x1, y1):
+    """An n tap ring joined in li, with its metal bus along the bottom side only."""
+    half = 0.145
+    for a, b, c, d in ((x0, y0, x1, y0), (x0, y1, x1, y1), (x0, y0, x0, y1), (x1, y0, x1, y1)):
+        rect(cell, TAP, a - half, b - half, c + half, d + half)
+        rect(cell, LI, a - CUT / 2, b - CUT / 2, c + CUT / 2, d + CUT / 2)
+        vertical = a == c
+        if vertical:
+            cuts_along(cell, LICON, b + 0.3, d - 0.3, a, 0.34, True, 0.0)
+        else:
+            cuts_along(cell, LICON, a + 0.3, c - 0.3, b, 0.34, False, 0.0)
+    grow = half + 0.125
+    outer = gdstk.rectangle((x0 - grow, y0 - grow), (x1 + grow, y1 + grow))
+    inner = gdstk.rectangle((x0 + grow, y0 + grow), (x1 - grow, y1 - grow))
+    cell.add(*gdstk.boolean(outer, inner, "not", layer=NSDM[0], datatype=NSDM[1]))
+    cuts_along(cell, MCON, x0 + 0.3, x1 - 0.3, y0, 0.36, False, 0.0)
+
+
+def well(cell, layer, x0, y0, x1, y1, margin):
+    rect(cell, layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+# Blocks
+
+def ptype():
+    unit_w, unit_l = 0.42, 0.25
+    switch_w, switch_l = 0.42, 0.5
+
+    # Eleven units in one well: M8 (m), trim bit 0 (0), bit 1 (1) and bit 2 (2),
+    # mirrored about the centre so that each weight sits on both halves
+    order = "2m12m0m21m2"
+    unit_gate = {"m": "vss", "0": "gate0", "1": "gate1", "2": "gate2"}
+
+    block = Block("swaref_ptype", local=("gate0", "gate1", "gate2", "trimb0", "trimb1", "trimb2"))
+    x = block.start
+
+    # Switches and the bit inverters' nMOS, one row a bit
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = block.band(("vss", "vreg", "gate0", "gate1", "gate2", "trimb0", "trimb1", "trimb2"),
+                       y + BUS_PITCH * 1.5)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    above = block.band(("trim0", "trim1", "trim2", "trimb0", "trimb1", "trimb2"),
+                       row_y + switch_w + 1.0)
+    block.buses_for(above)
+    left = x
+    for bit in range(3):
+        strips = [f"trimb{bit}", "vss", f"gate{bit}", "vreg"]
+        gates = [f"trim{bit}", f"trim{bit}", f"trimb{bit}"]
+        x = block.mos(x, row_y, switch_w, switch_l, strips, gates, "n", below, above) + 1.0
+    block.tap(left, x - 1.0, y, "p")
+
+    # Bit inverters' pMOS, mirrored so their gates share the band above
+    prow_y = max(above.values()) + 1.0 + switch_w
+    pbelow = block.band(("trimb0", "trimb1", "trimb2", "vdd"), prow_y + 0.9)
+    block.buses_for(pbelow)
+    ntap_y = pbelow["vdd"]
+    x += 0.5
+    pleft = x
+    for bit in range(3):
+        x = block.mos(x, prow_y, switch_w, switch_l, [f"trimb{bit}", "vdd"], [f"trim{bit}"], "p",
+                      pbelow, above, flip=True) + 1.0
+    block.tap(pleft, x - 1.0, ntap_y + BUS_PITCH, "n")
+    block.buses_for({"vdd": ntap_y + BUS_PITCH})
+    well(block.cell, NWELL, pleft, prow_y - switch_w, x - 1.0, ntap_y + BUS_PITCH + 0.145, 0.2)
+    vdd_well_top = ntap_y + BUS_PITCH + 0.345
+
+    # Load row: M8 and the trim units between two dummies
+    load_below = block.band(("vss", "vcore"), vdd_well_top + 1.6)
+    block.buses_for(load_below)
+    load_y = max(load_below.values()) + 0.9
+    load_above = block.band(("vss", "gate0", "gate1", "gate2", "vb"),
+                            load_y + unit_w + 1.0)
+    block.buses_for(load_above)
+    strips = ["vcore" if k % 2 == 0 else "vss" for k in range(len(order) + 1)]
+    gates = [unit_gate[u] for u in order]
+    x = block.start + 1.0
+    load_end = block.mos(x, load_y, unit_w, unit_l, strips, gates, "p",
+                         load_below, load_above, dummies=True)
+    block.tap(x, load_end, load_above["vb"], "n")
+    well(block.cell, NWELL, x, load_y, load_end, load_above["vb"] + 0.145, 0.2)
+    return block.finish()
+
+
+def sources():
+    """M7 and M9 side by side on one diffusion, drains at vreg between the units."""
+    finger_w, finger_l = 12.5, 0.5
+    m7_units, m9_units = 8, 18
+
+    block = Block("swaref_sources")
+    units = m7_units + m9_units
+    pattern = []
+    placed = 0
+    for k in range(units):
+        want = round((k + 1) * m7_units / units)
+        pattern.append("vb" if want > placed else "vcore")
+        placed = want
+
+    strips = ["vreg"]
+    gates = []
+    for source in pattern:
+        strips += [source, "vreg"]
+        gates += [source, source]
+
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = block.band(("vreg", "vb", "vcore"), y + BUS_PITCH * 1.5)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    above = block.band(("vb", "vcore"), row_y + finger_w + 1.0)
+    block.buses_for(above)
+    x = block.start + 1.0
+    end = block.mos(x, row_y, finger_w, finger_l, strips, gates, "n", below, above,
+                    lvt=True, dummies=True)
+    block.tap(x, end, y, "p")
+    return block.finish()
+
+
+def ntype():
+    diode_w, diode_l = 0.42, 16
+    per_row = 5
+
+    block = Block("swaref_ntype")
+    strips = ["vss" if k % 2 == 0 else "vb" for k in range(per_row + 1)]
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = block.band(("vss", "vb"), y + BUS_PITCH * 1.5)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    gate_y = row_y + diode_w + 1.0
+    above = {"vb": gate_y}
+    block.buses_for(above)
+    end = block.mos(block.start, row_y, diode_w, diode_l, strips, ["vb"] * per_row, "n",
+                    below, above)
+    upper_y = gate_y + 1.0 + diode_w
+    upper = block.band(("vb", "vss"), upper_y + 0.9)
+    block.buses_for(upper)
+    block.mos(block.start, upper_y, diode_w, diode_l, strips, ["vb"] * per_row, "n",
+              upper, above, flip=True)
+    tap_y = upper["vss"] + BUS_PITCH * 1.5
+    block.buses_for({"vss": tap_y})
+    block.tap(block.start, end, y, "p")
+    block.tap(block.start, end, tap_y, "p")
+    return block.finish()
+
+
+def startup():
+    cap_w, cap_l = 4, 4
+    leak_w, leak_l = 0.42, 2
+    kick_w, kick_l = 1, 0.5
+    lift_w, lift_l = 2, 0.5
+
+    block = Block("swaref_startup")
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = block.band(("vss", "kick", "vdd", "vreg", "vb", "vcore"), y + BUS_PITCH * 1.5)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    above = block.band(("kick", "vb"), row_y + lift_w + 1.0)
+    block.buses_for(above)
+    x = block.start
+    x = block.mos(x, row_y, leak_w, leak_l, ["kick", "vss"], ["vb"], "n", below, above,
+                  lvt=True) + 1.0
+    x = block.mos(x, row_y, kick_w, kick_l, ["vdd", "vreg"], ["kick"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"], "n",
+                  below, above)
+    block.tap(block.start, x, y, "p")
+
+    # MOS capacitor in its own well at vdd, gate down to the kick bus
+    cap_y = max(above.values()) + 1.0 + cap_w
+    cap_below = {"vdd": cap_y + 0.9}
+    block.buses_for(cap_below)
+    x = block.start
+    end = block.mos(x, cap_y, cap_w, cap_l, ["vdd", "vdd"], ["kick"], "p", cap_below, above,
+                    flip=True)
+    ntap_y = cap_below["vdd"] + BUS_PITCH
+    block.buses_for({"vdd": ntap_y})
+    block.tap(x, end, ntap_y, "n")
+    well(block.cell, NWELL, x, cap_y - cap_w, end, ntap_y + 0.145, 0.2)
+    return block.finish()
+
+
+def prereg():
+    finger_w, finger_l = 10, 0.5
+    upper_fingers, lower_fingers = 360, 120
+    per_row = 60
+    stack_w, stack_l, stack = 0.42, 0.18, 20
+
+    block = Block("swaref_prereg", local=("m1mid",))
+    x = block.start
+
+    # M2 stack on the substrate
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = block.band(("vss", "vreg"), y + BUS_PITCH * 1.5)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    above = {"vreg": row_y + stack_w + 1.0}
+    block.buses_for(above)
+    strips = ["vreg"] + [None] * (stack - 1) + ["vss"]
+    end = block.mos(x, row_y, stack_w, stack_l, strips, ["vreg"] * stack, "n", below, above,
+                    tie_gates=True)
+    block.tap(x, end, y, "p")
+
+    # M1 in its deep n-well, rows in pairs sharing a gate bus
+    rows = [("vdd", "m1mid")] * (upper_fingers // per_row) + [("m1mid", "vreg")] * (lower_fingers // per_row)
+    ring = 1.5
+    dnwell_y0 = above["vreg"] + 6.0
+    dnwell_x0 = x
+    y = dnwell_y0 + ring + 1.0
+    row_end = x
+    inner_x = x + ring + 1.0
+    for pair in range(0, len(rows), 2):
+        block.buses_for({"vreg": y})
+        tap_y = y
+        first = rows[pair]
+        low_nets = list(dict.fromkeys(first))
+        below = block.band(low_nets, y + BUS_PITCH * 1.5)
+        block.buses_for(below)
+        row_y = max(below.values()) + 0.9
+        gate = {"vreg": row_y + finger_w + 1.0}
+        block.buses_for(gate)
+        strips = [first[k % 2] for k in range(per_row + 1)]
+        row_end = block.mos(inner_x, row_y, finger_w, finger_l, strips, ["vreg"] * per_row, "n",
+                            below, gate, lvt=True)
+        block.tap(inner_x, row_end, tap_y, "p")
+        second = rows[pair + 1]
+        upper_y = gate["vreg"] + 1.0 + finger_w
+        upper = block.band(list(dict.fromkeys(second)), upper_y + 0.9)
+        block.buses_for(upper)
+        strips = [second[k % 2] for k in range(per_row + 1)]
+        block.mos(inner_x, upper_y, finger_w, finger_l, strips, ["vreg"] * per_row, "n",
+                  upper, gate, lvt=True, flip=True)
+        y = max(upper.values()) + BUS_PITCH * 1.5
+    block.buses_for({"vreg": y})
+    block.tap(inner_x, row_end, y, "p")
+
+    # Deep n-well and its n-well ring, both at vreg
+    top = y + 1.0 + ring
+    right = row_end + 1.0 + ring
+    rect(block.cell, DNWELL, dnwell_x0, dnwell_y0, right, top)
+    outer = gdstk.rectangle((dnwell_x0 - 0.5, dnwell_y0 - 0.5), (right + 0.5, top + 0.5))
+    inner = gdstk.rectangle((dnwell_x0 + 1.1, dnwell_y0 + 1.1), (right - 1.1, top - 1.1))
+    block.cell.add(*gdstk.boolean(outer, inner, "not", layer=NWELL[0], datatype=NWELL[1]))
+    ring_tap(block.cell, dnwell_x0 + 0.4, dnwell_y0 + 0.4, right - 0.4, top - 0.4)
+    block.buses_for({"vreg": dnwell_y0 + 0.4})
+    block.right = max(block.right, right)
+    block.dnwell = (dnwell_x0, dnwell_y0, right, top)
+    return block.finish()
+
+
+# Top cell
+
+def core():
+    library = gdstk.Library("swaref", unit=1e-6, precision=5e-9)
+    top = gdstk.Cell("swaref_core")
+    library.add(top)
+
+    y = 0.0
+    spans = {}
+    for build in (ptype, sources, ntype, startup, prereg):
+        cell = build()
+        library.add(cell)
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        top.add(gdstk.Reference(cell, (0, y - y0)))
+        gap = 6.0 if build is prereg or cell.name == "swaref_startup" else BLOCK_GAP
+        y += (y1 - y0) + gap
+
+    # Trunks join the blocks' buses; each runs the full height
+    for net, x in TRUNK_X.items():
+        rect(top, MET2, x - TRUNK / 2, -1.0, x + TRUNK / 2, y)
+    for net in PORTS:
+        top.add(gdstk.Label(net, (TRUNK_X[net], y - 1.0), layer=MET2_LABEL[0],
+                            texttype=MET2_LABEL[1]))
+    return library
+
+
+def main():
+    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/swaref_core.gds")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    core().write_gds(output)
+
+
+if __name__ == "__main__":
+    main()
