@@ -33,7 +33,10 @@ test: deps
 trim-table:
 	$(PYTHON) -m swaref.trim --table
 
-layout mc-trim datasheet:
+layout:
+	$(PYTHON) layout/swaref_core.py build/gds/swaref_core.gds
+
+mc-trim datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -30,9 +30,9 @@ BUS_PITCH = 0.68
 TRUNK = 0.3
 TRUNK_PITCH = 0.7
 
-# Global nets run as met2 trunks on the left of every block, one column each
-GLOBAL = ("vdd", "vreg", "vb", "vcore", "kick", "trim0", "trim1", "trim2", "vss")
-PORTS = ("vdd", "vreg", "vb", "vcore", "kick", "trim0", "trim1", "trim2", "vss")
+# Global nets run as met2 trunks on the left of every block, one column each,
+# ordered so that vss lies between the supply side and the quiet nodes
+GLOBAL = ("vdd", "kick", "trim0", "trim1", "trim2", "vreg", "vss", "vb", "vcore")
 TRUNK_X = {net: -TRUNK_PITCH * (len(GLOBAL) - k) for k, net in enumerate(GLOBAL)}
 BLOCK_GAP = 3.0
 
@@ -79,16 +79,18 @@ class Block:
         return {net: y + step * k * BUS_PITCH for k, net in enumerate(nets)}
 
     def mos(self, x, y, w, l, strips, gates, kind, below, above, lvt=False, flip=False,
-            tie_gates=False, dummies=False):
+            tie_gates=False, dummies=None):
         """A row of fingers on one diffusion, S/D contacts run to below, gates to above.
 
         strips holds the net of each source/drain strip, or None for an uncontacted
         one between series devices. With flip the row is mirrored about y.
 
-        Dummies are poly lines on the field just past each end of the diffusion.
-        Fully shorted dummy transistors were tried first, but Magic gives the
-        terminal that it leaves at zero area the whole net's junction area, so the
-        extracted netlist gained a false junction (68 um2 of vss in the vb well).
+        Dummies are poly lines on the field just past each end of the diffusion,
+        tied to the net named by dummies. Fully shorted dummy transistors were
+        tried first, but Magic gives the terminal that it leaves at zero area the
+        whole net's junction area, so the extracted netlist gained a false junction
+        (68 um2 of vss in the vb well). Floating dummies leave nodes with only
+        capacitance, which broke the operating point at gmin = 1e-17.
         """
         cell = self.cell
         sign = -1 if flip else 1
@@ -103,12 +105,9 @@ class Block:
             if k < len(gates):
                 edges.append(edges[-1] + l)
         end = edges[-1]
-        self.right = max(self.right, end)
+        self.right = max(self.right, end + (0.08 + l if dummies else 0))
 
         box(DIFF, x, 0, end, w)
-        if dummies:
-            box(POLY, x - 0.08 - l, -0.13, x - 0.08, w + 0.13)
-            box(POLY, end + 0.08, -0.13, end + 0.08 + l, w + 0.13)
         box(NSDM if kind == "n" else PSDM, x - 0.125, -0.125, end + 0.125, w + 0.125)
         if lvt:
             box(LVTN, x - 0.18, -0.18, end + 0.18, w + 0.18)
@@ -144,6 +143,10 @@ class Block:
             contacted = [(centres[len(centres) // 2], gates[0])]
         else:
             contacted = list(zip(centres, gates))
+        if dummies:
+            for left in (x - 0.08 - l, end + 0.08):
+                box(POLY, left, -0.13, left + l, pad_high)
+                contacted.append((left + l / 2, dummies))
         for centre, net in contacted:
             box(POLY, centre - max(l, 0.27) / 2, pad_low, centre + max(l, 0.27) / 2, pad_high)
             box(LICON, centre - CUT / 2, w + 0.25, centre + CUT / 2, w + 0.42)
@@ -164,6 +167,18 @@ class Block:
         rect(cell, LI, x0 + 0.04, y - CUT / 2, x1 - 0.04, y + CUT / 2)
         cuts_along(cell, MCON, x0 + 0.04, x1 - 0.04, y, 0.36, False, 0.0)
 
+    def column(self, x, y, height, bus_y):
+        """A p tap column beside a row, joined in li to the bus at bus_y below it."""
+        cell = self.cell
+        centre = x + SD / 2
+        rect(cell, TAP, x, y, x + SD, y + height)
+        rect(cell, PSDM, x - 0.125, y - 0.125, x + SD + 0.125, y + height + 0.125)
+        cuts_along(cell, LICON, y, y + height, centre, 0.34, True, 0.12)
+        rect(cell, LI, centre - CUT / 2, bus_y - CUT / 2, centre + CUT / 2, y + height - 0.04)
+        cut(cell, MCON, centre, bus_y)
+        self.right = max(self.right, x + SD)
+        return x + SD
+
     def buses_for(self, rows):
         """Remember the bus rows of a band so that finish() draws them."""
         for net, y in rows.items():
@@ -172,7 +187,10 @@ class Block:
     def finish(self):
         """Draw every bus from its trunk to the right end of the block."""
         cell = self.cell
+        self.spans = {}
         for net, y in self.buses:
+            low, high = self.spans.get(net, (y, y))
+            self.spans[net] = (min(low, y), max(high, y))
             x = TRUNK_X.get(net, self.local_x.get(net))
             rect(cell, MET1, x - 0.16, y - BUS / 2, self.right + 0.3, y + BUS / 2)
             cut(cell, VIA, x, y, 0.15)
@@ -180,7 +198,7 @@ class Block:
         for net, x in self.local_x.items():
             ys = [y for name, y in self.buses if name == net]
             rect(cell, MET2, x - TRUNK / 2, min(ys) - 0.25, x + TRUNK / 2, max(ys) + 0.25)
-        return self.cell
+        return self
 
 
 def ring_tap(cell, x0, y0, x1, y1):
@@ -262,7 +280,7 @@ def ptype():
     gates = [unit_gate[u] for u in order]
     x = block.start + 1.0
     load_end = block.mos(x, load_y, unit_w, unit_l, strips, gates, "p",
-                         load_below, load_above, dummies=True)
+                         load_below, load_above, dummies="vss")
     block.tap(x, load_end, load_above["vb"], "n")
     well(block.cell, NWELL, x, load_y, load_end, load_above["vb"] + 0.145, 0.2)
     return block.finish()
@@ -293,11 +311,11 @@ def sources():
     below = block.band(("vreg", "vb", "vcore"), y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = block.band(("vb", "vcore"), row_y + finger_w + 1.0)
+    above = block.band(("vss", "vb", "vcore"), row_y + finger_w + 1.0)
     block.buses_for(above)
     x = block.start + 1.0
     end = block.mos(x, row_y, finger_w, finger_l, strips, gates, "n", below, above,
-                    lvt=True, dummies=True)
+                    lvt=True, dummies="vss")
     block.tap(x, end, y, "p")
     return block.finish()
 
@@ -367,9 +385,9 @@ def startup():
 
 
 def prereg():
-    finger_w, finger_l = 10, 0.5
-    upper_fingers, lower_fingers = 360, 120
-    per_row = 60
+    finger_w, finger_l = 100, 0.5
+    upper_fingers, lower_fingers = 36, 12
+    per_group = 24
     stack_w, stack_l, stack = 0.42, 0.18, 20
 
     block = Block("swaref_prereg", local=("m1mid",))
@@ -388,38 +406,32 @@ def prereg():
                     tie_gates=True)
     block.tap(x, end, y, "p")
 
-    # M1 in its deep n-well, rows in pairs sharing a gate bus
-    rows = [("vdd", "m1mid")] * (upper_fingers // per_row) + [("m1mid", "vreg")] * (lower_fingers // per_row)
+    # M1 in its deep n-well: one row of long fingers in groups, with a p tap
+    # column at vreg on each side of every group. Narrow fingers were tried first,
+    # but 480 of them at the kit's default nrd and nrs left the operating point at
+    # 0 C unsolvable, so the fingers are long and the taps (LU.2.1, 15 um) stand
+    # beside them rather than above and below.
     ring = 1.5
     dnwell_y0 = above["vreg"] + 6.0
     dnwell_x0 = x
-    y = dnwell_y0 + ring + 1.0
-    row_end = x
-    inner_x = x + ring + 1.0
-    for pair in range(0, len(rows), 2):
-        block.buses_for({"vreg": y})
-        tap_y = y
-        first = rows[pair]
-        low_nets = list(dict.fromkeys(first))
-        below = block.band(low_nets, y + BUS_PITCH * 1.5)
-        block.buses_for(below)
-        row_y = max(below.values()) + 0.9
-        gate = {"vreg": row_y + finger_w + 1.0}
-        block.buses_for(gate)
-        strips = [first[k % 2] for k in range(per_row + 1)]
-        row_end = block.mos(inner_x, row_y, finger_w, finger_l, strips, ["vreg"] * per_row, "n",
-                            below, gate, lvt=True)
-        block.tap(inner_x, row_end, tap_y, "p")
-        second = rows[pair + 1]
-        upper_y = gate["vreg"] + 1.0 + finger_w
-        upper = block.band(list(dict.fromkeys(second)), upper_y + 0.9)
-        block.buses_for(upper)
-        strips = [second[k % 2] for k in range(per_row + 1)]
-        block.mos(inner_x, upper_y, finger_w, finger_l, strips, ["vreg"] * per_row, "n",
-                  upper, gate, lvt=True, flip=True)
-        y = max(upper.values()) + BUS_PITCH * 1.5
-    block.buses_for({"vreg": y})
-    block.tap(inner_x, row_end, y, "p")
+    ring_y = dnwell_y0 + 0.4
+    below = block.band(("vreg", "vdd", "m1mid"), ring_y + BUS_PITCH * 2)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    gate = {"vreg": row_y + finger_w + 1.0}
+    block.buses_for(gate)
+    groups = []
+    for fingers, nets in ((upper_fingers, ("vdd", "m1mid")), (lower_fingers, ("vreg", "m1mid"))):
+        count = math.ceil(fingers / per_group)
+        groups += [(fingers // count, nets)] * count
+    x = dnwell_x0 + ring + 1.0
+    for fingers, nets in groups:
+        x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
+        strips = [nets[k % 2] for k in range(fingers + 1)]
+        x = block.mos(x, row_y, finger_w, finger_l, strips, ["vreg"] * fingers, "n", below, gate,
+                      lvt=True) + 0.3
+    row_end = block.column(x, row_y, finger_w, below["vreg"])
+    y = gate["vreg"]
 
     # Deep n-well and its n-well ring, both at vreg
     top = y + 1.0 + ring
@@ -428,8 +440,8 @@ def prereg():
     outer = gdstk.rectangle((dnwell_x0 - 0.5, dnwell_y0 - 0.5), (right + 0.5, top + 0.5))
     inner = gdstk.rectangle((dnwell_x0 + 1.1, dnwell_y0 + 1.1), (right - 1.1, top - 1.1))
     block.cell.add(*gdstk.boolean(outer, inner, "not", layer=NWELL[0], datatype=NWELL[1]))
-    ring_tap(block.cell, dnwell_x0 + 0.4, dnwell_y0 + 0.4, right - 0.4, top - 0.4)
-    block.buses_for({"vreg": dnwell_y0 + 0.4})
+    ring_tap(block.cell, dnwell_x0 + 0.4, ring_y, right - 0.4, top - 0.4)
+    block.buses_for({"vreg": ring_y})
     block.right = max(block.right, right)
     block.dnwell = (dnwell_x0, dnwell_y0, right, top)
     return block.finish()
@@ -442,22 +454,25 @@ def core():
     top = gdstk.Cell("swaref_core")
     library.add(top)
 
+    # Blocks stacked from the trim inputs up to the pre-regulator
     y = 0.0
     spans = {}
     for build in (ptype, sources, ntype, startup, prereg):
-        cell = build()
-        library.add(cell)
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        top.add(gdstk.Reference(cell, (0, y - y0)))
-        gap = 6.0 if build is prereg or cell.name == "swaref_startup" else BLOCK_GAP
-        y += (y1 - y0) + gap
+        block = build()
+        library.add(block.cell)
+        (_, low), (_, high) = block.cell.bounding_box()
+        top.add(gdstk.Reference(block.cell, (0, y - low)))
+        for net, (first, last) in block.spans.items():
+            if net in TRUNK_X:
+                bottom, upper = spans.get(net, (math.inf, -math.inf))
+                spans[net] = (min(bottom, first + y - low), max(upper, last + y - low))
+        y += high - low + BLOCK_GAP
 
-    # Trunks join the blocks' buses; each runs the full height
-    for net, x in TRUNK_X.items():
-        rect(top, MET2, x - TRUNK / 2, -1.0, x + TRUNK / 2, y)
-    for net in PORTS:
-        top.add(gdstk.Label(net, (TRUNK_X[net], y - 1.0), layer=MET2_LABEL[0],
-                            texttype=MET2_LABEL[1]))
+    # Trunks between the blocks, each from its lowest bus to its highest
+    for net, (bottom, upper) in spans.items():
+        x = TRUNK_X[net]
+        rect(top, MET2, x - TRUNK / 2, bottom - 0.25, x + TRUNK / 2, upper + 0.25)
+        top.add(gdstk.Label(net, (x, bottom), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
     return library
 
 
