@@ -74,9 +74,9 @@ class Block:
         self.start = 0.8 + TRUNK_PITCH * len(local) + 1.0
         self.right = self.start
 
-    def band(self, nets, y, step=1):
-        """Bus rows for nets starting at y and going up (step 1) or down (step -1)."""
-        return {net: y + step * k * BUS_PITCH for k, net in enumerate(nets)}
+    def band(self, nets, y):
+        """Bus rows for nets, from y upwards."""
+        return {net: y + k * BUS_PITCH for k, net in enumerate(nets)}
 
     def mos(self, x, y, w, l, strips, gates, kind, below, above, lvt=False, flip=False,
             tie_gates=False, dummies=None):
@@ -91,6 +91,9 @@ class Block:
         whole net's junction area, so the extracted netlist gained a false junction
         (68 um2 of vss in the vb well). Floating dummies leave nodes with only
         capacitance, which broke the operating point at gmin = 1e-17.
+
+        Strips are shared between neighbouring fingers, so each finger gets half
+        the junction area and perimeter of the netlists' one-device diffusion.
         """
         cell = self.cell
         sign = -1 if flip else 1
@@ -116,17 +119,12 @@ class Block:
         for k, net in enumerate(strips):
             if not net:
                 continue
-            left = edges[2 * k]
-            centre = left + SD / 2
-            cuts_along_d = []
-            span = w - 0.16
-            count = max(1, int(math.floor((span - CUT) / 0.34 + 1e-9)) + 1)
-            first = w / 2 - (count - 1) * 0.17
+            centre = edges[2 * k] + SD / 2
+            count = max(1, int(math.floor((w - 0.16 - CUT) / 0.34 + 1e-9)) + 1)
             for j in range(count):
-                cuts_along_d.append(first + j * 0.34)
-                box(LICON, centre - CUT / 2, cuts_along_d[-1] - CUT / 2,
-                    centre + CUT / 2, cuts_along_d[-1] + CUT / 2)
-            top = cuts_along_d[-1] + CUT / 2 + 0.08
+                middle = w / 2 + (j - (count - 1) / 2) * 0.34
+                box(LICON, centre - CUT / 2, middle - CUT / 2, centre + CUT / 2, middle + CUT / 2)
+            top = middle + CUT / 2 + 0.08
             bus_y = below[net]
             box(LI, centre - CUT / 2, top, centre + CUT / 2, sign * (bus_y - y) - CUT / 2)
             cut(cell, MCON, centre, bus_y)
@@ -143,19 +141,58 @@ class Block:
             contacted = [(centres[len(centres) // 2], gates[0])]
         else:
             contacted = list(zip(centres, gates))
-        if dummies:
-            for left in (x - 0.08 - l, end + 0.08):
-                box(POLY, left, -0.13, left + l, pad_high)
-                contacted.append((left + l / 2, dummies))
+        ends = (x - 0.08 - l, end + 0.08) if dummies else ()
+        for left in ends:
+            self.dummy(left, y, w, l, dummies, above, flip)
         for centre, net in contacted:
-            box(POLY, centre - max(l, 0.27) / 2, pad_low, centre + max(l, 0.27) / 2, pad_high)
-            box(LICON, centre - CUT / 2, w + 0.25, centre + CUT / 2, w + 0.42)
-            bus_y = above[net]
-            box(LI, centre - CUT / 2, w + 0.17, centre + CUT / 2, sign * (bus_y - y) + CUT / 2)
-            cut(cell, MCON, centre, bus_y)
-        low = min(c for c, _ in contacted) - 0.235
-        high = max(c for c, _ in contacted) + 0.235
+            self.gate_contact(centre, y, w, l, above[net], flip)
+        low = min([c for c, _ in contacted] + [e + l / 2 for e in ends]) - 0.235
+        high = max([c for c, _ in contacted] + [e + l / 2 for e in ends]) + 0.235
         box(NPC, low, w + 0.15, high, w + 0.52)
+        return end
+
+    def gate_contact(self, centre, y, w, l, bus_y, flip=False):
+        """Poly pad, contact and li from a gate up to its bus."""
+        sign = -1 if flip else 1
+
+        def box(layer, x0, d0, x1, d1):
+            rect(self.cell, layer, x0, y + sign * d0, x1, y + sign * d1)
+
+        box(POLY, centre - max(l, 0.27) / 2, w + 0.17, centre + max(l, 0.27) / 2, w + 0.5)
+        box(LICON, centre - CUT / 2, w + 0.25, centre + CUT / 2, w + 0.42)
+        box(LI, centre - CUT / 2, w + 0.17, centre + CUT / 2, sign * (bus_y - y) + CUT / 2)
+        cut(self.cell, MCON, centre, bus_y)
+        box(NPC, centre - 0.235, w + 0.15, centre + 0.235, w + 0.52)
+
+    def dummy(self, left, y, w, l, net, above, flip=False):
+        """A dummy poly line beside a row, contacted to net."""
+        sign = -1 if flip else 1
+        rect(self.cell, POLY, left, y - sign * 0.13, left + l, y + sign * (w + 0.5))
+        self.gate_contact(left + l / 2, y, w, l, above[net], flip)
+        self.right = max(self.right, left + l)
+
+    def islands(self, x, y, w, l, fingers, kind, below, above, lvt=False, dummies=None):
+        """Fingers side by side, each on its own diffusion with both strips unshared.
+
+        fingers holds (source, drain, gate) nets. The netlists' ad, as, pd and ps
+        are those of one device with a strip of its own on each side; on shared
+        strips the M7 and M9 junctions halve and the box TC at tt went from 34 to
+        64 ppm/C, because the curvature that the trim balances comes from them.
+        """
+        start = x
+        self.dummy(x, y, w, l, dummies, above)
+        x += l + 0.08
+        for k, (source, drain, gate) in enumerate(fingers):
+            strips = [source, drain] if k % 2 == 0 else [drain, source]
+            x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt) + 0.27
+        self.dummy(x - 0.19, y, w, l, dummies, above)
+        end = x - 0.19 + l
+
+        # One implant over the row, because the gaps are narrower than its spacing
+        rect(self.cell, NSDM if kind == "n" else PSDM, start - 0.125, y - 0.125, end + 0.125,
+             y + w + 0.125)
+        if lvt:
+            rect(self.cell, LVTN, start - 0.18, y - 0.18, end + 0.18, y + w + 0.18)
         return end
 
     def tap(self, x0, x1, y, kind):
@@ -287,24 +324,16 @@ def ptype():
 
 
 def sources():
-    """M7 and M9 side by side on one diffusion, drains at vreg between the units."""
+    """M7 and M9 fingers side by side in one row, with M7's spread along it."""
     finger_w, finger_l = 12.5, 0.5
-    m7_units, m9_units = 8, 18
+    m7_fingers, m9_fingers = 16, 36
 
     block = Block("swaref_sources")
-    units = m7_units + m9_units
-    pattern = []
-    placed = 0
-    for k in range(units):
-        want = round((k + 1) * m7_units / units)
-        pattern.append("vb" if want > placed else "vcore")
-        placed = want
-
-    strips = ["vreg"]
-    gates = []
-    for source in pattern:
-        strips += [source, "vreg"]
-        gates += [source, source]
+    # Half the row with M7 spread evenly, mirrored into the other half
+    half, spread = (m7_fingers + m9_fingers) // 2, m7_fingers // 2
+    sources = ["vb" if round((k + 1) * spread / half) > round(k * spread / half) else "vcore"
+               for k in range(half)]
+    fingers = [(net, "vreg", net) for net in sources + sources[::-1]]
 
     y = 0.0
     block.buses_for({"vss": y})
@@ -314,8 +343,8 @@ def sources():
     above = block.band(("vss", "vb", "vcore"), row_y + finger_w + 1.0)
     block.buses_for(above)
     x = block.start + 1.0
-    end = block.mos(x, row_y, finger_w, finger_l, strips, gates, "n", below, above,
-                    lvt=True, dummies="vss")
+    end = block.islands(x, row_y, finger_w, finger_l, fingers, "n", below, above, lvt=True,
+                        dummies="vss")
     block.tap(x, end, y, "p")
     return block.finish()
 
@@ -443,7 +472,7 @@ def prereg():
     ring_tap(block.cell, dnwell_x0 + 0.4, ring_y, right - 0.4, top - 0.4)
     block.buses_for({"vreg": ring_y})
     block.right = max(block.right, right)
-    block.dnwell = (dnwell_x0, dnwell_y0, right, top)
+    block.dnwell = (right - dnwell_x0, top - dnwell_y0)
     return block.finish()
 
 
@@ -459,6 +488,10 @@ def core():
     spans = {}
     for build in (ptype, sources, ntype, startup, prereg):
         block = build()
+        if hasattr(block, "dnwell"):
+            width, height = block.dnwell
+            print(f"deep n-well of {block.cell.name}: {width:.2f} x {height:.2f} um, "
+                  f"area {width * height:.1f} um2, perimeter {2 * (width + height):.1f} um")
         library.add(block.cell)
         (_, low), (_, high) = block.cell.bounding_box()
         top.add(gdstk.Reference(block.cell, (0, y - low)))
