@@ -26,11 +26,11 @@ foreach code 0 1 2 3 4 5 6 7 6 5 4 3 2 1 0
   op
 
   * an unselected gate must sit at vreg, a selected one at vss
-  let off = (1 - $b0) * abs(v(xdut.vreg) - v(xdut.xcore.xptype.gate0))
-  let off = max(off, (1 - $b1) * abs(v(xdut.vreg) - v(xdut.xcore.xptype.gate1)))
-  let off = max(off, (1 - $b2) * abs(v(xdut.vreg) - v(xdut.xcore.xptype.gate2)))
-  let on = max($b0 * v(xdut.xcore.xptype.gate0), $b1 * v(xdut.xcore.xptype.gate1))
-  let on = max(on, $b2 * v(xdut.xcore.xptype.gate2))
+  let off = (1 - $b0) * abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate0))
+  let off = max(off, (1 - $b1) * abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate1)))
+  let off = max(off, (1 - $b2) * abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate2)))
+  let on = max($b0 * v(xdut.xcore.xptype_gate0), $b1 * v(xdut.xcore.xptype_gate1))
+  let on = max(on, $b2 * v(xdut.xcore.xptype_gate2))
   let worst = max($worst, off)
   set worst = "$&worst"
   let off_mv = off * 1000

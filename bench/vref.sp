@@ -15,8 +15,8 @@ let vb_mv = v(xdut.vb) * 1000
 let vreg_mv = v(xdut.vreg) * 1000
 
 * bits 0 and 1 are off, so their unit gates must sit at vreg
-let off0 = v(xdut.vreg) - v(xdut.xcore.xptype.gate0)
-let off1 = v(xdut.vreg) - v(xdut.xcore.xptype.gate1)
+let off0 = v(xdut.vreg) - v(xdut.xcore.xptype_gate0)
+let off1 = v(xdut.vreg) - v(xdut.xcore.xptype_gate1)
 let off_gate_mv = max(abs(off0), abs(off1)) * 1000
 
 echo "vref_mv = $&vref_mv"
