@@ -79,7 +79,7 @@ class Block:
         return {net: y + k * BUS_PITCH for k, net in enumerate(nets)}
 
     def mos(self, x, y, w, l, strips, gates, kind, below, above, lvt=False, flip=False,
-            tie_gates=False, dummies=None):
+            tie_gates=False, dummies=None, tie=False):
         """A row of fingers on one diffusion, S/D contacts run to below, gates to above.
 
         strips holds the net of each source/drain strip, or None for an uncontacted
@@ -94,6 +94,8 @@ class Block:
 
         Strips are shared between neighbouring fingers, so each finger gets half
         the junction area and perimeter of the netlists' one-device diffusion.
+        With tie, a gate on the same net as a strip beside it is joined to that
+        strip in li, so that net needs no gate bus.
         """
         cell = self.cell
         sign = -1 if flip else 1
@@ -115,6 +117,14 @@ class Block:
         if lvt:
             box(LVTN, x - 0.18, -0.18, end + 0.18, w + 0.18)
 
+        # Gates tied to a strip beside them
+        tied = {}
+        for k, net in enumerate(gates):
+            if tie and net == strips[k]:
+                tied[k] = k
+            elif tie and net == strips[k + 1]:
+                tied[k] = k + 1
+
         # Source and drain contacts, each down to its bus
         for k, net in enumerate(strips):
             if not net:
@@ -124,7 +134,7 @@ class Block:
             for j in range(count):
                 middle = w / 2 + (j - (count - 1) / 2) * 0.34
                 box(LICON, centre - CUT / 2, middle - CUT / 2, centre + CUT / 2, middle + CUT / 2)
-            top = middle + CUT / 2 + 0.08
+            top = w + 0.5 if k in tied.values() else middle + CUT / 2 + 0.08
             bus_y = below[net]
             box(LI, centre - CUT / 2, top, centre + CUT / 2, sign * (bus_y - y) - CUT / 2)
             cut(cell, MCON, centre, bus_y)
@@ -140,29 +150,42 @@ class Block:
             box(POLY, edges[1], pad_low, edges[-2], pad_high)
             contacted = [(centres[len(centres) // 2], gates[0])]
         else:
-            contacted = list(zip(centres, gates))
+            contacted = [(centre, net) for k, (centre, net) in enumerate(zip(centres, gates))
+                         if k not in tied]
+        for k, side in tied.items():
+            strip_x = edges[2 * side] + SD / 2
+            inward = 0.135 if side == k else -0.135
+            edge = edges[2 * k + 1] if side == k else edges[2 * k + 2]
+            self.gate_contact(edge + inward, y, w, l, None, flip, strip_x)
+            contacted.append((edge + inward, None))
         ends = (x - 0.08 - l, end + 0.08) if dummies else ()
         for left in ends:
             self.dummy(left, y, w, l, dummies, above, flip)
         for centre, net in contacted:
-            self.gate_contact(centre, y, w, l, above[net], flip)
+            if net:
+                self.gate_contact(centre, y, w, l, above[net], flip)
         low = min([c for c, _ in contacted] + [e + l / 2 for e in ends]) - 0.235
         high = max([c for c, _ in contacted] + [e + l / 2 for e in ends]) + 0.235
         box(NPC, low, w + 0.15, high, w + 0.52)
         return end
 
-    def gate_contact(self, centre, y, w, l, bus_y, flip=False):
-        """Poly pad, contact and li from a gate up to its bus."""
+    def gate_contact(self, centre, y, w, l, bus_y, flip=False, strip_x=None):
+        """Poly pad and contact on a gate, in li up to its bus or across to a strip."""
         sign = -1 if flip else 1
 
         def box(layer, x0, d0, x1, d1):
             rect(self.cell, layer, x0, y + sign * d0, x1, y + sign * d1)
 
-        box(POLY, centre - max(l, 0.27) / 2, w + 0.17, centre + max(l, 0.27) / 2, w + 0.5)
+        pad = 0.27 if strip_x is not None else max(l, 0.27)
+        box(POLY, centre - pad / 2, w + 0.17, centre + pad / 2, w + 0.5)
         box(LICON, centre - CUT / 2, w + 0.25, centre + CUT / 2, w + 0.42)
+        box(NPC, centre - 0.235, w + 0.15, centre + 0.235, w + 0.52)
+        if strip_x is not None:
+            box(LI, min(centre, strip_x) - CUT / 2, w + 0.17, max(centre, strip_x) + CUT / 2,
+                w + 0.5)
+            return
         box(LI, centre - CUT / 2, w + 0.17, centre + CUT / 2, sign * (bus_y - y) + CUT / 2)
         cut(self.cell, MCON, centre, bus_y)
-        box(NPC, centre - 0.235, w + 0.15, centre + 0.235, w + 0.52)
 
     def dummy(self, left, y, w, l, net, above, flip=False):
         """A dummy poly line beside a row, contacted to net."""
@@ -171,7 +194,8 @@ class Block:
         self.gate_contact(left + l / 2, y, w, l, above[net], flip)
         self.right = max(self.right, left + l)
 
-    def islands(self, x, y, w, l, fingers, kind, below, above, lvt=False, dummies=None):
+    def islands(self, x, y, w, l, fingers, kind, below, above, lvt=False, dummies=None,
+                tie=False):
         """Fingers side by side, each on its own diffusion with both strips unshared.
 
         fingers holds (source, drain, gate) nets. The netlists' ad, as, pd and ps
@@ -184,7 +208,7 @@ class Block:
         x += l + 0.08
         for k, (source, drain, gate) in enumerate(fingers):
             strips = [source, drain] if k % 2 == 0 else [drain, source]
-            x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt) + 0.27
+            x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt, tie=tie) + 0.27
         self.dummy(x - 0.19, y, w, l, dummies, above)
         end = x - 0.19 + l
 
@@ -340,11 +364,11 @@ def sources():
     below = block.band(("vreg", "vb", "vcore"), y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = block.band(("vss", "vb", "vcore"), row_y + finger_w + 1.0)
+    above = {"vss": row_y + finger_w + 1.0}
     block.buses_for(above)
     x = block.start + 1.0
     end = block.islands(x, row_y, finger_w, finger_l, fingers, "n", below, above, lvt=True,
-                        dummies="vss")
+                        dummies="vss", tie=True)
     block.tap(x, end, y, "p")
     return block.finish()
 
@@ -353,6 +377,7 @@ def ntype():
     diode_w, diode_l = 0.42, 16
     per_row = 5
 
+    # Two rows of M6 diodes, gates tied to their drains, the second row mirrored
     block = Block("swaref_ntype")
     strips = ["vss" if k % 2 == 0 else "vb" for k in range(per_row + 1)]
     y = 0.0
@@ -360,16 +385,13 @@ def ntype():
     below = block.band(("vss", "vb"), y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    gate_y = row_y + diode_w + 1.0
-    above = {"vb": gate_y}
-    block.buses_for(above)
     end = block.mos(block.start, row_y, diode_w, diode_l, strips, ["vb"] * per_row, "n",
-                    below, above)
-    upper_y = gate_y + 1.0 + diode_w
+                    below, {}, tie=True)
+    upper_y = row_y + 2 * diode_w + 1.4
     upper = block.band(("vb", "vss"), upper_y + 0.9)
     block.buses_for(upper)
     block.mos(block.start, upper_y, diode_w, diode_l, strips, ["vb"] * per_row, "n",
-              upper, above, flip=True)
+              upper, {}, flip=True, tie=True)
     tap_y = upper["vss"] + BUS_PITCH * 1.5
     block.buses_for({"vss": tap_y})
     block.tap(block.start, end, y, "p")
