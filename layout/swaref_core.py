@@ -79,7 +79,7 @@ class Block:
         return {net: y + k * BUS_PITCH for k, net in enumerate(nets)}
 
     def mos(self, x, y, w, l, strips, gates, kind, below, above, lvt=False, flip=False,
-            tie_gates=False, dummies=None, tie=False):
+            tie_gates=False, dummies=None, tie=False, reach=None):
         """A row of fingers on one diffusion, S/D contacts run to below, gates to above.
 
         strips holds the net of each source/drain strip, or None for an uncontacted
@@ -95,7 +95,11 @@ class Block:
         Strips are shared between neighbouring fingers, so each finger gets half
         the junction area and perimeter of the netlists' one-device diffusion.
         With tie, a gate on the same net as a strip beside it is joined to that
-        strip in li, so that net needs no gate bus.
+        strip in li, so that net needs no gate bus. With reach as well, a tied
+        strip is contacted only within reach of the top and runs up to its bus,
+        the others only within reach of the bottom, so that the li of source and
+        drain do not run side by side along the finger (30 fF from vreg to vcore
+        in M7 and M9 otherwise).
         """
         cell = self.cell
         sign = -1 if flip else 1
@@ -125,18 +129,27 @@ class Block:
             elif tie and net == strips[k + 1]:
                 tied[k] = k + 1
 
-        # Source and drain contacts, each down to its bus
+        # Source and drain contacts, each to its bus
         for k, net in enumerate(strips):
             if not net:
                 continue
             centre = edges[2 * k] + SD / 2
-            count = max(1, int(math.floor((w - 0.16 - CUT) / 0.34 + 1e-9)) + 1)
-            for j in range(count):
-                middle = w / 2 + (j - (count - 1) / 2) * 0.34
+            upward = reach is not None and k in tied.values()
+            low, high = 0.0, w
+            if reach is not None:
+                low, high = (w - reach, w) if upward else (0.0, reach)
+            count = max(1, int(math.floor((high - low - 0.16 - CUT) / 0.34 + 1e-9)) + 1)
+            middles = [(low + high) / 2 + (j - (count - 1) / 2) * 0.34 for j in range(count)]
+            for middle in middles:
                 box(LICON, centre - CUT / 2, middle - CUT / 2, centre + CUT / 2, middle + CUT / 2)
-            top = w + 0.5 if k in tied.values() else middle + CUT / 2 + 0.08
-            bus_y = below[net]
-            box(LI, centre - CUT / 2, top, centre + CUT / 2, sign * (bus_y - y) - CUT / 2)
+            if upward:
+                bus_y = above[net]
+                box(LI, centre - CUT / 2, middles[0] - CUT / 2 - 0.08, centre + CUT / 2,
+                    sign * (bus_y - y) + CUT / 2)
+            else:
+                top = w + 0.5 if k in tied.values() else middles[-1] + CUT / 2 + 0.08
+                bus_y = below[net]
+                box(LI, centre - CUT / 2, top, centre + CUT / 2, sign * (bus_y - y) - CUT / 2)
             cut(cell, MCON, centre, bus_y)
 
         # Gates, with a contacted pad above the diffusion
@@ -195,7 +208,7 @@ class Block:
         self.right = max(self.right, left + l)
 
     def islands(self, x, y, w, l, fingers, kind, below, above, lvt=False, dummies=None,
-                tie=False):
+                tie=False, reach=None):
         """Fingers side by side, each on its own diffusion with both strips unshared.
 
         fingers holds (source, drain, gate) nets. The netlists' ad, as, pd and ps
@@ -208,7 +221,8 @@ class Block:
         x += l + 0.08
         for k, (source, drain, gate) in enumerate(fingers):
             strips = [source, drain] if k % 2 == 0 else [drain, source]
-            x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt, tie=tie) + 0.27
+            x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt, tie=tie,
+                         reach=reach) + 0.27
         self.dummy(x - 0.19, y, w, l, dummies, above)
         end = x - 0.19 + l
 
@@ -361,14 +375,14 @@ def sources():
 
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vreg", "vb", "vcore"), y + BUS_PITCH * 1.5)
+    below = {"vreg": y + BUS_PITCH * 1.5}
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = {"vss": row_y + finger_w + 1.0}
+    above = block.band(("vss", "vb", "vcore"), row_y + finger_w + 1.0)
     block.buses_for(above)
     x = block.start + 1.0
     end = block.islands(x, row_y, finger_w, finger_l, fingers, "n", below, above, lvt=True,
-                        dummies="vss", tie=True)
+                        dummies="vss", tie=True, reach=1.5)
     block.tap(x, end, y, "p")
     return block.finish()
 
