@@ -98,8 +98,8 @@ class Block:
         strip in li, so that net needs no gate bus. With reach as well, a tied
         strip is contacted only within reach of the top and runs up to its bus,
         the others only within reach of the bottom, so that the li of source and
-        drain do not run side by side along the finger (30 fF from vreg to vcore
-        in M7 and M9 otherwise).
+        drain do not run side by side along the finger. In M7 and M9 that cut the
+        extracted wiring capacitance from vreg to vcore from 30 fF to 3.5 fF.
         """
         cell = self.cell
         sign = -1 if flip else 1
@@ -212,9 +212,10 @@ class Block:
         """Fingers side by side, each on its own diffusion with both strips unshared.
 
         fingers holds (source, drain, gate) nets. The netlists' ad, as, pd and ps
-        are those of one device with a strip of its own on each side; on shared
-        strips the M7 and M9 junctions halve and the box TC at tt went from 34 to
-        64 ppm/C, because the curvature that the trim balances comes from them.
+        are those of one device with a strip of its own on each side. Shared strips
+        halve the M7 and M9 junctions, and the curvature that the trim balances
+        comes from them: the trim_tc run at tt on the extracted core gave 64 ppm/C
+        with shared strips and 36 ppm/C with islands.
         """
         start = x
         self.dummy(x, y, w, l, dummies, above)
