@@ -73,6 +73,7 @@ class Block:
         self.local_x = {net: 0.8 + TRUNK_PITCH * k for k, net in enumerate(local)}
         self.start = 0.8 + TRUNK_PITCH * len(local) + 1.0
         self.right = self.start
+        self.deep_wells = []
 
     def band(self, nets, y):
         """Bus rows for nets, from y upwards."""
@@ -215,17 +216,26 @@ class Block:
         are those of one device with a strip of its own on each side. Shared strips
         halve the M7 and M9 junctions, and the curvature that the trim balances
         comes from them: the trim_tc run at tt on the extracted core gave 64 ppm/C
-        with shared strips and 36 ppm/C with islands.
+        with shared strips and 36 ppm/C with islands. Every other device on vb or
+        vcore sits on islands too, so that no junction on those nets is halved.
         """
         start = x
-        self.dummy(x, y, w, l, dummies, above)
-        x += l + 0.08
+        if dummies:
+            self.dummy(x, y, w, l, dummies, above)
+            x += l + 0.08
         for k, (source, drain, gate) in enumerate(fingers):
             strips = [source, drain] if k % 2 == 0 else [drain, source]
             x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt, tie=tie,
                          reach=reach) + 0.27
-        self.dummy(x - 0.19, y, w, l, dummies, above)
-        end = x - 0.19 + l
+        end = x - 0.27
+        if dummies:
+            self.dummy(x - 0.19, y, w, l, dummies, above)
+            end = x - 0.19 + l
+
+            # A dummy's pad can sit closer than npc.2 to its neighbour's, so one
+            # NPC strip covers every pad of the row
+            rect(self.cell, NPC, start + l / 2 - 0.235, y + w + 0.15, end - l / 2 + 0.235,
+                 y + w + 0.52)
 
         # One implant over the row, because the gaps are narrower than its spacing
         rect(self.cell, NSDM if kind == "n" else PSDM, start - 0.125, y - 0.125, end + 0.125,
@@ -299,6 +309,18 @@ def well(cell, layer, x0, y0, x1, y1, margin):
     rect(cell, layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
+def deep_well(block, x0, y0, x1, y1, net):
+    """A deep n-well with its n-well ring and ring tap, all on net, bus along the bottom."""
+    rect(block.cell, DNWELL, x0, y0, x1, y1)
+    outer = gdstk.rectangle((x0 - 0.5, y0 - 0.5), (x1 + 0.5, y1 + 0.5))
+    inner = gdstk.rectangle((x0 + 1.1, y0 + 1.1), (x1 - 1.1, y1 - 1.1))
+    block.cell.add(*gdstk.boolean(outer, inner, "not", layer=NWELL[0], datatype=NWELL[1]))
+    ring_tap(block.cell, x0 + 0.4, y0 + 0.4, x1 - 0.4, y1 - 0.4)
+    block.buses_for({net: y0 + 0.4})
+    block.right = max(block.right, x1)
+    block.deep_wells.append((net, x1 - x0, y1 - y0))
+
+
 # Blocks
 
 def ptype():
@@ -352,11 +374,10 @@ def ptype():
     load_above = block.band(("vss", "gate0", "gate1", "gate2", "vb"),
                             load_y + unit_w + 1.0)
     block.buses_for(load_above)
-    strips = ["vcore" if k % 2 == 0 else "vss" for k in range(len(order) + 1)]
-    gates = [unit_gate[u] for u in order]
+    units = [("vcore", "vss", unit_gate[u]) for u in order]
     x = block.start + 1.0
-    load_end = block.mos(x, load_y, unit_w, unit_l, strips, gates, "p",
-                         load_below, load_above, dummies="vss")
+    load_end = block.islands(x, load_y, unit_w, unit_l, units, "p", load_below, load_above,
+                             dummies="vss")
     block.tap(x, load_end, load_above["vb"], "n")
     well(block.cell, NWELL, x, load_y, load_end, load_above["vb"] + 0.145, 0.2)
     return block.finish()
@@ -365,7 +386,7 @@ def ptype():
 def sources():
     """M7 and M9 fingers side by side in one row, with M7's spread along it."""
     finger_w, finger_l = 12.5, 0.5
-    m7_fingers, m9_fingers = 16, 36
+    m7_fingers, m9_fingers = 32, 36
 
     block = Block("swaref_sources")
     # Half the row with M7 spread evenly, mirrored into the other half
@@ -390,126 +411,159 @@ def sources():
 
 def ntype():
     diode_w, diode_l = 0.42, 16
-    per_row = 5
+    rows, per_row = 4, 5
 
-    # Two rows of M6 diodes, gates tied to their drains, the second row mirrored
+    # M6 diodes on islands, gates tied to their drains in li
     block = Block("swaref_ntype")
-    strips = ["vss" if k % 2 == 0 else "vb" for k in range(per_row + 1)]
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "vb"), y + BUS_PITCH * 1.5)
-    block.buses_for(below)
-    row_y = max(below.values()) + 0.9
-    end = block.mos(block.start, row_y, diode_w, diode_l, strips, ["vb"] * per_row, "n",
-                    below, {}, tie=True)
-    upper_y = row_y + 2 * diode_w + 1.4
-    upper = block.band(("vb", "vss"), upper_y + 0.9)
-    block.buses_for(upper)
-    block.mos(block.start, upper_y, diode_w, diode_l, strips, ["vb"] * per_row, "n",
-              upper, {}, flip=True, tie=True)
-    tap_y = upper["vss"] + BUS_PITCH * 1.5
+    diodes = [("vss", "vb", "vb")] * per_row
+    for row in range(rows):
+        below = block.band(("vss", "vb"), y + BUS_PITCH * 1.5)
+        block.buses_for(below)
+        row_y = max(below.values()) + 0.9
+        end = block.islands(block.start, row_y, diode_w, diode_l, diodes, "n", below, {},
+                            tie=True)
+        y = row_y + diode_w + 0.5
+    tap_y = y + BUS_PITCH * 1.5
     block.buses_for({"vss": tap_y})
-    block.tap(block.start, end, y, "p")
+    block.tap(block.start, end, 0.0, "p")
     block.tap(block.start, end, tap_y, "p")
     return block.finish()
 
 
 def startup():
-    cap_w, cap_l = 4, 4
-    leak_w, leak_l = 0.42, 2
+    cap_w, cap_l = 8, 8
+    small_w = 0.42
+    hold_w, hold_l = 2, 2
     kick_w, kick_l = 1, 0.5
     lift_w, lift_l = 2, 0.5
 
-    block = Block("swaref_startup")
+    block = Block("swaref_startup", local=("hold",))
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "kick", "vdd", "vreg", "vb", "vcore"), y + BUS_PITCH * 1.5)
+    below = block.band(("vss", "kick", "hold", "vdd", "vreg", "vb", "vcore"),
+                       y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = block.band(("kick", "vb"), row_y + lift_w + 1.0)
+    above = block.band(("kick", "vb", "hold"), row_y + max(hold_w, lift_w) + 1.0)
     block.buses_for(above)
+
+    # Leaker, latch nMOS, hold capacitor and the kick devices
     x = block.start
-    x = block.mos(x, row_y, leak_w, leak_l, ["kick", "vss"], ["vb"], "n", below, above,
+    x = block.mos(x, row_y, small_w, 2, ["kick", "vss"], ["vb"], "n", below, above,
                   lvt=True) + 1.0
+    x = block.mos(x, row_y, small_w, 1, ["hold", "vss"], ["kick"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, small_w, 0.5, ["kick", "vss"], ["hold"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, hold_w, hold_l, ["vss", "vss"], ["hold"], "n", below, above) + 1.0
     x = block.mos(x, row_y, kick_w, kick_l, ["vdd", "vreg"], ["kick"], "n", below, above) + 1.0
     x = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"], "n",
                   below, above)
     block.tap(block.start, x, y, "p")
 
-    # MOS capacitor in its own well at vdd, gate down to the kick bus
+    # Kick capacitor and the latch pull-up in a well at vdd, gates down to the band
     cap_y = max(above.values()) + 1.0 + cap_w
-    cap_below = {"vdd": cap_y + 0.9}
+    cap_below = block.band(("hold", "vdd"), cap_y + 0.9)
     block.buses_for(cap_below)
-    x = block.start
-    end = block.mos(x, cap_y, cap_w, cap_l, ["vdd", "vdd"], ["kick"], "p", cap_below, above,
+    # The offset keeps the capacitor's gate contact clear of the latch nMOS's one
+    left = block.start + 1.0
+    x = block.mos(left, cap_y, cap_w, cap_l, ["vdd", "vdd"], ["kick"], "p", cap_below, above,
+                  flip=True) + 1.0
+    end = block.mos(x, cap_y, small_w, 1, ["hold", "vdd"], ["kick"], "p", cap_below, above,
                     flip=True)
     ntap_y = cap_below["vdd"] + BUS_PITCH
     block.buses_for({"vdd": ntap_y})
-    block.tap(x, end, ntap_y, "n")
-    well(block.cell, NWELL, x, cap_y - cap_w, end, ntap_y + 0.145, 0.2)
+    block.tap(left, end, ntap_y, "n")
+    well(block.cell, NWELL, left, cap_y - cap_w, end, ntap_y + 0.145, 0.2)
     return block.finish()
 
 
 def prereg():
-    finger_w, finger_l = 100, 0.5
-    upper_fingers, lower_fingers = 36, 12
-    per_group = 24
+    finger_w, finger_l, fingers = 100, 0.5, 14
+    cascode_w, cascode_l = 2, 8
+    source_w, source_l = 5, 0.5
     stack_w, stack_l, stack = 0.42, 0.18, 20
+    cap_w, cap_l, caps = 8, 8, 4
+    small_w, small_l = 0.42, 0.5
+    diode_l = 16
+    ring = 1.5
 
-    block = Block("swaref_prereg", local=("m1mid",))
-    x = block.start
+    block = Block("swaref_prereg", local=("x", "vg", "lift"))
 
-    # M2 stack on the substrate
+    # M2 stack, the inverter's nMOS and the vg capacitors on the substrate
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "vreg"), y + BUS_PITCH * 1.5)
+    below = block.band(("vss", "vreg", "lift"), y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = {"vreg": row_y + stack_w + 1.0}
+    above = block.band(("vreg", "kick", "vg", "lift"), row_y + cap_w + 1.0)
     block.buses_for(above)
     strips = ["vreg"] + [None] * (stack - 1) + ["vss"]
-    end = block.mos(x, row_y, stack_w, stack_l, strips, ["vreg"] * stack, "n", below, above,
-                    tie_gates=True)
-    block.tap(x, end, y, "p")
+    x = block.start
+    x = block.mos(x, row_y, stack_w, stack_l, strips, ["vreg"] * stack, "n", below, above,
+                  tie_gates=True) + 1.0
+    x = block.mos(x, row_y, small_w, small_l, ["lift", "vss"], ["kick"], "n", below,
+                  above) + 1.0
+    for _ in range(caps):
+        x = block.mos(x, row_y, cap_w, cap_l, ["vss", "vss"], ["vg"], "n", below, above) + 1.0
+    block.tap(block.start, x - 1.0, y, "p")
 
-    # M1 in its deep n-well: one row of long fingers in groups, with a p tap
-    # column at vreg on each side of every group. Narrow fingers were tried first,
-    # but 480 of them at the kit's default nrd and nrs left the operating point at
-    # 0 C unsolvable, so the fingers are long and the taps (LU.2.1, 15 um) stand
-    # beside them rather than above and below.
-    ring = 1.5
-    dnwell_y0 = above["vreg"] + 6.0
-    dnwell_x0 = x
+    # Inverter pMOS and pull-up in a well at vdd, the vg diode in a well at vg
+    prow_y = max(above.values()) + 1.0 + small_w
+    pbelow = block.band(("lift", "vg", "vreg", "vdd"), prow_y + 0.9)
+    block.buses_for(pbelow)
+    vdd_tap_y = pbelow["vdd"] + BUS_PITCH
+    vg_tap_y = vdd_tap_y + BUS_PITCH
+    block.buses_for({"vdd": vdd_tap_y, "vg": vg_tap_y})
+    x = block.start
+    x = block.mos(x, prow_y, small_w, small_l, ["lift", "vdd"], ["kick"], "p", pbelow, above,
+                  flip=True) + 1.0
+    end = block.mos(x, prow_y, small_w, small_l, ["vg", "vdd"], ["lift"], "p", pbelow, above,
+                    flip=True)
+    block.tap(block.start, end, vdd_tap_y, "n")
+    well(block.cell, NWELL, block.start, prow_y - small_w, end, vdd_tap_y + 0.145, 0.2)
+    x = end + 2.0
+    end = block.mos(x, prow_y, small_w, diode_l, ["vg", "vreg"], ["vreg"], "p", pbelow, above,
+                    flip=True)
+    block.tap(x, end, vg_tap_y, "n")
+    well(block.cell, NWELL, x, prow_y - small_w, end, vg_tap_y + 0.145, 0.2)
+
+    # M1 and the cascode in a deep n-well at vreg. M1's fingers are long, with a
+    # p tap column at vreg beside them (LU.2.1, 15 um), because 480 narrow
+    # fingers at the kit's default nrd and nrs left the operating point at 0 C
+    # unsolvable.
+    dnwell_y0 = vg_tap_y + 6.5
     ring_y = dnwell_y0 + 0.4
-    below = block.band(("vreg", "vdd", "m1mid"), ring_y + BUS_PITCH * 2)
+    below = block.band(("vreg", "vdd", "x"), ring_y + BUS_PITCH * 2)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    gate = {"vreg": row_y + finger_w + 1.0}
+    gate = block.band(("vreg", "vg"), row_y + finger_w + 1.0)
     block.buses_for(gate)
-    groups = []
-    for fingers, nets in ((upper_fingers, ("vdd", "m1mid")), (lower_fingers, ("vreg", "m1mid"))):
-        count = math.ceil(fingers / per_group)
-        groups += [(fingers // count, nets)] * count
-    x = dnwell_x0 + ring + 1.0
-    for fingers, nets in groups:
-        x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
-        strips = [nets[k % 2] for k in range(fingers + 1)]
-        x = block.mos(x, row_y, finger_w, finger_l, strips, ["vreg"] * fingers, "n", below, gate,
-                      lvt=True) + 0.3
+    x = block.start + ring + 1.0
+    x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
+    strips = ["x" if k % 2 == 0 else "vreg" for k in range(fingers + 1)]
+    x = block.mos(x, row_y, finger_w, finger_l, strips, ["vreg"] * fingers, "n", below, gate,
+                  lvt=True) + 0.3
+    x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
+    x = block.mos(x, row_y, cascode_w, cascode_l, ["vdd", "x"], ["vg"], "n", below, gate,
+                  lvt=True) + 0.3
     row_end = block.column(x, row_y, finger_w, below["vreg"])
-    y = gate["vreg"]
+    top = max(gate.values()) + 1.0 + ring
+    deep_well(block, block.start, dnwell_y0, row_end + 1.0 + ring, top, "vreg")
 
-    # Deep n-well and its n-well ring, both at vreg
-    top = y + 1.0 + ring
-    right = row_end + 1.0 + ring
-    rect(block.cell, DNWELL, dnwell_x0, dnwell_y0, right, top)
-    outer = gdstk.rectangle((dnwell_x0 - 0.5, dnwell_y0 - 0.5), (right + 0.5, top + 0.5))
-    inner = gdstk.rectangle((dnwell_x0 + 1.1, dnwell_y0 + 1.1), (right - 1.1, top - 1.1))
-    block.cell.add(*gdstk.boolean(outer, inner, "not", layer=NWELL[0], datatype=NWELL[1]))
-    ring_tap(block.cell, dnwell_x0 + 0.4, ring_y, right - 0.4, top - 0.4)
-    block.buses_for({"vreg": ring_y})
-    block.right = max(block.right, right)
-    block.dnwell = (right - dnwell_x0, top - dnwell_y0)
+    # The cascode's gate source in a deep n-well of its own, ring and p-well at vg
+    dnwell_y0 = top + 7.0
+    ring_y = dnwell_y0 + 0.4
+    below = block.band(("vg", "vdd"), ring_y + BUS_PITCH * 2)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    x = block.start + ring + 1.0
+    x = block.column(x, row_y, source_w, below["vg"]) + 0.3
+    x = block.mos(x, row_y, source_w, source_l, ["vdd", "vg"], ["vg"], "n", below, {},
+                  lvt=True, tie=True) + 0.3
+    row_end = block.column(x, row_y, source_w, below["vg"])
+    top = row_y + source_w + 0.5 + 1.0 + ring
+    deep_well(block, block.start, dnwell_y0, row_end + 1.0 + ring, top, "vg")
     return block.finish()
 
 
@@ -525,9 +579,8 @@ def core():
     spans = {}
     for build in (ptype, sources, ntype, startup, prereg):
         block = build()
-        if hasattr(block, "dnwell"):
-            width, height = block.dnwell
-            print(f"deep n-well of {block.cell.name}: {width:.2f} x {height:.2f} um, "
+        for net, width, height in block.deep_wells:
+            print(f"deep n-well at {net} in {block.cell.name}: {width:.2f} x {height:.2f} um, "
                   f"area {width * height:.1f} um2, perimeter {2 * (width + height):.1f} um")
         library.add(block.cell)
         (_, low), (_, high) = block.cell.bounding_box()
