@@ -10,9 +10,9 @@ cvref vref vss 20f
 ckick kick vss 10f
 
 * Deep n-well of M1 to the substrate, for its leakage and capacitance
-* LVS of the core cannot match a kit diode, so it is placed here. The area is
-* the drawn estimate: 14 fingers of 100 um at a 0.79 um pitch, the cascode
-* beside them and the p-well tap give about 23 x 103 um, and the n-well ring
-* on the edge brings the deep n-well to about 28 x 108 um.
-xdnw vss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=3020 perim=272
+* LVS of the core cannot match a kit diode, so it is placed here, with the
+* drawn area and perimeter of the deep n-well (27.00 x 108.20 um, make layout).
+* The second deep n-well, under the cascode's gate source, sits on vg inside
+* the core and has no port here, so its diode (82 um2) is not placed.
+xdnw vss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=2921.4 perim=270.4
 .ends swaref
