@@ -76,8 +76,8 @@ class Block:
         self.deep_wells = []
 
     def band(self, nets, y):
-        """Bus rows for nets, from y upwards."""
-        return {net: y + k * BUS_PITCH for k, net in enumerate(nets)}
+        """Bus rows for nets, from y upwards; None leaves a row empty."""
+        return {net: y + k * BUS_PITCH for k, net in enumerate(nets) if net}
 
     def mos(self, x, y, w, l, strips, gates, kind, below, above, lvt=False, flip=False,
             tie_gates=False, dummies=None, tie=False, reach=None):
@@ -271,14 +271,26 @@ class Block:
             self.buses.append((net, y))
 
     def finish(self):
-        """Draw every bus from its trunk to the right end of the block."""
+        """Draw every bus from its trunk to its last contact.
+
+        Buses stop at their last contact rather than at the block's right end,
+        because full-width buses gave VREG 14 fF of wiring to vdd, and VREG's
+        pA currents hold such a coupled step for the whole step window.
+        """
         cell = self.cell
+        last = {}
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) == MCON:
+                (_, low), (high, top) = polygon.bounding_box()
+                row = round((low + top) / 2 / 0.005)
+                last[row] = max(last.get(row, -math.inf), high)
         self.spans = {}
         for net, y in self.buses:
             low, high = self.spans.get(net, (y, y))
             self.spans[net] = (min(low, y), max(high, y))
             x = TRUNK_X.get(net, self.local_x.get(net))
-            rect(cell, MET1, x - 0.16, y - BUS / 2, self.right + 0.3, y + BUS / 2)
+            end = last.get(round(y / 0.005), self.right)
+            rect(cell, MET1, x - 0.16, y - BUS / 2, end + 0.3, y + BUS / 2)
             cut(cell, VIA, x, y, 0.15)
             rect(cell, MET2, x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
         for net, x in self.local_x.items():
@@ -400,7 +412,7 @@ def sources():
     below = {"vreg": y + BUS_PITCH * 1.5}
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = block.band(("vss", "vb", "vcore"), row_y + finger_w + 1.0)
+    above = block.band(("vb", "vss", "vcore"), row_y + finger_w + 1.0)
     block.buses_for(above)
     x = block.start + 1.0
     end = block.islands(x, row_y, finger_w, finger_l, fingers, "n", below, above, lvt=True,
@@ -442,11 +454,11 @@ def startup():
     block = Block("swaref_startup", local=("hold",))
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "kick", "hold", "vdd", "vreg", "vb", "vcore"),
+    below = block.band(("vss", "vreg", "vb", "vcore", "kick", "hold", "vdd"),
                        y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = block.band(("kick", "vb", "hold"), row_y + max(hold_w, lift_w) + 1.0)
+    above = block.band(("vb", "kick", "hold"), row_y + max(hold_w, lift_w) + 1.0)
     block.buses_for(above)
 
     # Leaker, latch nMOS, hold capacitor and the kick devices
@@ -488,15 +500,15 @@ def prereg():
     diode_l = 16
     ring = 1.5
 
-    block = Block("swaref_prereg", local=("x", "vg", "lift"))
+    block = Block("swaref_prereg", local=("lift", "x", "vg"))
 
     # M2 stack, the inverter's nMOS and the vg capacitors on the substrate
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "vreg", "lift"), y + BUS_PITCH * 1.5)
+    below = block.band(("vss", "vreg", None, "lift"), y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = block.band(("vreg", "kick", "vg", "lift"), row_y + cap_w + 1.0)
+    above = block.band(("vg", "vreg", "kick", None, "lift"), row_y + cap_w + 1.0)
     block.buses_for(above)
     strips = ["vreg"] + [None] * (stack - 1) + ["vss"]
     x = block.start
@@ -510,10 +522,10 @@ def prereg():
 
     # Inverter pMOS and pull-up in a well at vdd, the vg diode in a well at vg
     prow_y = max(above.values()) + 1.0 + small_w
-    pbelow = block.band(("lift", "vg", "vreg", "vdd"), prow_y + 0.9)
+    pbelow = block.band(("vreg", "vg", None, "lift", "vdd"), prow_y + 0.9)
     block.buses_for(pbelow)
     vdd_tap_y = pbelow["vdd"] + BUS_PITCH
-    vg_tap_y = vdd_tap_y + BUS_PITCH
+    vg_tap_y = vdd_tap_y + 2 * BUS_PITCH
     block.buses_for({"vdd": vdd_tap_y, "vg": vg_tap_y})
     x = block.start
     x = block.mos(x, prow_y, small_w, small_l, ["lift", "vdd"], ["kick"], "p", pbelow, above,
@@ -534,18 +546,20 @@ def prereg():
     # unsolvable.
     dnwell_y0 = vg_tap_y + 6.5
     ring_y = dnwell_y0 + 0.4
-    below = block.band(("vreg", "vdd", "x"), ring_y + BUS_PITCH * 2)
+    below = block.band(("x", "vreg", None, "vdd"), ring_y + BUS_PITCH * 2)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
     gate = block.band(("vreg", "vg"), row_y + finger_w + 1.0)
     block.buses_for(gate)
+    # The cascode sits first, so that vdd's bus crosses as little of the p-well
+    # at vreg as it can
     x = block.start + ring + 1.0
+    x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
+    x = block.mos(x, row_y, cascode_w, cascode_l, ["vdd", "x"], ["vg"], "n", below, gate,
+                  lvt=True) + 0.3
     x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
     strips = ["x" if k % 2 == 0 else "vreg" for k in range(fingers + 1)]
     x = block.mos(x, row_y, finger_w, finger_l, strips, ["vreg"] * fingers, "n", below, gate,
-                  lvt=True) + 0.3
-    x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
-    x = block.mos(x, row_y, cascode_w, cascode_l, ["vdd", "x"], ["vg"], "n", below, gate,
                   lvt=True) + 0.3
     row_end = block.column(x, row_y, finger_w, below["vreg"])
     top = max(gate.values()) + 1.0 + ring
@@ -554,7 +568,7 @@ def prereg():
     # The cascode's gate source in a deep n-well of its own, ring and p-well at vg
     dnwell_y0 = top + 7.0
     ring_y = dnwell_y0 + 0.4
-    below = block.band(("vg", "vdd"), ring_y + BUS_PITCH * 2)
+    below = block.band(("vg", None, "vdd"), ring_y + BUS_PITCH * 2)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
     x = block.start + ring + 1.0
