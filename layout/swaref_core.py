@@ -30,10 +30,14 @@ BUS_PITCH = 0.68
 TRUNK = 0.3
 TRUNK_PITCH = 0.7
 
-# Global nets run as met2 trunks on the left of every block, one column each,
-# ordered so that vss lies between the supply side and the quiet nodes
-GLOBAL = ("vdd", "kick", "trim0", "trim1", "trim2", "vreg", "vss", "vb", "vcore")
+# Global nets run as met2 trunks on the left of every block, one column each.
+# Magic couples parallel met2 up to about 9 um apart, and 270 um of vdd trunk
+# 5.6 um from vreg's gave 1.1 fF, which a supply step puts on VREG for good.
+# vreg's trunk therefore sits farthest from vdd's, and vdd's stands apart.
+GLOBAL = ("vdd", "kick", "trim0", "trim1", "trim2", "vss", "vb", "vcore", "vreg")
+SUPPLY_GAP = 4.0
 TRUNK_X = {net: -TRUNK_PITCH * (len(GLOBAL) - k) for k, net in enumerate(GLOBAL)}
+TRUNK_X["vdd"] -= SUPPLY_GAP
 BLOCK_GAP = 3.0
 
 
@@ -520,25 +524,34 @@ def prereg():
         x = block.mos(x, row_y, cap_w, cap_l, ["vss", "vss"], ["vg"], "n", below, above) + 1.0
     block.tap(block.start, x - 1.0, y, "p")
 
-    # Inverter pMOS and pull-up in a well at vdd, the vg diode in a well at vg
+    # Pull-up and inverter pMOS in a well at vdd, the pull-up first so that
+    # vg's bus barely enters the well
     prow_y = max(above.values()) + 1.0 + small_w
-    pbelow = block.band(("vreg", "vg", None, "lift", "vdd"), prow_y + 0.9)
+    pbelow = block.band(("vg", None, "lift", "vdd"), prow_y + 0.9)
     block.buses_for(pbelow)
     vdd_tap_y = pbelow["vdd"] + BUS_PITCH
-    vg_tap_y = vdd_tap_y + 2 * BUS_PITCH
-    block.buses_for({"vdd": vdd_tap_y, "vg": vg_tap_y})
+    block.buses_for({"vdd": vdd_tap_y})
     x = block.start
-    x = block.mos(x, prow_y, small_w, small_l, ["lift", "vdd"], ["kick"], "p", pbelow, above,
+    x = block.mos(x, prow_y, small_w, small_l, ["vg", "vdd"], ["lift"], "p", pbelow, above,
                   flip=True) + 1.0
-    end = block.mos(x, prow_y, small_w, small_l, ["vg", "vdd"], ["lift"], "p", pbelow, above,
+    end = block.mos(x, prow_y, small_w, small_l, ["vdd", "lift"], ["kick"], "p", pbelow, above,
                     flip=True)
     block.tap(block.start, end, vdd_tap_y, "n")
     well(block.cell, NWELL, block.start, prow_y - small_w, end, vdd_tap_y + 0.145, 0.2)
-    x = end + 2.0
-    end = block.mos(x, prow_y, small_w, diode_l, ["vg", "vreg"], ["vreg"], "p", pbelow, above,
-                    flip=True)
-    block.tap(x, end, vg_tap_y, "n")
-    well(block.cell, NWELL, x, prow_y - small_w, end, vg_tap_y + 0.145, 0.2)
+
+    # The vg diode in a well at vg, a row of its own so that no vreg or vg bus
+    # runs over the well at vdd
+    diode_gate = {"vreg": vdd_tap_y + 2.0}
+    block.buses_for(diode_gate)
+    drow_y = diode_gate["vreg"] + 1.0 + small_w
+    dbelow = block.band(("vreg", "vg"), drow_y + 0.9)
+    block.buses_for(dbelow)
+    vg_tap_y = dbelow["vg"] + BUS_PITCH
+    block.buses_for({"vg": vg_tap_y})
+    end = block.mos(block.start, drow_y, small_w, diode_l, ["vg", "vreg"], ["vreg"], "p", dbelow,
+                    diode_gate, flip=True)
+    block.tap(block.start, end, vg_tap_y, "n")
+    well(block.cell, NWELL, block.start, drow_y - small_w, end, vg_tap_y + 0.145, 0.2)
 
     # M1 and the cascode in a deep n-well at vreg. M1's fingers are long, with a
     # p tap column at vreg beside them (LU.2.1, 15 um), because 480 narrow
