@@ -163,7 +163,8 @@ class Block:
         for k in range(len(gates)):
             left, right = edges[2 * k + 1], edges[2 * k + 2]
             centres.append((left + right) / 2)
-            box(POLY, left, -0.13, right, pad_high if not tie_gates else pad_low + 0.01)
+            top = pad_low + 0.01 if tie_gates else w + 0.13 if k in tied else pad_high
+            box(POLY, left, -0.13, right, top)
         if tie_gates:
             box(POLY, edges[1], pad_low, edges[-2], pad_high)
             contacted = [(centres[len(centres) // 2], gates[0])]
@@ -195,7 +196,8 @@ class Block:
             rect(self.cell, layer, x0, y + sign * d0, x1, y + sign * d1)
 
         pad = 0.27 if strip_x is not None else max(l, 0.27)
-        box(POLY, centre - pad / 2, w + 0.17, centre + pad / 2, w + 0.5)
+        box(POLY, centre - pad / 2, w + (0.13 if strip_x is not None else 0.17),
+            centre + pad / 2, w + 0.5)
         box(LICON, centre - CUT / 2, w + 0.25, centre + CUT / 2, w + 0.42)
         box(NPC, centre - 0.235, w + 0.15, centre + 0.235, w + 0.52)
         if strip_x is not None:
@@ -213,7 +215,7 @@ class Block:
         self.right = max(self.right, left + l)
 
     def islands(self, x, y, w, l, fingers, kind, below, above, lvt=False, dummies=None,
-                tie=False, reach=None):
+                tie=False, reach=None, flip=False):
         """Fingers side by side, each on its own diffusion with both strips unshared.
 
         fingers holds (source, drain, gate) nets. The netlists' ad, as, pd and ps
@@ -223,29 +225,30 @@ class Block:
         with shared strips and 36 ppm/C with islands. Every other device on vb or
         vcore sits on islands too, so that no junction on those nets is halved.
         """
+        sign = -1 if flip else 1
         start = x
         if dummies:
-            self.dummy(x, y, w, l, dummies, above)
+            self.dummy(x, y, w, l, dummies, above, flip)
             x += l + 0.08
         for k, (source, drain, gate) in enumerate(fingers):
             strips = [source, drain] if k % 2 == 0 else [drain, source]
-            x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt, tie=tie,
-                         reach=reach) + 0.27
+            x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt, flip=flip,
+                         tie=tie, reach=reach) + 0.27
         end = x - 0.27
         if dummies:
-            self.dummy(x - 0.19, y, w, l, dummies, above)
+            self.dummy(x - 0.19, y, w, l, dummies, above, flip)
             end = x - 0.19 + l
 
             # A dummy's pad can sit closer than npc.2 to its neighbour's, so one
             # NPC strip covers every pad of the row
-            rect(self.cell, NPC, start + l / 2 - 0.235, y + w + 0.15, end - l / 2 + 0.235,
-                 y + w + 0.52)
+            rect(self.cell, NPC, start + l / 2 - 0.235, y + sign * (w + 0.15),
+                 end - l / 2 + 0.235, y + sign * (w + 0.52))
 
         # One implant over the row, because the gaps are narrower than its spacing
-        rect(self.cell, NSDM if kind == "n" else PSDM, start - 0.125, y - 0.125, end + 0.125,
-             y + w + 0.125)
+        rect(self.cell, NSDM if kind == "n" else PSDM, start - 0.125, y - sign * 0.125,
+             end + 0.125, y + sign * (w + 0.125))
         if lvt:
-            rect(self.cell, LVTN, start - 0.18, y - 0.18, end + 0.18, y + w + 0.18)
+            rect(self.cell, LVTN, start - 0.18, y - sign * 0.18, end + 0.18, y + sign * (w + 0.18))
         return end
 
     def tap(self, x0, x1, y, kind):
@@ -427,20 +430,24 @@ def sources():
 
 def ntype():
     diode_w, diode_l = 0.42, 16
-    rows, per_row = 4, 5
+    pairs, per_row = 2, 5
 
-    # M6 diodes on islands, gates tied to their drains in li
+    # M6 diodes on islands, gates tied to their drains in li, in pairs of rows
+    # mirrored about one shared band
     block = Block("swaref_ntype")
     y = 0.0
     block.buses_for({"vss": y})
     diodes = [("vss", "vb", "vb")] * per_row
-    for row in range(rows):
-        below = block.band(("vss", "vb"), y + BUS_PITCH * 1.5)
-        block.buses_for(below)
-        row_y = max(below.values()) + 0.9
-        end = block.islands(block.start, row_y, diode_w, diode_l, diodes, "n", below, {},
+    for pair in range(pairs):
+        lower_y = y + 1.1 + diode_w
+        band = block.band(("vb", "vss"), lower_y + 0.9)
+        block.buses_for(band)
+        upper_y = max(band.values()) + 0.9
+        block.islands(block.start, lower_y, diode_w, diode_l, diodes, "n", band, {}, tie=True,
+                      flip=True)
+        end = block.islands(block.start, upper_y, diode_w, diode_l, diodes, "n", band, {},
                             tie=True)
-        y = row_y + diode_w + 0.5
+        y = upper_y + diode_w + 0.5
     tap_y = y + BUS_PITCH * 1.5
     block.buses_for({"vss": tap_y})
     block.tap(block.start, end, 0.0, "p")

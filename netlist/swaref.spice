@@ -11,8 +11,8 @@ ckick kick vss 10f
 
 * Deep n-well of M1 to the substrate, for its leakage and capacitance
 * LVS of the core cannot match a kit diode, so it is placed here, with the
-* drawn area and perimeter of the deep n-well (27.00 x 108.20 um, make layout).
+* drawn area and perimeter of the deep n-well (27.00 x 108.88 um, make layout).
 * The second deep n-well, under the cascode's gate source, sits on vg inside
-* the core and has no port here, so its diode (82 um2) is not placed.
-xdnw vss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=2921.4 perim=270.4
+* the core and has no port here, so its diode (87 um2) is not placed.
+xdnw vss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=2939.8 perim=271.8
 .ends swaref
