@@ -222,8 +222,8 @@ class Block:
         are those of one device with a strip of its own on each side. Shared strips
         halve the M7 and M9 junctions, and the curvature that the trim balances
         comes from them: the trim_tc run at tt on the extracted core gave 64 ppm/C
-        with shared strips and 36 ppm/C with islands. Every other device on vb or
-        vcore sits on islands too, so that no junction on those nets is halved.
+        with shared strips and 36 ppm/C with islands. The load row and M6 sit on
+        islands too, so that no junction on vb or vcore is halved.
         """
         sign = -1 if flip else 1
         start = x
