@@ -44,7 +44,10 @@ crossings:
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$at --samples 0 --out build/signoff/crossings || exit 1; \
 	done
 
-layout mc-trim datasheet:
+layout:
+	$(PYTHON) layout/swaref_core.py build/gds/swaref_core.gds
+
+mc-trim datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

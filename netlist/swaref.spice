@@ -3,18 +3,16 @@
 xcore vdd vreg vb vcore kick trim0 trim1 trim2 vss swaref_core
 xbuffer vdd vcore vref vref kick vss swaref_buffer
 
-* Estimated wire loads until the core is drawn
-* vb carries the n-well of M8 and the trim units (about 40 um2 of well).
-cvreg vreg vss 50f
-cvb vb vss 40f
+* Estimated wire loads from the core to the buffer; those inside the core
+* come from its extraction
 cvcore vcore vss 30f
 cvref vref vss 20f
 ckick kick vss 10f
 
 * Deep n-well of M1 to the substrate, for its leakage and capacitance
-* LVS of the core cannot match a kit diode, so it is placed here. The area is
-* the drawn estimate: 14 fingers of 100 um at a 0.79 um pitch, the cascode
-* beside them and the p-well tap give about 23 x 103 um, and the n-well ring
-* on the edge brings the deep n-well to about 28 x 108 um.
-xdnw vss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=3020 perim=272
+* LVS of the core cannot match a kit diode, so it is placed here, with the
+* drawn area and perimeter of the deep n-well (27.00 x 108.88 um, make layout).
+* The second deep n-well, under the cascode's gate source, sits on vg inside
+* the core and has no port here, so its diode (87 um2) is not placed.
+xdnw vss vreg sky130_fd_pr__model__parasitic__diode_ps2dn area=2939.8 perim=271.8
 .ends swaref

@@ -1,0 +1,643 @@
+"""Draws swaref_core (pre-regulator, both 2T stages, start-up kick) into build/gds."""
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+NWELL = (64, 20)
+DNWELL = (64, 18)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+
+SD = 0.29
+CUT = 0.17
+BUS = 0.34
+BUS_PITCH = 0.68
+TRUNK = 0.3
+TRUNK_PITCH = 0.7
+
+# Global nets run as met2 trunks on the left of every block, one column each.
+# Magic couples parallel met2 up to about 9 um apart, and 270 um of vdd trunk
+# 5.6 um from vreg's gave 1.1 fF, which a supply step puts on VREG for good.
+# vreg's trunk therefore sits farthest from vdd's, and vdd's stands apart.
+GLOBAL = ("vdd", "kick", "trim0", "trim1", "trim2", "vss", "vb", "vcore", "vreg")
+SUPPLY_GAP = 4.0
+TRUNK_X = {net: -TRUNK_PITCH * (len(GLOBAL) - k) for k, net in enumerate(GLOBAL)}
+TRUNK_X["vdd"] -= SUPPLY_GAP
+BLOCK_GAP = 3.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cut(cell, layer, x, y, size=CUT):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts_along(cell, layer, start, stop, fixed, pitch, vertical, margin):
+    """A line of cuts between start and stop, centred, at least margin from each end."""
+    span = stop - start - 2 * margin
+    count = max(1, int(math.floor((span - CUT) / pitch + 1e-9)) + 1)
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    for k in range(count):
+        position = first + k * pitch
+        if vertical:
+            cut(cell, layer, fixed, position)
+        else:
+            cut(cell, layer, position, fixed)
+
+
+class Block:
+    """One block cell: devices, met1 buses by net, and the trunks they end on."""
+
+    def __init__(self, name, local=()):
+        self.cell = gdstk.Cell(name)
+        self.buses = []
+        self.local_x = {net: 0.8 + TRUNK_PITCH * k for k, net in enumerate(local)}
+        self.start = 0.8 + TRUNK_PITCH * len(local) + 1.0
+        self.right = self.start
+        self.deep_wells = []
+
+    def band(self, nets, y):
+        """Bus rows for nets, from y upwards; None leaves a row empty."""
+        return {net: y + k * BUS_PITCH for k, net in enumerate(nets) if net}
+
+    def mos(self, x, y, w, l, strips, gates, kind, below, above, lvt=False, flip=False,
+            tie_gates=False, dummies=None, tie=False, reach=None):
+        """A row of fingers on one diffusion, S/D contacts run to below, gates to above.
+
+        strips holds the net of each source/drain strip, or None for an uncontacted
+        one between series devices. With flip the row is mirrored about y.
+
+        Dummies are poly lines on the field just past each end of the diffusion,
+        tied to the net named by dummies. Fully shorted dummy transistors were
+        tried first, but Magic gives the terminal that it leaves at zero area the
+        whole net's junction area, so the extracted netlist gained a false junction
+        (68 um2 of vss in the vb well). Floating dummies leave nodes with only
+        capacitance, which broke the operating point at gmin = 1e-17.
+
+        Strips are shared between neighbouring fingers, so each finger gets half
+        the junction area and perimeter of the netlists' one-device diffusion.
+        With tie, a gate on the same net as a strip beside it is joined to that
+        strip in li, so that net needs no gate bus. With reach as well, a tied
+        strip is contacted only within reach of the top and runs up to its bus,
+        the others only within reach of the bottom, so that the li of source and
+        drain do not run side by side along the finger. In M7 and M9 that cut the
+        extracted wiring capacitance from vreg to vcore from 30 fF to 3.5 fF.
+        """
+        cell = self.cell
+        sign = -1 if flip else 1
+
+        def box(layer, x0, d0, x1, d1):
+            rect(cell, layer, x0, y + sign * d0, x1, y + sign * d1)
+
+        widths = [SD if net else 0.21 for net in strips]
+        edges = [x]
+        for k, width in enumerate(widths):
+            edges.append(edges[-1] + width)
+            if k < len(gates):
+                edges.append(edges[-1] + l)
+        end = edges[-1]
+        self.right = max(self.right, end + (0.08 + l if dummies else 0))
+
+        box(DIFF, x, 0, end, w)
+        box(NSDM if kind == "n" else PSDM, x - 0.125, -0.125, end + 0.125, w + 0.125)
+        if lvt:
+            box(LVTN, x - 0.18, -0.18, end + 0.18, w + 0.18)
+
+        # Gates tied to a strip beside them
+        tied = {}
+        for k, net in enumerate(gates):
+            if tie and net == strips[k]:
+                tied[k] = k
+            elif tie and net == strips[k + 1]:
+                tied[k] = k + 1
+
+        # Source and drain contacts, each to its bus
+        for k, net in enumerate(strips):
+            if not net:
+                continue
+            centre = edges[2 * k] + SD / 2
+            upward = reach is not None and k in tied.values()
+            low, high = 0.0, w
+            if reach is not None:
+                low, high = (w - reach, w) if upward else (0.0, reach)
+            count = max(1, int(math.floor((high - low - 0.16 - CUT) / 0.34 + 1e-9)) + 1)
+            middles = [(low + high) / 2 + (j - (count - 1) / 2) * 0.34 for j in range(count)]
+            for middle in middles:
+                box(LICON, centre - CUT / 2, middle - CUT / 2, centre + CUT / 2, middle + CUT / 2)
+            if upward:
+                bus_y = above[net]
+                box(LI, centre - CUT / 2, middles[0] - CUT / 2 - 0.08, centre + CUT / 2,
+                    sign * (bus_y - y) + CUT / 2)
+            else:
+                top = w + 0.5 if k in tied.values() else middles[-1] + CUT / 2 + 0.08
+                bus_y = below[net]
+                box(LI, centre - CUT / 2, top, centre + CUT / 2, sign * (bus_y - y) - CUT / 2)
+            cut(cell, MCON, centre, bus_y)
+
+        # Gates, with a contacted pad above the diffusion
+        pad_low, pad_high = w + 0.17, w + 0.5
+        centres = []
+        for k in range(len(gates)):
+            left, right = edges[2 * k + 1], edges[2 * k + 2]
+            centres.append((left + right) / 2)
+            top = pad_low + 0.01 if tie_gates else w + 0.13 if k in tied else pad_high
+            box(POLY, left, -0.13, right, top)
+        if tie_gates:
+            box(POLY, edges[1], pad_low, edges[-2], pad_high)
+            contacted = [(centres[len(centres) // 2], gates[0])]
+        else:
+            contacted = [(centre, net) for k, (centre, net) in enumerate(zip(centres, gates))
+                         if k not in tied]
+        for k, side in tied.items():
+            strip_x = edges[2 * side] + SD / 2
+            inward = 0.135 if side == k else -0.135
+            edge = edges[2 * k + 1] if side == k else edges[2 * k + 2]
+            self.gate_contact(edge + inward, y, w, l, None, flip, strip_x)
+            contacted.append((edge + inward, None))
+        ends = (x - 0.08 - l, end + 0.08) if dummies else ()
+        for left in ends:
+            self.dummy(left, y, w, l, dummies, above, flip)
+        for centre, net in contacted:
+            if net:
+                self.gate_contact(centre, y, w, l, above[net], flip)
+        low = min([c for c, _ in contacted] + [e + l / 2 for e in ends]) - 0.235
+        high = max([c for c, _ in contacted] + [e + l / 2 for e in ends]) + 0.235
+        box(NPC, low, w + 0.15, high, w + 0.52)
+        return end
+
+    def gate_contact(self, centre, y, w, l, bus_y, flip=False, strip_x=None):
+        """Poly pad and contact on a gate, in li up to its bus or across to a strip."""
+        sign = -1 if flip else 1
+
+        def box(layer, x0, d0, x1, d1):
+            rect(self.cell, layer, x0, y + sign * d0, x1, y + sign * d1)
+
+        pad = 0.27 if strip_x is not None else max(l, 0.27)
+        box(POLY, centre - pad / 2, w + (0.13 if strip_x is not None else 0.17),
+            centre + pad / 2, w + 0.5)
+        box(LICON, centre - CUT / 2, w + 0.25, centre + CUT / 2, w + 0.42)
+        box(NPC, centre - 0.235, w + 0.15, centre + 0.235, w + 0.52)
+        if strip_x is not None:
+            box(LI, min(centre, strip_x) - CUT / 2, w + 0.17, max(centre, strip_x) + CUT / 2,
+                w + 0.5)
+            return
+        box(LI, centre - CUT / 2, w + 0.17, centre + CUT / 2, sign * (bus_y - y) + CUT / 2)
+        cut(self.cell, MCON, centre, bus_y)
+
+    def dummy(self, left, y, w, l, net, above, flip=False):
+        """A dummy poly line beside a row, contacted to net."""
+        sign = -1 if flip else 1
+        rect(self.cell, POLY, left, y - sign * 0.13, left + l, y + sign * (w + 0.5))
+        self.gate_contact(left + l / 2, y, w, l, above[net], flip)
+        self.right = max(self.right, left + l)
+
+    def islands(self, x, y, w, l, fingers, kind, below, above, lvt=False, dummies=None,
+                tie=False, reach=None, flip=False):
+        """Fingers side by side, each on its own diffusion with both strips unshared.
+
+        fingers holds (source, drain, gate) nets. The netlists' ad, as, pd and ps
+        are those of one device with a strip of its own on each side. Shared strips
+        halve the M7 and M9 junctions, and the curvature that the trim balances
+        comes from them: the trim_tc run at tt on the extracted core gave 64 ppm/C
+        with shared strips and 36 ppm/C with islands. The load row and M6 sit on
+        islands too, so that no junction on vb or vcore is halved.
+        """
+        sign = -1 if flip else 1
+        start = x
+        if dummies:
+            self.dummy(x, y, w, l, dummies, above, flip)
+            x += l + 0.08
+        for k, (source, drain, gate) in enumerate(fingers):
+            strips = [source, drain] if k % 2 == 0 else [drain, source]
+            x = self.mos(x, y, w, l, strips, [gate], kind, below, above, lvt=lvt, flip=flip,
+                         tie=tie, reach=reach) + 0.27
+        end = x - 0.27
+        if dummies:
+            self.dummy(x - 0.19, y, w, l, dummies, above, flip)
+            end = x - 0.19 + l
+
+            # A dummy's pad can sit closer than npc.2 to its neighbour's, so one
+            # NPC strip covers every pad of the row
+            rect(self.cell, NPC, start + l / 2 - 0.235, y + sign * (w + 0.15),
+                 end - l / 2 + 0.235, y + sign * (w + 0.52))
+
+        # One implant over the row, because the gaps are narrower than its spacing
+        rect(self.cell, NSDM if kind == "n" else PSDM, start - 0.125, y - sign * 0.125,
+             end + 0.125, y + sign * (w + 0.125))
+        if lvt:
+            rect(self.cell, LVTN, start - 0.18, y - sign * 0.18, end + 0.18, y + sign * (w + 0.18))
+        return end
+
+    def tap(self, x0, x1, y, kind):
+        """A contacted tap strip under a bus at y (p tap to the substrate, n tap to a well)."""
+        cell = self.cell
+        rect(cell, TAP, x0, y - 0.145, x1, y + 0.145)
+        rect(cell, PSDM if kind == "p" else NSDM, x0 - 0.125, y - 0.27, x1 + 0.125, y + 0.27)
+        cuts_along(cell, LICON, x0, x1, y, 0.34, False, 0.12)
+        rect(cell, LI, x0 + 0.04, y - CUT / 2, x1 - 0.04, y + CUT / 2)
+        cuts_along(cell, MCON, x0 + 0.04, x1 - 0.04, y, 0.36, False, 0.0)
+
+    def column(self, x, y, height, bus_y):
+        """A p tap column beside a row, joined in li to the bus at bus_y below it."""
+        cell = self.cell
+        centre = x + SD / 2
+        rect(cell, TAP, x, y, x + SD, y + height)
+        rect(cell, PSDM, x - 0.125, y - 0.125, x + SD + 0.125, y + height + 0.125)
+        cuts_along(cell, LICON, y, y + height, centre, 0.34, True, 0.12)
+        rect(cell, LI, centre - CUT / 2, bus_y - CUT / 2, centre + CUT / 2, y + height - 0.04)
+        cut(cell, MCON, centre, bus_y)
+        self.right = max(self.right, x + SD)
+        return x + SD
+
+    def buses_for(self, rows):
+        """Remember the bus rows of a band so that finish() draws them."""
+        for net, y in rows.items():
+            self.buses.append((net, y))
+
+    def finish(self):
+        """Draw every bus from its trunk to its last contact.
+
+        Buses stop at their last contact rather than at the block's right end,
+        because full-width buses gave VREG 14 fF of wiring to vdd, and VREG's
+        pA currents hold such a coupled step for the whole step window.
+        """
+        cell = self.cell
+        last = {}
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) == MCON:
+                (_, low), (high, top) = polygon.bounding_box()
+                row = round((low + top) / 2 / 0.005)
+                last[row] = max(last.get(row, -math.inf), high)
+        self.spans = {}
+        for net, y in self.buses:
+            low, high = self.spans.get(net, (y, y))
+            self.spans[net] = (min(low, y), max(high, y))
+            x = TRUNK_X.get(net, self.local_x.get(net))
+            end = last.get(round(y / 0.005), self.right)
+            rect(cell, MET1, x - 0.16, y - BUS / 2, end + 0.3, y + BUS / 2)
+            cut(cell, VIA, x, y, 0.15)
+            rect(cell, MET2, x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
+        for net, x in self.local_x.items():
+            ys = [y for name, y in self.buses if name == net]
+            rect(cell, MET2, x - TRUNK / 2, min(ys) - 0.25, x + TRUNK / 2, max(ys) + 0.25)
+        return self
+
+
+def ring_tap(cell, x0, y0, x1, y1):
+    """An n tap ring joined in li, with its metal bus along the bottom side only."""
+    half = 0.145
+    for a, b, c, d in ((x0, y0, x1, y0), (x0, y1, x1, y1), (x0, y0, x0, y1), (x1, y0, x1, y1)):
+        rect(cell, TAP, a - half, b - half, c + half, d + half)
+        rect(cell, LI, a - CUT / 2, b - CUT / 2, c + CUT / 2, d + CUT / 2)
+        vertical = a == c
+        if vertical:
+            cuts_along(cell, LICON, b + 0.3, d - 0.3, a, 0.34, True, 0.0)
+        else:
+            cuts_along(cell, LICON, a + 0.3, c - 0.3, b, 0.34, False, 0.0)
+    grow = half + 0.125
+    outer = gdstk.rectangle((x0 - grow, y0 - grow), (x1 + grow, y1 + grow))
+    inner = gdstk.rectangle((x0 + grow, y0 + grow), (x1 - grow, y1 - grow))
+    cell.add(*gdstk.boolean(outer, inner, "not", layer=NSDM[0], datatype=NSDM[1]))
+    cuts_along(cell, MCON, x0 + 0.3, x1 - 0.3, y0, 0.36, False, 0.0)
+
+
+def well(cell, layer, x0, y0, x1, y1, margin):
+    rect(cell, layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def deep_well(block, x0, y0, x1, y1, net):
+    """A deep n-well with its n-well ring and ring tap, all on net, bus along the bottom."""
+    rect(block.cell, DNWELL, x0, y0, x1, y1)
+    outer = gdstk.rectangle((x0 - 0.5, y0 - 0.5), (x1 + 0.5, y1 + 0.5))
+    inner = gdstk.rectangle((x0 + 1.1, y0 + 1.1), (x1 - 1.1, y1 - 1.1))
+    block.cell.add(*gdstk.boolean(outer, inner, "not", layer=NWELL[0], datatype=NWELL[1]))
+    ring_tap(block.cell, x0 + 0.4, y0 + 0.4, x1 - 0.4, y1 - 0.4)
+    block.buses_for({net: y0 + 0.4})
+    block.right = max(block.right, x1)
+    block.deep_wells.append((net, x1 - x0, y1 - y0))
+
+
+# Blocks
+
+def ptype():
+    unit_w, unit_l = 0.42, 0.25
+    switch_w, switch_l = 0.42, 0.5
+
+    # Eleven units in one well: M8 (m), trim bit 0 (0), bit 1 (1) and bit 2 (2),
+    # mirrored about the centre so that each weight sits on both halves
+    order = "2m12m0m21m2"
+    unit_gate = {"m": "vss", "0": "gate0", "1": "gate1", "2": "gate2"}
+
+    block = Block("swaref_ptype", local=("gate0", "gate1", "gate2", "trimb0", "trimb1", "trimb2"))
+    x = block.start
+
+    # Switches and the bit inverters' nMOS, one row a bit
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = block.band(("vss", "vreg", "gate0", "gate1", "gate2", "trimb0", "trimb1", "trimb2"),
+                       y + BUS_PITCH * 1.5)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    above = block.band(("trim0", "trim1", "trim2", "trimb0", "trimb1", "trimb2"),
+                       row_y + switch_w + 1.0)
+    block.buses_for(above)
+    left = x
+    for bit in range(3):
+        strips = [f"trimb{bit}", "vss", f"gate{bit}", "vreg"]
+        gates = [f"trim{bit}", f"trim{bit}", f"trimb{bit}"]
+        x = block.mos(x, row_y, switch_w, switch_l, strips, gates, "n", below, above) + 1.0
+    block.tap(left, x - 1.0, y, "p")
+
+    # Bit inverters' pMOS, mirrored so their gates share the band above
+    prow_y = max(above.values()) + 1.0 + switch_w
+    pbelow = block.band(("trimb0", "trimb1", "trimb2", "vdd"), prow_y + 0.9)
+    block.buses_for(pbelow)
+    ntap_y = pbelow["vdd"]
+    x += 0.5
+    pleft = x
+    for bit in range(3):
+        x = block.mos(x, prow_y, switch_w, switch_l, [f"trimb{bit}", "vdd"], [f"trim{bit}"], "p",
+                      pbelow, above, flip=True) + 1.0
+    block.tap(pleft, x - 1.0, ntap_y + BUS_PITCH, "n")
+    block.buses_for({"vdd": ntap_y + BUS_PITCH})
+    well(block.cell, NWELL, pleft, prow_y - switch_w, x - 1.0, ntap_y + BUS_PITCH + 0.145, 0.2)
+    vdd_well_top = ntap_y + BUS_PITCH + 0.345
+
+    # Load row: M8 and the trim units between two dummies
+    load_below = block.band(("vss", "vcore"), vdd_well_top + 1.6)
+    block.buses_for(load_below)
+    load_y = max(load_below.values()) + 0.9
+    load_above = block.band(("vss", "gate0", "gate1", "gate2", "vb"),
+                            load_y + unit_w + 1.0)
+    block.buses_for(load_above)
+    units = [("vcore", "vss", unit_gate[u]) for u in order]
+    x = block.start + 1.0
+    load_end = block.islands(x, load_y, unit_w, unit_l, units, "p", load_below, load_above,
+                             dummies="vss")
+    block.tap(x, load_end, load_above["vb"], "n")
+    well(block.cell, NWELL, x, load_y, load_end, load_above["vb"] + 0.145, 0.2)
+    return block.finish()
+
+
+def sources():
+    """M7 and M9 fingers side by side in one row, with M7's spread along it."""
+    finger_w, finger_l = 12.5, 0.5
+    m7_fingers, m9_fingers = 32, 36
+
+    block = Block("swaref_sources")
+    # Half the row with M7 spread evenly, mirrored into the other half
+    half, spread = (m7_fingers + m9_fingers) // 2, m7_fingers // 2
+    sources = ["vb" if round((k + 1) * spread / half) > round(k * spread / half) else "vcore"
+               for k in range(half)]
+    fingers = [(net, "vreg", net) for net in sources + sources[::-1]]
+
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = {"vreg": y + BUS_PITCH * 1.5}
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    above = block.band(("vb", "vss", "vcore"), row_y + finger_w + 1.0)
+    block.buses_for(above)
+    x = block.start + 1.0
+    end = block.islands(x, row_y, finger_w, finger_l, fingers, "n", below, above, lvt=True,
+                        dummies="vss", tie=True, reach=1.5)
+    block.tap(x, end, y, "p")
+    return block.finish()
+
+
+def ntype():
+    diode_w, diode_l = 0.42, 16
+    pairs, per_row = 2, 5
+
+    # M6 diodes on islands, gates tied to their drains in li, in pairs of rows
+    # mirrored about one shared band
+    block = Block("swaref_ntype")
+    y = 0.0
+    block.buses_for({"vss": y})
+    diodes = [("vss", "vb", "vb")] * per_row
+    for pair in range(pairs):
+        lower_y = y + 1.1 + diode_w
+        band = block.band(("vb", "vss"), lower_y + 0.9)
+        block.buses_for(band)
+        upper_y = max(band.values()) + 0.9
+        block.islands(block.start, lower_y, diode_w, diode_l, diodes, "n", band, {}, tie=True,
+                      flip=True)
+        end = block.islands(block.start, upper_y, diode_w, diode_l, diodes, "n", band, {},
+                            tie=True)
+        y = upper_y + diode_w + 0.5
+    tap_y = y + BUS_PITCH * 1.5
+    block.buses_for({"vss": tap_y})
+    block.tap(block.start, end, 0.0, "p")
+    block.tap(block.start, end, tap_y, "p")
+    return block.finish()
+
+
+def startup():
+    cap_w, cap_l = 8, 8
+    small_w = 0.42
+    hold_w, hold_l = 2, 2
+    kick_w, kick_l = 1, 0.5
+    lift_w, lift_l = 2, 0.5
+
+    block = Block("swaref_startup", local=("hold",))
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = block.band(("vss", "vreg", "vb", "vcore", "kick", "hold", "vdd"),
+                       y + BUS_PITCH * 1.5)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    above = block.band(("vb", "kick", "hold"), row_y + max(hold_w, lift_w) + 1.0)
+    block.buses_for(above)
+
+    # Leaker, latch nMOS, hold capacitor and the kick devices
+    x = block.start
+    x = block.mos(x, row_y, small_w, 2, ["kick", "vss"], ["vb"], "n", below, above,
+                  lvt=True) + 1.0
+    x = block.mos(x, row_y, small_w, 1, ["hold", "vss"], ["kick"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, small_w, 0.5, ["kick", "vss"], ["hold"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, hold_w, hold_l, ["vss", "vss"], ["hold"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, kick_w, kick_l, ["vdd", "vreg"], ["kick"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"], "n",
+                  below, above)
+    block.tap(block.start, x, y, "p")
+
+    # Kick capacitor and the latch pull-up in a well at vdd, gates down to the band
+    cap_y = max(above.values()) + 1.0 + cap_w
+    cap_below = block.band(("hold", "vdd"), cap_y + 0.9)
+    block.buses_for(cap_below)
+    # The offset keeps the capacitor's gate contact clear of the latch nMOS's one
+    left = block.start + 1.0
+    x = block.mos(left, cap_y, cap_w, cap_l, ["vdd", "vdd"], ["kick"], "p", cap_below, above,
+                  flip=True) + 1.0
+    end = block.mos(x, cap_y, small_w, 1, ["hold", "vdd"], ["kick"], "p", cap_below, above,
+                    flip=True)
+    ntap_y = cap_below["vdd"] + BUS_PITCH
+    block.buses_for({"vdd": ntap_y})
+    block.tap(left, end, ntap_y, "n")
+    well(block.cell, NWELL, left, cap_y - cap_w, end, ntap_y + 0.145, 0.2)
+    return block.finish()
+
+
+def prereg():
+    finger_w, finger_l, fingers = 100, 0.5, 14
+    cascode_w, cascode_l = 2, 8
+    source_w, source_l = 5, 0.5
+    stack_w, stack_l, stack = 0.42, 0.18, 20
+    cap_w, cap_l, caps = 8, 8, 4
+    small_w, small_l = 0.42, 0.5
+    diode_l = 16
+    ring = 1.5
+
+    block = Block("swaref_prereg", local=("lift", "x", "vg"))
+
+    # M2 stack, the inverter's nMOS and the vg capacitors on the substrate
+    y = 0.0
+    block.buses_for({"vss": y})
+    below = block.band(("vss", "vreg", None, "lift"), y + BUS_PITCH * 1.5)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    above = block.band(("vg", "vreg", "kick", None, "lift"), row_y + cap_w + 1.0)
+    block.buses_for(above)
+    strips = ["vreg"] + [None] * (stack - 1) + ["vss"]
+    x = block.start
+    x = block.mos(x, row_y, stack_w, stack_l, strips, ["vreg"] * stack, "n", below, above,
+                  tie_gates=True) + 1.0
+    x = block.mos(x, row_y, small_w, small_l, ["lift", "vss"], ["kick"], "n", below,
+                  above) + 1.0
+    for _ in range(caps):
+        x = block.mos(x, row_y, cap_w, cap_l, ["vss", "vss"], ["vg"], "n", below, above) + 1.0
+    block.tap(block.start, x - 1.0, y, "p")
+
+    # Pull-up and inverter pMOS in a well at vdd, the pull-up first so that
+    # vg's bus barely enters the well
+    prow_y = max(above.values()) + 1.0 + small_w
+    pbelow = block.band(("vg", None, "lift", "vdd"), prow_y + 0.9)
+    block.buses_for(pbelow)
+    vdd_tap_y = pbelow["vdd"] + BUS_PITCH
+    block.buses_for({"vdd": vdd_tap_y})
+    x = block.start
+    x = block.mos(x, prow_y, small_w, small_l, ["vg", "vdd"], ["lift"], "p", pbelow, above,
+                  flip=True) + 1.0
+    end = block.mos(x, prow_y, small_w, small_l, ["vdd", "lift"], ["kick"], "p", pbelow, above,
+                    flip=True)
+    block.tap(block.start, end, vdd_tap_y, "n")
+    well(block.cell, NWELL, block.start, prow_y - small_w, end, vdd_tap_y + 0.145, 0.2)
+
+    # The vg diode in a well at vg, a row of its own so that no vreg or vg bus
+    # runs over the well at vdd
+    diode_gate = {"vreg": vdd_tap_y + 2.0}
+    block.buses_for(diode_gate)
+    drow_y = diode_gate["vreg"] + 1.0 + small_w
+    dbelow = block.band(("vreg", "vg"), drow_y + 0.9)
+    block.buses_for(dbelow)
+    vg_tap_y = dbelow["vg"] + BUS_PITCH
+    block.buses_for({"vg": vg_tap_y})
+    end = block.mos(block.start, drow_y, small_w, diode_l, ["vg", "vreg"], ["vreg"], "p", dbelow,
+                    diode_gate, flip=True)
+    block.tap(block.start, end, vg_tap_y, "n")
+    well(block.cell, NWELL, block.start, drow_y - small_w, end, vg_tap_y + 0.145, 0.2)
+
+    # M1 and the cascode in a deep n-well at vreg. M1's fingers are long, with a
+    # p tap column at vreg beside them (LU.2.1, 15 um), because 480 narrow
+    # fingers at the kit's default nrd and nrs left the operating point at 0 C
+    # unsolvable.
+    dnwell_y0 = vg_tap_y + 6.5
+    ring_y = dnwell_y0 + 0.4
+    below = block.band(("x", "vreg", None, "vdd"), ring_y + BUS_PITCH * 2)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    gate = block.band(("vreg", "vg"), row_y + finger_w + 1.0)
+    block.buses_for(gate)
+    # The cascode sits first, so that vdd's bus crosses as little of the p-well
+    # at vreg as it can
+    x = block.start + ring + 1.0
+    x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
+    x = block.mos(x, row_y, cascode_w, cascode_l, ["vdd", "x"], ["vg"], "n", below, gate,
+                  lvt=True) + 0.3
+    x = block.column(x, row_y, finger_w, below["vreg"]) + 0.3
+    strips = ["x" if k % 2 == 0 else "vreg" for k in range(fingers + 1)]
+    x = block.mos(x, row_y, finger_w, finger_l, strips, ["vreg"] * fingers, "n", below, gate,
+                  lvt=True) + 0.3
+    row_end = block.column(x, row_y, finger_w, below["vreg"])
+    top = max(gate.values()) + 1.0 + ring
+    deep_well(block, block.start, dnwell_y0, row_end + 1.0 + ring, top, "vreg")
+
+    # The cascode's gate source in a deep n-well of its own, ring and p-well at vg
+    dnwell_y0 = top + 7.0
+    ring_y = dnwell_y0 + 0.4
+    below = block.band(("vg", None, "vdd"), ring_y + BUS_PITCH * 2)
+    block.buses_for(below)
+    row_y = max(below.values()) + 0.9
+    x = block.start + ring + 1.0
+    x = block.column(x, row_y, source_w, below["vg"]) + 0.3
+    x = block.mos(x, row_y, source_w, source_l, ["vdd", "vg"], ["vg"], "n", below, {},
+                  lvt=True, tie=True) + 0.3
+    row_end = block.column(x, row_y, source_w, below["vg"])
+    top = row_y + source_w + 0.5 + 1.0 + ring
+    deep_well(block, block.start, dnwell_y0, row_end + 1.0 + ring, top, "vg")
+    return block.finish()
+
+
+# Top cell
+
+def core():
+    library = gdstk.Library("swaref", unit=1e-6, precision=5e-9)
+    top = gdstk.Cell("swaref_core")
+    library.add(top)
+
+    # Blocks stacked from the trim inputs up to the pre-regulator
+    y = 0.0
+    spans = {}
+    for build in (ptype, sources, ntype, startup, prereg):
+        block = build()
+        for net, width, height in block.deep_wells:
+            print(f"deep n-well at {net} in {block.cell.name}: {width:.2f} x {height:.2f} um, "
+                  f"area {width * height:.1f} um2, perimeter {2 * (width + height):.1f} um")
+        library.add(block.cell)
+        (_, low), (_, high) = block.cell.bounding_box()
+        top.add(gdstk.Reference(block.cell, (0, y - low)))
+        for net, (first, last) in block.spans.items():
+            if net in TRUNK_X:
+                bottom, upper = spans.get(net, (math.inf, -math.inf))
+                spans[net] = (min(bottom, first + y - low), max(upper, last + y - low))
+        y += high - low + BLOCK_GAP
+
+    # Trunks between the blocks, each from its lowest bus to its highest
+    for net, (bottom, upper) in spans.items():
+        x = TRUNK_X[net]
+        rect(top, MET2, x - TRUNK / 2, bottom - 0.25, x + TRUNK / 2, upper + 0.25)
+        top.add(gdstk.Label(net, (x, bottom), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+    return library
+
+
+def main():
+    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/swaref_core.gds")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    core().write_gds(output)
+
+
+if __name__ == "__main__":
+    main()
