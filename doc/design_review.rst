@@ -8,11 +8,11 @@ the end of the table. The plan was fixed for each fault and no limit was
 eased. Figures below come from the schematic, from the runs named in the
 last column.
 
-Sign-off rows are judged by ``signoff run signoff/swaref.toml``. The runs of
-``make checks`` are ``python -m swaref.check NAME``, each of which runs
-``bench/checks/NAME.sp`` on the whole IP at the corners listed in
-``swaref/check.py``. They are run outside CI, and their last figures are
-recorded here.
+Every case is covered by a row of ``signoff run signoff/swaref.toml``, which
+CI runs on every landing, or by a run named in the last column. The figures
+are those of the CI sign-off run of this landing unless the column names
+another run, and they come from the extracted core with the buffer on its
+schematic unless marked schematic.
 
 .. list-table::
    :header-rows: 1
