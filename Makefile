@@ -13,7 +13,7 @@ corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsub
 all: test signoff
 
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy "pytest==9.2.0"
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy "pytest==9.2.0" "gdstk==1.0.2"
 
 tables:
 	$(PYTHON) -m swaref.tables
@@ -21,10 +21,11 @@ tables:
 size:
 	$(PYTHON) -m swaref.size
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(corner_name) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 
-signoff:
+signoff: layout
+	signoff run signoff/swaref_core.toml
 	signoff run $(CONFIG)
 
 test: deps
@@ -37,14 +38,14 @@ trim-table:
 CROSSINGS := ss_cold:vdd=1.95 ff_hot:vdd=1.4 sf_hot:temp=0 fs_cold:temp=70
 CROSSING_BENCHES := vref loop startup line power
 
-crossings:
+crossings: layout
 	@for point in $(CROSSINGS); do \
 	  corner=$${point%%:*}; at=$${point#*:}; \
 	  echo "== $$corner at $$at"; \
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$at --samples 0 --out build/signoff/crossings || exit 1; \
 	done
 
-layout:
+layout: deps
 	$(PYTHON) layout/swaref_core.py build/gds/swaref_core.gds
 
 mc-trim datasheet:

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-These notes explain how the first cut of swaref was sized and record every
-design failure met on the way, with its cause and fix. Unless a figure says
-otherwise it comes from the schematic, simulated in ngspice with the kit's
-models, and names the run that made it.
+These notes explain how swaref was sized and drawn and record every design
+failure met on the way, with its cause and fix. Each figure names the run that
+made it. "CI sign-off run" means ``signoff run signoff/swaref.toml`` as CI runs
+it, in which the core is the extraction of its layout and the buffer is its
+schematic. Figures marked schematic come from the hand-written netlists alone.
 
 How the core works
 ------------------
@@ -18,25 +19,30 @@ over a long pfet diode that returns its current to VREG, with a 1.9 pF MOS
 capacitor on vg. A 0.55 V supply step moves vg by 1 to 4 mV when cold (up to
 12 mV at 70 C), x by 4 to 13 mV and VREG by 1.5 to 3 mV, where the first cut,
 with M1's drain on VDD, moved VREG by 440 mV. The n-type 2T
-stage (M7 over M6) makes VB, which rises by about 0.8 mV/K, and VB drives the
+stage (M7, 400 um of lvt, over twenty M6 diodes) makes VB, which rises by about 0.8 mV/K, and VB drives the
 n-well of the p-type stage's load. The p-type stage (M9 over M8 and the trim
 units) makes VCORE near 205 mV at tt. Its own curve is set by the balance of
 the load's threshold against M9's, the width ratio of M9 to the load adds the
 PTAT part, and VB adds a PTAT part through the load's body effect. The buffer
 copies VCORE onto VREF.
 
-The buffer is a pMOS-input five-transistor OTA in unity feedback. Its tail is
-30 copies of a bias diode fed by a VGS = 0 lvt sink of 1280 um. A cascode on
-the sink keeps the sink's DIBL out of the tail current, and a cascode on the
-mirror's diode side brings that drain close to VOUT, which keeps the error at
-low VIN small. A VGS = 0 keep-alive finger and a 0.17 pF capacitor on the bias
-node make sure the tail starts during the supply ramp. Tail and bias take
-10 nA at tt.
+The buffer is a pMOS-input five-transistor OTA in unity feedback, with a
+40/1.5 input pair in its own well. Its tail is six short pfets (1/0.18) in
+series, biased by a long diode (1/8) that a VGS = 0 lvt sink of 20 um feeds.
+A short pfet's onset lies 0.4 to 0.5 V below a long one's, and the current
+ratio that this gap makes falls as the thermal voltage grows, so the tail
+grows about 16 times from 0 to 70 C at tt, where the sink grows about 70
+times. The bias node's capacitance goes to VDD (a 20/20 pfet gate, about 440
+times its capacitance to VSS), so a supply step leaves the tail's VSG alone,
+and an nfet gated by the core's kick pulls the bias node down at power-up. A
+cascode on the sink keeps the sink's DIBL out of the tail current, and a 3/20
+cascode on the mirror's diode side brings that drain close to VOUT. The tail
+takes 1.9, 6.1 and 29 nA at tt and 0, 27 and 70 C (schematic).
 
 A trim code c turns c extra load units on beside M8, so a higher code makes
 VCORE more CTAT. M8 is 4 units and the trim adds 1, 2 and 4 units, so the load
 runs from 4 to 11 units. At tt the search picks code 3, and the five corners
-pick codes 0 to 6 (trim_tc bench, CI sign-off run).
+pick codes 0 (ss_cold) to 6 (ff_hot) (trim_tc bench, CI sign-off run).
 
 The start-up kick is a fifth leaf cell, ``swaref_startup``. Its MOS capacitor
 couples the supply ramp onto the kick node, and three nfet_01v8 devices lift
@@ -75,44 +81,45 @@ the start-up pull-up on vg.
 M1's deep n-well meets the substrate in a junction that the core's LVS cannot
 match, so ``swaref`` carries it as the kit's
 ``sky130_fd_pr__model__parasitic__diode_ps2dn`` (anode at VSS, cathode at
-VREG). Its area and perimeter are estimated from the planned drawing: 14
-fingers of 100 um at a 0.79 um pitch, the cascode beside them and the p-well
-tap make about 23 x 103 um, and the n-well ring on the edge brings the deep
-n-well to about 28 x 108 um (3020 um2, 272 um). That is 0.3 pF on VREG's
-ground side and 0.35 pA of leakage at 27 C. The deep n-well of vg's source
-(about 112 um2 and 43 um) has no diode, because vg is not a port of the core.
+VREG). Its area and perimeter are those of the drawn deep n-well, 27.00 x
+108.88 um (2939.8 um2, 271.8 um, as ``make layout`` prints them), about
+0.3 pF on VREG's ground side and 0.35 pA of leakage at 27 C. The deep n-well
+of vg's source (7.26 x 12.02 um, 87.3 um2 and 38.6 um) has no diode, because
+vg is not a port of the core.
 In a scratch copy with that diode placed on vg, vg fell by 30 mV and x by
 25 mV at ss, 70 C, and VREF moved by less than 0.01 mV.
 
-Sizing gates
-------------
+Sizing
+------
 
-``make tables`` writes the device tables to ``build/tables`` and
-``python -m swaref.size`` works the gates out from them. Its candidate
-families follow the plan: M1 with its body at VSS, and single devices for M2,
-M6 and the load. CI runs both and keeps the output in build/size.txt. At the time
-of this landing it showed:
+``make tables`` writes the device tables to ``build/tables``, and
+``python -m swaref.size`` prints every device of the five block netlists with
+its W, L, fingers and copies, then the gates that the tables give at those
+sizes. Most sizes were set by simulation, and ``swaref/sizes.toml`` holds them
+with the reason for each. The trim units follow from the load by equation
+(bit k switches in 2^k copies of M8's unit). A test compares the printout with
+the widths and lengths in ``netlist/`` and fails on any difference. CI keeps
+the output in build/size.txt. At this landing it showed, from the tables:
 
-* No candidate keeps its zero-TC VCORE (well tied to the source) inside 200 to
-  350 mV at all five processes. The sf and fs processes move VCORE by about
-  +120 and -130 mV from tt for every candidate, because VCORE follows the
-  difference of the pMOS and nMOS thresholds. For M9 nfet_01v8_lvt at
-  L = 0.5 um and M8 at L = 0.25 um the tool gives 323 mV at tt, 218 mV at fs
-  and 427 mV at sf, with about 400 M9 units of 1 um per M8 unit.
-* The load's body coupling ratio C3 is 0.31 at tt and 27 C, so VB reaches
-  VCORE with a weight of about 0.24.
-* No zero-TC VB exists in 150 to 300 mV. The n-type stage is PTAT at 0.8 to
-  1.0 mV/K, which the design uses.
-* With M1's body at VSS, M1 delivers about 20 fA per um at VGS = 0 with 0.4 V
-  of source bias, so the tool's pre-regulator needs 8294 um of M1 for 0.16 nA
-  and still misses VREG - VCORE >= 130 mV at most corners.
-* Start-up at ss and 0 C without an aid takes seconds at every node (I/C of
-  0.1 to 1.7 V/s).
-* The stage current against the junction current on its node fails at 70 C
-  for the tool's picks (ratio 1 to 3 on VCORE).
+* With the load's well at its source, the zero-TC VCORE is 324 mV at tt,
+  316 mV at ss, 322 mV at ff, 428 mV at sf and 219 mV at fs. VCORE follows
+  the difference of the pMOS and nMOS thresholds, so sf and fs move it by
+  about +100 and -100 mV. The well at VB brings tt down to about 205 mV
+  through C3, which is 0.28 at tt and 27 C.
+* VB at M7's 400 um over twenty M6 diodes is 192, 213 and 251 mV at 0, 27 and
+  70 C at tt, a PTAT slope of about +0.84 mV/K.
+* The whole trim code changes the p-type stage's PTAT slope by about
+  90 uV/K at every process.
+* M2 takes 89% of M1's current at ss and 0 C and 86% at ff and 70 C (at
+  least 70%).
+* From the table solutions (well at the source, M6 scaled from the longest
+  tabulated diode) the stage currents at ss and 0 C are 1.2 and 2.6 pA. The
+  stage_currents bench gives 3.9 and 4.5 pA on the full circuit, because the
+  well at VB lowers VCORE and raises the load's current.
+* VB would take 82 ms at ss and 0 C to settle from 0 V on M7's own
+  capacitance, which is why the start-up kick exists.
 
-The netlists therefore depart from the tool's picks where the gates failed.
-The choices, each checked by direct simulation of the stages:
+The choices that the tables alone did not make, each checked by simulation:
 
 * M1 sits in a deep n-well with its body tied to VREG. This removes the 0.4 to
   0.5 V of source bias, which is worth a factor of ten in current per um.
@@ -123,6 +130,36 @@ The choices, each checked by direct simulation of the stages:
   ss, 0 C) but DIBL lets VCORE follow VREG with a ratio of only 1/18.
 * The load is L = 0.25 um, where the zero-TC VCORE with the well at VB lands
   near 210 mV at tt.
+
+Layout
+------
+
+``make layout`` runs ``layout/swaref_core.py``, which draws ``swaref_core``
+with gdstk into build/gds/swaref_core.gds, and ``layout/png.py`` writes
+doc/layout.png from it. The four blocks are sub-cells, and a fifth,
+``swaref_sources``, holds the row of M7 and M9 fingers, which belongs to two
+blocks. The drawn core is 26461 um2 with 851 fF of extracted wiring
+(``signoff run signoff/swaref_core.toml``, which passes DRC in KLayout and
+Magic, LVS and the core row at 207, 215 and 203 mV at tt, ss_cold and
+ff_hot).
+
+The junctions on VB and VCORE set part of the curvature that the trim
+corrects, so every M7, M9, M6 and load finger sits on a diffusion island of
+its own and the extraction carries the junction areas that the netlists plan
+(119.0 um2 on VB and 132.4 um2 on VCORE). The perimeters come out 2 to 3%
+longer, because each 100 um device is drawn as eight fingers of 12.5 um. M1
+shares its strips, so node x has 233 um2 of drain against 407 um2 planned;
+no row depends on that junction. M8 and the seven trim units are interleaved
+in one n-well at VB with a dummy at each end, and M7's 32 fingers sit beside
+M9's 36 with dummies. M1's 14 fingers of 100 um and the cascode share one
+deep n-well at VREG with its ring, and vg's source has a second deep n-well
+whose ring is tied to vg, so its junction to the p-well has no bias.
+
+VREG and vg hold a supply step only through picoamp currents, so a few
+femtofarads of wiring to VDD undo the cascode. Buses stop at their last
+contact, VDD, lift and hold are routed away from VREG, vg and x, and VDD's
+trunk runs 4 um further out than Magic's coupling reach from the VREG
+trunk. The wiring from VDD to VREG and to vg is 1.7 fF each.
 
 Design failures
 ---------------
@@ -163,8 +200,8 @@ made while sizing, and were not kept as benches.
    writes the same ``.spiceinit`` in every run folder.
 7. **gmin current on femtoamp nodes.** At gmin = 1e-15 S the current across
    each junction was of the order of the cold junction leakage itself. Fix:
-   gmin = abstol = 1e-17 in the configuration. The gmin check (``make checks``)
-   moves no node by more than 7.0 uV with both at 1e-20.
+   gmin = abstol = 1e-17 in the configuration. The gmin_shift row moves no
+   node by more than 1.3 uV with both at 1e-20 (CI sign-off run).
 8. **Operating point lost at fs, 0 C, 1.4 V.** Every stepping method failed and
    ngspice fell back to a pseudo-transient solution with the core off (VREF
    0.2 mV), which the startup bench then took as its final value. Fix: a
@@ -266,6 +303,59 @@ made while sizing, and were not kept as benches.
     milliseconds to discharge it (kick_mv of 520 mV, supply_rise bench). Fix:
     the latch described above. kick_mv is now at most 0.3 mV in every step
     bench at every corner.
+27. **The buffer's power grew a hundredfold when hot.** The tail copied a
+    VGS = 0 sink thirty times, so the whole IP took 207 nW at tt and 70 C
+    (power bench). A tail of four 2/0.25 devices took it to 44 nW but let the
+    ss_cold tail fall from 0.70 to 0.26 nA. Fix: six 1/0.18 devices in series
+    on a 1/8 diode, whose current ratio falls with temperature. The power is
+    68.3 nW at tt and 70 C (power_hot row, CI sign-off run).
+28. **The buffer's tail collapsed on a supply drop.** The bias node had more
+    capacitance to VSS (the 0.17 pF start-up capacitor) than to VDD, so it
+    followed half the step, the tail current fell about 30000 times, and the
+    tail node, the pair's well, sagged by up to 400 mV and pulled VCORE by
+    tens of millivolts. Fix: a 20/20 pfet gate from the bias node to VDD and a
+    start from the core's kick instead of the capacitor. With the core on a
+    quiet rail (a scratch deck) the buffer now moves VCORE by at most 0.53 mV
+    and its tail node by 3.9 mV.
+29. **The buffer's offset missed the mismatch row.** A 20/1 pair gave 5.75 mV
+    in the worst of 50 samples (limit 5 mV). A 60/1 pair gave 4.15 mV but
+    lowered the tail and xm3's drain toward triode and bent the error at fs,
+    70 C (tc_corners 121 ppm/C). Fix: a 40/1.5 pair and a 3/20 diode-side
+    cascode, 4.07 mV in the worst sample (buffer_error_mismatch row, CI
+    sign-off run).
+30. **Starting the tail through the tail node failed when cold.** With the kick
+    nfet's source on the tail node instead of VSS, VREF was still 0.10 to
+    0.29 V short after 40 ms at 0 C at every corner. The pull-down goes to VSS,
+    which needs kick held at VSS after start-up.
+31. **The n-type stage under its current floor.** At ss and 0 C it carried
+    2.2 pA (floor 4 pA). Fix: M7 from 200 to 400 um and M6 from ten to twenty
+    devices, which keeps VB and the trim codes (4.5 pA, tc_typical 34.3 ppm/C
+    on the schematic, stage_currents and trim_tc benches). The p-type stage's
+    floor and the junction ratio stay open, see below.
+32. **Shared diffusion moved the TC.** Fingers sharing their source strips,
+    tried first in the netlists and again in the first layout, halved the
+    junctions on VB and VCORE. The stage-to-junction ratio at ss and 70 C rose
+    from 8 to 24, but the search moved to code 4 at tt with 70.7 ppm/C and
+    fs_cold reached 138 ppm/C (trim_tc bench, schematic). Fix: every finger on
+    VB and VCORE on a diffusion island of its own, as the netlists plan.
+33. **Shorted dummies carried the net's junctions.** Magic gave a shorted
+    dummy's zero-area terminal the whole net's junction area, 68 um2 of VSS in
+    the VB well and 376 um2 on VREG. Fix: dummies are poly lines on the field,
+    tied to VSS (floating ones left nodes held by capacitance only).
+34. **480 fingers of M1 lost the operating point.** The kit's default series
+    resistance on 480 devices at gmin = 1e-17 gave a false VREF of about
+    470 mV at 0 C. Fix: fingers of 100 um with p-tap columns between groups,
+    which also meets Magic's tap distance in the deep n-well.
+35. **The drawn wiring coupled the supply onto VREG.** With full-width buses
+    the extracted core had 14.5 fF from VDD to VREG and 10.5 fF from VDD to vg,
+    VREG moved 10 to 14 mV in a step and supply_step failed at 1.36% at
+    fs_cold, 0 C (schematic 0.51%). Fix: the routing described under Layout,
+    which took both to 1.7 fF and the step to 0.64% (CI sign-off run).
+36. **The first step benches hid the buffer.** Before the buffer's bias went
+    to VDD its tail died in a drop, VREF sat on the 5 pF load and moved less
+    than VCORE, so the VREF figure alone understated VCORE's excursion. The
+    step benches now print VCORE's excursion and the change of VREF - VCORE
+    beside the row's figure.
 
 Settling of the core nodes
 --------------------------
@@ -275,7 +365,7 @@ constant of C/g, where g is the node's small-signal conductance to its final
 value (I/nVT for a VGS = 0 source or a diode). C and g come from an AC probe
 of each node at 10 kHz and 1 mHz around the operating point, and the last
 column gives the time to 1% after a 10 us ramp from the startup deck (all
-schematic, M1 at 1400 um, code 4).
+schematic, M1 at 1400 um, M7 at 200 um, the first buffer, code 4).
 
 =====  =====  ==========  ========  =======  ========  ========
 Node   Case   C (pF)      I (pA)    g        C/g       Start-up
@@ -310,40 +400,68 @@ VREG falls to 1/e of its dip in 1.7 ms at ss and 2.9 ms at fs, about
 (C_VREG + C_x)/g with a slow part from the cascode's DIBL. VB, the slowest
 node at fs, reaches its start-up band on the 9.5 ms constant, and VCORE, which
 sees VB with a weight of about 0.24, follows it. At 1.95 V the buffer adds its
-own delay at fs, 0 C: VREF is 10 mV above VCORE at 20 ms, against 1.4 mV at
-1.4 V, and it pushes VCORE up by 5 mV when it catches up at 22 ms.
+own delay at fs, 0 C with the first buffer. The start-up column and this
+paragraph come from runs with that buffer. With the present buffer and the
+extracted core the start-up rows give 20.0 ms at 1.4 V and 20.1 ms at 1.95 V
+(fs_cold, 0 C, CI sign-off run), short of the 15 ms aim because VB's 9.5 ms
+constant at fs and 0 C sets VCORE's settling.
+
+Supply steps
+------------
+
+A drop from 1.95 V to 1.4 V, a rise back and a dip through 1.4 V, each with
+10 us edges, move VREF by at most 0.64% at fs_cold and 0 C and by 0.18% or
+less elsewhere (supply_step, supply_rise and supply_dip rows, every corner at
+0 and 70 C, CI sign-off run). The applied step is 0.55 V in every run. On the
+schematic the same rows give 0.51%. Without the deep n-well diode in
+``swaref``, whose capacitance the extraction also holds, the three rows give
+0.71% (scratch copy of this landing without the diode line, extracted core,
+the same benches). PSRR at 100 Hz is 56.4 dB at ss_cold, its worst corner
+(stretch row, CI sign-off run).
+
+Range crossings
+---------------
+
+``make crossings`` runs the vref, loop, startup, line and power benches at the
+crossings that the ranges allow beyond the five corners. The run of this
+landing (extracted core) gave:
+
+==================  ========  ===========  =======  ==========  ==========
+Point               VREF mV   error mV     PM deg   start-up    line ppm/V
+==================  ========  ===========  =======  ==========  ==========
+ss, 0 C, 1.95 V     213.4     0.75         88.5     15.0 ms     98
+ff, 70 C, 1.4 V     199.5     0.96         87.3     0.06 ms     150
+sf, 0 C, 1.4 V      297.1     0.19         87.7     2.7 ms      112
+fs, 70 C, 1.95 V    109.9     1.49         89.0     0.39 ms     313
+==================  ========  ===========  =======  ==========  ==========
+
+Every figure holds its row's limit there. The power at ff, 70 C and 1.4 V is
+112 nW, which no row limits (the specification holds 80 nW at tt and 27 C).
+swaref uses no resistor or capacitor of the kit, so the passives corner moves
+nothing but the kit's own devices; ss_cold and ff_hot already carry high and
+low passives.
 
 Open cases
 ----------
 
-These stand in ``signoff/pending`` with their figures. Figures below come
-from ``signoff sim`` on the schematic at every corner at 0 and 70 C unless
-they say otherwise.
+These stand in ``signoff/pending`` with their figures.
 
-* The supply-step rows still fail, now through the buffer alone: VREF moves by
-  up to 57% (drop and dip at fs, 70 C) and 18.7% (rise at fs, 0 C). VREG
-  moves by 1.5 to 5.4 mV, except in the dip at ff and sf, 0 C (8.7 and
-  11.2 mV), where the buffer drags VCORE and M9 carries it back onto VREG. The
-  buffer's tail node moves by 76 to 422 mV. With the buffer on a quiet rail
-  (a diagnosis on a scratch copy only), VCORE moves by at most 0.30% and VREF
-  by at most 0.21% in every step bench at every corner, and VREG by at most
-  3.0 mV.
-* Start-up after a ramp to 1.95 V takes 28.1 ms at fs, 0 C (startup_top row,
-  limit 25 ms). The buffer settles late at the top of the supply, as the
-  settling section above shows, and VB's 9.5 ms constant sets VCORE's own
-  22.4 ms. The ramp to 1.4 V is met at 23.0 ms.
-* At ss, 70 C the n-type stage carries 7.98 times the junction current on VB
-  and at fs, 70 C 5.97 times (rule: at least 10 times, stage_currents bench).
-  Most of that current is M7's own source junction, which scales with M7's
-  width as its channel current does. At ss, 0 C the p-type stage carries
-  3.9 pA and the n-type stage 2.3 pA, under the review's floor of 4 pA. Both
-  currents are set by the zero-TC ratio and the load's mismatch area.
-* PSRR at 100 Hz is 39.6 dB at ss_cold and 36.1 dB at fs_cold (stretch row,
-  40 dB). With the buffer on a quiet rail it is 66.5 and 66.3 dB, so the rest
-  comes through the buffer.
+* At ss and 0 C the p-type stage carries 3.88 pA, under the review's floor of
+  4 pA (stage_currents bench, core schematic, CI sign-off run). Three
+  attempts are recorded. M7 and M6 doubled met the n-type stage's floor
+  (failure 31). Halving the source diffusion broke the TC rows (failure 32).
+  M9 from 450 to 475 um gave 4.03 pA but moved tc_typical from 34 to
+  47 ppm/C, 13 ppm/C of the row's margin for 4% of current, so it was not
+  kept. Start-up, which the floor protects, is met at 20.0 ms.
+* At fs and 70 C the n-type stage carries 6.1 times the junction current on
+  VB, and at ss and 70 C 8.1 times (rule: at least 10 times). Most of that
+  current is M7's own source junction, which grows with M7's width as its
+  channel does, and the junction areas are held by the TC (failure 32). The
+  TC rows that this rule protects are met.
 * A supply dip below vg, which lies outside the supply range, discharges vg
   through its source, and vg then recovers on femtoamps. After 1 ms at 0.7 V,
   vg stays near 0.85 V and x only 55 to 65 mV above VREG, and VREG settles
   6 mV low. VREF is back within 1% 3 to 4 ms after the dip (scratch deck, ss
-  and fs, 0 C). A ramp much slower than 10 us couples too little onto kick, and vg
-  then comes up on its source alone. Neither case is a bench yet.
+  and fs, 0 C, schematic). A ramp much slower than 10 us couples too little
+  onto kick, and vg and the buffer's tail then come up on their sources
+  alone. Neither case is a bench yet.

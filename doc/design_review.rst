@@ -31,11 +31,12 @@ schematic unless marked schematic.
      - M9 is a VGS = 0 nfet_01v8_lvt and the p-type stage is a pMOS-load 2T.
        Each stage must carry at least 10 times the junction current on its
        output.
-     - Tables and ``swaref.size``; startup row; ``make checks``, stage_currents:
-       at ss, 0 C the p-type stage carries 3.9 pA (339 times its junction
-       current) and the n-type stage 2.2 pA (402 times). At ss, 70 C the
-       n-type stage is only 7.9 times its junction current, and both stages
-       at ss, 0 C are under the 4 pA floor, which stands in signoff/pending.
+     - Tables and ``swaref.size``; startup row; stage_floor and
+       stage_over_leakage rows (core schematic): at ss, 0 C the n-type stage
+       carries 4.5 pA and the p-type stage 3.9 pA, under the 4 pA floor. At
+       fs, 70 C the n-type stage carries 6.1 times its junction current (8.1
+       at ss, 70 C). Both misses stand in signoff/pending after three
+       recorded attempts.
    * - 2
      - With both 2T devices pfet_01v8 the threshold terms cancel, the stage is
        pure PTAT (about 3200 ppm/C at 200 mV) and the trim cannot reach zero.
@@ -43,24 +44,23 @@ schematic unless marked schematic.
      - The first-order balance comes from the load's threshold against M9's,
        with M8 L = 0.25 um and the M9 width landing the zero-TC point near the
        middle code at tt.
-     - ``swaref.size`` output in the design notes; tc_typical (34.0 ppm/C at
-       tt, code 3) and tc_corners (at most 75.7 ppm/C) rows.
+     - ``swaref.size`` output in the design notes; tc_typical (36.3 ppm/C at
+       tt, code 3) and tc_corners (at most 65.4 ppm/C) rows.
    * - 3
      - An inverter on VREG cannot hold an unselected trim gate at VREG, so
        every unit is on at every code.
      - blocks both TC rows
      - Each unit gate goes to VSS or VREG through nfet_01v8 switches driven
        from VDD-level bits and an inverter on VDD.
-     - ``make checks``, trim_gates, codes 0 to 7 to 0: worst unselected gate
-       0.11 uV from VREG at sf_hot and 0.4 nV at ss_cold; the vref bench
-       prints off_gate_mv.
+     - off_gate row, codes 0 to 7 to 0 at every corner: worst unselected gate
+       0.12 uV from VREG (sf_hot); the vref bench prints off_gate_mv too.
    * - 4
      - With 100 mV across M7 and M9 the rejection from VREG is only about 25
        at 70 C, so the planned 5 mV of VREG movement costs 2300 ppm/V.
      - blocks line_sensitivity
      - VREG sits 300 mV or more above VCORE and VB, M1 is a self-cascode, and
        M7 and M9 use L = 0.5 um against DIBL.
-     - line row, which prints vreg_move_mv (at most 471 ppm/V, at fs_cold and
+     - line row, which prints vreg_move_mv (at most 313 ppm/V, at fs_cold and
        70 C).
    * - 5
      - A VGS = 0 source is mostly its own capacitance, so at ss, 0 C every
@@ -68,7 +68,7 @@ schematic unless marked schematic.
      - blocks start-up at 0 C
      - A start-up kick couples the supply ramp onto three nMOS devices that
        lift VREG, VB and VCORE, and turns itself off once VB is up.
-     - startup row, which prints each node's settling time (worst 21.3 ms at
+     - startup row, which prints each node's settling time (worst 20.0 ms at
        fs_cold, 0 C).
    * - 6
      - ngspice's default gmin and abstol hide femtoamp junction currents and
@@ -76,8 +76,8 @@ schematic unless marked schematic.
      - blocks the truth of the TC rows
      - gmin = abstol = 1e-17 in the configuration, 1000 times below the
        smallest branch current.
-     - ``make checks``, gmin: the operating point repeated with both at 1e-20
-       moves no node by more than 7.0 uV at ss_cold (0.6 uV at tt).
+     - gmin_shift row: the operating point repeated with both at 1e-20 moves
+       no node by more than 1.3 uV (ss_cold).
    * - 7
      - VB rises with temperature while VCORE is trimmed flat, so the load's
        forward bias is largest when cold.
@@ -96,14 +96,54 @@ schematic unless marked schematic.
        the mismatch row fail by chance.
      - costs margin
      - Allotments as fractions of VREF, sigma/mean designed below 2.5%.
-     - vref_spread (0.0224) and vref_corners rows.
+     - vref_spread (0.0209) and vref_corners rows.
    * - 10
-     - A capacitive start-up aid on VREG collapses VREG when the supply drops
-       quickly within its range.
-     - blocks the brown-out use
-     - The kick device is off after start-up, with its gate held at VSS. The
-       case still fails for another reason: M1's own gate-drain capacitance
-       couples the drop onto VREG.
-     - supply_step row of the configuration, ss_cold at 0 C, 1.95 V to 1.4 V
-       in 10 us: VREF moves by 18.1% (limit 1%) and VREG drops by 440 mV.
-       Open, in signoff/pending.
+     - The step budget let VREG dip by 55 mV and asked for decoupling
+       capacitors on VB and VCORE, which would have settled in 20 to 70 ms on
+       their picoamp currents.
+     - blocks the step rows and start-up
+     - No capacitor on VB or VCORE. VREG is isolated by a cascode from VDD to
+       M1 whose gate sits on a small 2T with 1.9 pF, so the two dividers
+       multiply, and the kick lands VREG above its final value.
+     - supply_step, supply_rise and supply_dip rows at every corner, 0 and
+       70 C: at most 0.64% (fs_cold, 0 C; 0.71% without the deep n-well
+       diode). startup 20.0 ms and startup_top 20.1 ms. Settling table in the
+       design notes.
+   * - 11
+     - The start-up kick fired again on every supply rise and pushed nanoamps
+       into VB and VCORE for milliseconds.
+     - blocks the rise row
+     - The kick is a latch: once VB is up, a clamp with the full supply on its
+       gate holds kick at VSS, and neither state has a DC path.
+     - supply_rise and supply_dip rows, which print kick_mv: at most 0.3 mV
+       after the step, against 520 mV before.
+   * - 12
+     - On a supply drop the buffer's bias node followed half the step, its
+       tail current fell about a thousandfold, and the tail node, the input
+       pair's well, pulled VCORE through the pair's gate-to-well capacitance.
+     - blocks the drop row
+     - The bias node's capacitance goes to VDD (about 440 times that to VSS),
+       and the tail starts from the core's kick.
+     - supply_step and supply_dip rows, which print tail_dev_mv and
+       buffer_dev_mv; with the core on a quiet rail (a scratch deck) the
+       buffer moves VCORE by at most 0.53 mV.
+   * - 13
+     - LVS could not match the planned layout: Magic extracts a deep n-well's
+       junctions as capacitance only, netgen does not ignore the kit's
+       diodes, and M7's and M9's shared row mixes two blocks.
+     - blocks every extracted-core row
+     - swaref_core is drawn and listed as one cell whose schematic is the
+       list of block files. M1's deep n-well diode sits in ``swaref``, one
+       level up, with its drawn area.
+     - ``signoff run signoff/swaref_core.toml``: zero DRC errors in KLayout
+       and Magic, LVS match, core_vcore 203 to 215 mV; the rows on the
+       extracted core in the CI sign-off run.
+   * - 14
+     - The step bench dropped to {vdd}, so at the corners where {vdd} is
+       1.95 V it applied no step, and start-up at the top supply had no row.
+     - hid failures of the step and start-up rows
+     - The drop row sets at = {vdd = 1.4}, the rise row at = {vdd = 1.95},
+       each bench prints the step it applied, held by a row to at least
+       0.5 V, and startup_top repeats the start-up row at 1.95 V.
+     - supply_step_applied, supply_rise_applied and supply_dip_applied rows
+       (0.55 V in every run); startup_top row (20.1 ms at fs_cold, 0 C).

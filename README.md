@@ -9,23 +9,25 @@ p-type 2T reference, so the concave curve of one cancels the convex curve of
 the other (Azimi, Habibi and Crovetto, "A Two-Stage Sub-Threshold Voltage
 Reference Generator Using Body Bias Curvature Compensation", Sections 3 and 5).
 A 3-bit trim of parallel load devices sets each part's TC. Only nfet_01v8,
-nfet_01v8_lvt and pfet_01v8 are used.
+nfet_01v8_lvt and pfet_01v8 are used. VREF holds within 1% through 10 us
+supply steps across the whole supply range, so it can set a brown-out
+threshold while the supply moves.
 
 ```
- vdd ──┬───────────────┬──────────────────────────────┬─────────────┐
-       │ swaref_prereg │ swaref_startup               │             │
-       │ M1 lvt VGS=0  │ kick on the supply ramp      │             │
-       │ M2 diode      │ lifts vreg, vb, vcore        │             │
-       │               │                              │             │
-       └──── vreg ─────┼─────────────┬────────────────┤             │
-                       │ swaref_ntype│ swaref_ptype   │ swaref_buffer
-                       │ M7 lvt VGS=0│ M9 lvt VGS=0   │ 5T OTA follower
-                       │ M6 diode    │ M8 pfet load   │             │
-                       │    vb ──────┼─► n-well of M8 │             │
-                       │             │ and trim units │             │
-                       │             │ vcore ─────────┼──► vin  vout ──► vref (5 pF)
-  trim0..2 ────────────┼─────────────┼─► unit gates   │             │
- vss ──────────────────┴─────────────┴────────────────┴─────────────┘
+ vdd ──┬────────────────────┬─────────────────────────┬─────────────┐
+       │ swaref_prereg      │ swaref_startup          │             │
+       │ cascode on vg      │ kick latch, fires once  │             │
+       │ M1 lvt VGS=0       │ per power-up, lifts     │             │
+       │ M2 diode stack     │ vreg, vb, vcore ─ kick ─┼──► tail start
+       └──── vreg ──────────┼─────────────┬───────────┤             │
+                            │ swaref_ntype│ swaref_ptype          swaref_buffer
+                            │ M7 lvt VGS=0│ M9 lvt VGS=0          5T OTA follower
+                            │ M6 diodes   │ M8 pfet load          │
+                            │    vb ──────┼─► n-well of M8        │
+                            │             │ and trim units        │
+                            │             │ vcore ────────────────┼──► vin  vout ──► vref (5 pF)
+  trim0..2 ─────────────────┼─────────────┼─► unit gates          │
+ vss ───────────────────────┴─────────────┴───────────────────────┴─────────────┘
 ```
 
 | Pin | Direction | Function |
@@ -37,24 +39,39 @@ nfet_01v8_lvt and pfet_01v8 are used.
 
 ## Results
 
-Figures from the sign-off run of CI (`signoff run signoff/swaref.toml`), all
-on the schematic: the core is not drawn yet, so the rows that the
-specification holds on the extracted core are shown here on the schematic.
+Figures from the sign-off run of CI (`signoff run signoff/swaref.toml`). In
+that run the core is the extraction of its layout (Magic, capacitance) and the
+buffer is its schematic, which sign-off's table words as "met on the
+schematic" because the buffer is not drawn. Rows marked schematic read the
+hand-written netlists alone.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| VREF (vref) | 100 to 400 mV at tt, 80 to 450 mV at every corner | 204.5 mV | 113.3 mV at fs_cold |
-| Buffer error (vref) | at most 5 mV | 0.98 mV | 1.23 mV at fs_cold |
-| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 34.0 ppm/C, code 3 | 75.7 ppm/C at ss_cold, code 0 |
-| Load forward bias (trim_tc) | at most 150 mV | 19.4 mV | 108.2 mV at sf_hot |
-| Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | 187 and 266 ppm/V | 471 ppm/V at fs_cold, 70 C |
-| VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0224 | |
-| Phase margin into 5 pF (loop) | at least 55 degrees | 87.4 degrees | 86.9 degrees at ss_cold |
-| Start-up to 1%, 0 and 70 C, 1.4 V (startup) | at most 25 ms | 7.4 ms at 0 C | 21.3 ms at fs_cold, 0 C |
-| Whole-IP power, 1.8 V, 27 C (power) | at most 80 nW | 19.1 nW | |
-| VREF excursion after a 1.95 to 1.4 V supply drop in 10 us (supply_step) | at most 1% | | 18.1% at ss_cold, 0 C, not met |
-| PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | 48.1 dB | 20.1 dB at ss_cold, not met |
-| Model agreement, trimmed population (model, trim_population) | at most 1.5 mV, 100 ppm/C | | not built |
+| VREF (vref) | 100 to 400 mV at tt, 80 to 450 mV at every corner | 204.3 mV | 112.8 mV at fs_cold |
+| Buffer error (vref) | at most 5 mV | 0.36 mV | 1.37 mV at fs_cold |
+| Buffer error, 50 mismatch samples, 27 C (vref) | at most 5 mV in every sample | 4.07 mV | |
+| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.3 ppm/C, code 3 | 65.4 ppm/C at ss_cold, code 0 |
+| TC after each sample's own trim, 20 samples (trim_mismatch) | at most 120 ppm/C | | 95.9 ppm/C at ff_hot |
+| Load forward bias (trim_tc) | at most 150 mV | 19.4 mV | 108.3 mV at sf_hot |
+| Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | | 313 ppm/V at fs_cold, 70 C |
+| VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0209 | |
+| Phase margin into 5 pF (loop) | at least 55 degrees | | 85.4 degrees at sf_hot |
+| Start-up to 1%, 0 and 70 C, ramp to 1.4 V (startup) | at most 25 ms | | 20.0 ms at fs_cold, 0 C |
+| Start-up to 1%, ramp to 1.95 V (startup_top) | at most 25 ms | | 20.1 ms at fs_cold, 0 C |
+| Whole-IP power, 1.8 V, 27 C (power) | at most 80 nW | 12.4 nW | |
+| Whole-IP power, 1.8 V, 70 C (power, stretch) | at most 80 nW | 68.3 nW | |
+| VREF excursion, 10 us supply drop, rise and dip of 0.55 V (supply_step, supply_rise, supply_dip) | at most 1% | | 0.64% at fs_cold, 0 C |
+| PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | | 56.4 dB at ss_cold |
+| Stage current at ss, 0 C (stage_currents, core schematic) | at least 4 pA | | p-type 3.88 pA, not met |
+| Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
+| Model agreement (model) | at most 1.5 mV | | not built |
+
+The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
+in KLayout and Magic, matches its schematic in LVS, covers 26461 um2 and gives
+VCORE of 207, 215 and 203 mV at tt, ss_cold and ff_hot on its own, loaded by
+the buffer's input.
+
+![Layout of swaref_core](doc/layout.png)
 
 Everything that is not met or not built stands in `signoff/pending`, which CI
 prints. The design and its failures are explained in `doc/design_notes.rst`,
@@ -62,10 +79,11 @@ and the review of the plan in `doc/design_review.rst`.
 
 ## Getting started
 
-The machine needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3.11 with
-numpy, and the `signoff` command, which is a required tool of this project.
-On a fresh machine these two commands run the main bench at the typical corner
-and pass the tests:
+The machine needs ngspice, Magic, netgen and KLayout, the SKY130 kit under
+`PDK_ROOT`, Python 3.11 with numpy and gdstk (installed by `make deps`), and
+the `signoff` command, which is a required tool of this project. On a fresh
+machine these two commands draw the core, run the main bench at the typical
+corner on its extraction, and pass the tests:
 
 ```
 make sim
@@ -74,25 +92,30 @@ make test
 
 `make sim BENCH=startup CORNER=ss TEMP=0` runs another bench at one corner
 (corners tt, ss_cold, ff_hot, sf_hot, fs_cold, or the process name alone).
-`make signoff` runs the whole sign-off. Its last line is the verdict, and only
-a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`.
+`make signoff` runs the whole sign-off of both configurations. Its last line
+is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Target | What it does |
 |---|---|
+| `make layout` | draws swaref_core into build/gds/swaref_core.gds |
 | `make tables` | device tables from ngspice at five processes and 0, 27 and 70 C, in build/tables |
-| `make size` | the sizing gates worked out from the tables |
+| `make size` | every device size of the netlists and the gates that the tables give at those sizes |
 | `make trim-table` | the code the trim search picks at each corner |
-| `make checks` | the design-review runs that have no sign-off row |
-| `make layout`, `make mc-trim`, `make datasheet` | not built yet, and fail |
+| `make crossings` | the short benches at the range crossings beyond the five corners |
+| `make mc-trim`, `make datasheet` | not built yet, and fail |
+
+swaref has no logic of its own: the trim bits are pins driven from the chip's
+fuse register.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| netlist/ | one SPICE subcircuit a block, written by hand (the buffer's thirty identical tail lines were typed out by a one-off command) |
-| bench/ | ngspice testbenches, one for each row, and bench/checks/ |
-| swaref/ | Python package: tables, sizing, trim search, measurements, checks |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and design review |
-| tests/ | pytest, with inputs in tests/cases/ |
+| netlist/ | one SPICE subcircuit a block, written by hand |
+| bench/ | ngspice testbenches, one for each row |
+| layout/ | the gdstk script that draws the core, and the script that writes doc/layout.png |
+| swaref/ | Python package: tables, sizing and its size table, trim search, stage currents, measurements |
+| signoff/ | the two sign-off configurations (swaref, kind models, and swaref_core, kind analog), the locked limits and the pending list |
+| doc/ | design notes, design review and the layout view |
+| tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
