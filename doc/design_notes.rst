@@ -36,8 +36,9 @@ times. The bias node's capacitance goes to VDD (a 20/20 pfet gate, about 440
 times its capacitance to VSS), so a supply step leaves the tail's VSG alone,
 and an nfet gated by the core's kick pulls the bias node down at power-up. A
 cascode on the sink keeps the sink's DIBL out of the tail current, and a 3/20
-cascode on the mirror's diode side brings that drain close to VOUT. The tail
-takes 1.9, 6.1 and 29 nA at tt and 0, 27 and 70 C (schematic).
+cascode on the mirror's diode side brings that drain close to VOUT. The whole
+IP draws 2.0, 6.9 and 38 nA at tt, 1.8 V and 0, 27 and 70 C, most of it in
+the tail (power bench at those temperatures, extracted core).
 
 A trim code c turns c extra load units on beside M8, so a higher code makes
 VCORE more CTAT. M8 is 4 units and the trim adds 1, 2 and 4 units, so the load
@@ -297,7 +298,7 @@ made while sizing, and were not kept as benches.
 25. **Gate capacitor matched to M1's drain junction.** With 0.97 pF on vg
     (M1 at 1200 um) VREG settled in 6 ms instead of 20 ms at fs, 0 C, but VREF
     settled later (23.8 against 23.1 ms) and VCORE moved more in the drop
-    (0.30% against 0.27%, buffer on a quiet rail). The 1.9 pF was kept.
+    (0.30% against 0.27%, buffer on a quiet rail, schematic). The 1.9 pF was kept.
 26. **The kick fired again on every supply rise.** A 0.55 V rise lifted kick by
     about 0.5 V through its capacitor, and the leaker, gated by VB, needed
     milliseconds to discharge it (kick_mv of 520 mV, supply_rise bench). Fix:
@@ -315,7 +316,7 @@ made while sizing, and were not kept as benches.
     tail node, the pair's well, sagged by up to 400 mV and pulled VCORE by
     tens of millivolts. Fix: a 20/20 pfet gate from the bias node to VDD and a
     start from the core's kick instead of the capacitor. With the core on a
-    quiet rail (a scratch deck) the buffer now moves VCORE by at most 0.53 mV
+    quiet rail (a scratch deck, schematic) the buffer moves VCORE by at most 0.53 mV
     and its tail node by 3.9 mV.
 29. **The buffer's offset missed the mismatch row.** A 20/1 pair gave 5.75 mV
     in the worst of 50 samples (limit 5 mV). A 60/1 pair gave 4.15 mV but
