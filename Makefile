@@ -13,7 +13,7 @@ corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsub
 all: test signoff
 
 deps:
-	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy "pytest==9.2.0" "gdstk==1.0.2"
+	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy "pytest==9.2.0" "gdstk==1.0.2" "matplotlib==3.10.8"
 
 tables:
 	$(PYTHON) -m swaref.tables

@@ -1,6 +1,7 @@
 """Model headers for ngspice runs outside sign-off (tables, sizing, checks)."""
 
 import os
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -122,3 +123,30 @@ def corner_header(corner, root, vdd=None, temp=None):
     temp = corner_temp if temp is None else temp
     return (header(process, passives) + f".option {spice_options(root)}\n"
             + f".temp {temp}\n.param vdd={vdd}\n")
+
+
+def extracted_core(root):
+    """The drawn core's extraction, made by sign-off's own extractor from build/gds.
+
+    Runs outside sign-off (the datasheet, the trim population) simulate the
+    same netlist that the sign-off rows see.
+    """
+    root = Path(root)
+    if not (root / "build" / "gds" / "swaref_core.gds").is_file():
+        raise RuntimeError("build/gds/swaref_core.gds is missing: run make layout first")
+    done = subprocess.run(["signoff", "extract", "signoff/swaref_core.toml", "swaref_core"],
+                          cwd=root, capture_output=True, text=True)
+    netlist = root / "build" / "extracted" / "swaref_core.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise RuntimeError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return netlist
+
+
+def ip_netlist(root, folder):
+    """A netlist file of the whole IP with the extracted core, for runs outside sign-off."""
+    root, folder = Path(root), Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "netlist.spice"
+    files = [extracted_core(root), root / "netlist" / "swaref_buffer.spice", root / "netlist" / "swaref.spice"]
+    path.write_text("".join(f".include {name.resolve()}\n" for name in files))
+    return path
