@@ -148,5 +148,6 @@ def ip_netlist(root, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "netlist.spice"
     files = [extracted_core(root), root / "netlist" / "swaref_buffer.spice", root / "netlist" / "swaref.spice"]
-    path.write_text("".join(f".include {name.resolve()}\n" for name in files))
+    # Written out in full, so that a reader can see which subcircuits it defines
+    path.write_text("".join(f"* from {name.resolve()}\n{name.read_text()}\n" for name in files))
     return path
