@@ -1,5 +1,6 @@
 """Model headers for ngspice runs outside sign-off (tables, sizing, checks)."""
 
+import fcntl
 import os
 import subprocess
 import tomllib
@@ -129,16 +130,24 @@ def extracted_core(root):
     """The drawn core's extraction, made by sign-off's own extractor from build/gds.
 
     Runs outside sign-off (the datasheet, the trim population) simulate the
-    same netlist that the sign-off rows see.
+    same netlist that the sign-off rows see. The extraction is redone whenever
+    the GDS is newer, and parallel runs wait for each other on a lock.
     """
     root = Path(root)
-    if not (root / "build" / "gds" / "swaref_core.gds").is_file():
+    gds = root / "build" / "gds" / "swaref_core.gds"
+    if not gds.is_file():
         raise RuntimeError("build/gds/swaref_core.gds is missing: run make layout first")
-    done = subprocess.run(["signoff", "extract", "signoff/swaref_core.toml", "swaref_core"],
-                          cwd=root, capture_output=True, text=True)
     netlist = root / "build" / "extracted" / "swaref_core.spice"
-    if done.returncode != 0 or not netlist.is_file():
-        raise RuntimeError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    with open(netlist.parent / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if netlist.is_file() and netlist.stat().st_mtime > gds.stat().st_mtime:
+            return netlist
+        netlist.unlink(missing_ok=True)
+        done = subprocess.run(["signoff", "extract", "signoff/swaref_core.toml", "swaref_core"],
+                              cwd=root, capture_output=True, text=True)
+        if done.returncode != 0 or not netlist.is_file():
+            raise RuntimeError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-400:]}")
     return netlist
 
 
