@@ -8,7 +8,7 @@ TEMP ?=
 # Short process names map to the sign-off corner of that process
 corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_hot,$(patsubst fs,fs_cold,$(CORNER))))))
 
-.PHONY: all tables size sim signoff test deps trim-table crossings layout mc-trim datasheet clean
+.PHONY: all tables size sim signoff test deps trim-table crossings layout model mc-trim datasheet clean
 
 all: test signoff
 
@@ -21,10 +21,10 @@ tables:
 size:
 	$(PYTHON) -m swaref.size
 
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(corner_name) --samples 0 $(if $(TEMP),--at temp=$(TEMP))
 
-signoff: layout
+signoff: layout model
 	signoff run signoff/swaref_core.toml
 	signoff run $(CONFIG)
 
@@ -47,6 +47,12 @@ crossings: layout
 
 layout: deps
 	$(PYTHON) layout/swaref_core.py build/gds/swaref_core.gds
+
+model: build/model/swaref.osdi
+
+build/model/swaref.osdi: model/swaref.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 mc-trim datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2

@@ -1,0 +1,342 @@
+"""Block runs of the IP and the fit of the Verilog-A model's parameters to them."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from swaref.ngspice import SimulationError, read_columns, run
+
+FIXTURE = Path("bench") / "trim_fixture.sp"
+MODEL_VDD = 1.8
+TEMPS = (0, 70, 10)
+WEIGHT_TEMPS = (0, 70, 35)
+CODES = tuple(range(8))
+
+# Temperature axis of the model, x = (T - 35) / 35
+T_CENTRE = 35.0
+T_HALF = 35.0
+
+# Block-run points
+PREREG_SUPPLIES = (1.4, 1.6, 1.8, 1.95)
+REG_STEP = 0.05
+VB_STEPS = (-0.06, -0.02, 0.02, 0.06)
+VIN_STEPS = (-0.04, 0.0, 0.04)
+BUFFER_SUPPLIES = (1.4, 1.95)
+BLOCK_CODE = 3
+
+# M8 is four units of the trim unit's size, and the bits add 1, 2 and 4 units
+# as the p-type stage's netlist draws them. The fit finds the weights that the
+# drawn units really have.
+LOAD_UNITS = 4.0
+NOMINAL_WEIGHTS = (1.0, 2.0, 4.0)
+WEIGHT_PASSES = 30
+
+# A forcing resistor is either a short or an open
+SHORT = "1m"
+OPEN = "1e18"
+FORCED = {"vreg": "xdut.vreg", "vb": "xdut.vb", "vcore": "xdut.vcore"}
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+
+
+def axis(temps):
+    return (np.asarray(temps, dtype=float) - T_CENTRE) / T_HALF
+
+
+def thermal_voltage(temps):
+    return BOLTZMANN_OVER_Q * (np.asarray(temps, dtype=float) + 273.15)
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+class Deck:
+    """An unrolled .control script of DC temperature sweeps, one data file a sweep."""
+
+    def __init__(self, temps=TEMPS):
+        self.lines = []
+        self.files = []
+        self.temps = temps
+
+    def code(self, code, vdd):
+        for bit, value in enumerate(bits(code)):
+            self.lines.append(f"alter vbit{bit} dc = {value * vdd:g}")
+
+    def force(self, node, vector, step=0.0):
+        # alter takes a number, not an expression, so the value is made first
+        self.lines += [f"let forced_{node} = ${vector} + {step}",
+                       f"alter vforce_{node} dc = $&forced_{node}", f"alter rforce_{node} {SHORT}"]
+
+    def release(self, node):
+        self.lines.append(f"alter rforce_{node} {OPEN}")
+
+    def sweep(self, name, probe):
+        start, stop, step = self.temps
+        self.lines += [f"dc temp {start} {stop} {step}", f"wrdata {name}.txt {probe}"]
+        self.files.append(name)
+
+    def at_centre(self, vector, probe):
+        # A let vector lives in its plot only, so the value is kept as a variable
+        self.lines += [f"dc temp {T_CENTRE} {T_CENTRE} 1", f"let centre = {probe}",
+                       f'set {vector} = "$&centre"']
+
+
+def forcing_lines():
+    lines = []
+    for node, net in FORCED.items():
+        lines += [f"vforce_{node} force_{node} 0 0", f"rforce_{node} force_{node} {net} {OPEN}"]
+    return lines
+
+
+def block_script(temps=TEMPS, whole=True):
+    """Block runs, each block alone with its input forced and loaded by its next stage.
+
+    The pre-regulator runs the whole core at four supplies. The n-type stage
+    runs with VREG forced, its output on the load's well. The p-type stage runs
+    with VREG and VB forced at every code, and the buffer with VCORE forced.
+    Each forced value is taken at 35 C from the block before it. Without
+    whole, only the p-type stage is swept, for its trim weights.
+    """
+    deck = Deck(temps)
+    deck.code(BLOCK_CODE, MODEL_VDD)
+    if whole:
+        for index, supply in enumerate(PREREG_SUPPLIES):
+            deck.lines.append(f"alter vsup dc = {supply}")
+            deck.sweep(f"prereg_{index}", "v(xdut.vreg)")
+        deck.lines.append(f"alter vsup dc = {MODEL_VDD}")
+    deck.at_centre("vreg_forced", "v(xdut.vreg)")
+
+    deck.force("vreg", "vreg_forced")
+    if whole:
+        deck.sweep("ntype_0", "v(xdut.vb)")
+    deck.at_centre("vb_forced", "v(xdut.vb)")
+    if whole:
+        deck.force("vreg", "vreg_forced", REG_STEP)
+        deck.sweep("ntype_1", "v(xdut.vb)")
+
+    deck.force("vreg", "vreg_forced")
+    for code in CODES:
+        deck.code(code, MODEL_VDD)
+        for index, step in enumerate(VB_STEPS):
+            deck.force("vb", "vb_forced", step)
+            deck.sweep(f"ptype_{code}_{index}", "v(xdut.vcore)")
+    deck.code(0, MODEL_VDD)
+    deck.force("vb", "vb_forced")
+    deck.force("vreg", "vreg_forced", REG_STEP)
+    deck.sweep("ptype_reg", "v(xdut.vcore)")
+
+    deck.force("vreg", "vreg_forced")
+    deck.code(BLOCK_CODE, MODEL_VDD)
+    deck.at_centre("vcore_forced", "v(xdut.vcore)")
+    if not whole:
+        deck.lines += [f'echo "{name} = ${name}"' for name in ("vreg_forced", "vb_forced", "vcore_forced")]
+        return deck
+    deck.release("vreg")
+    deck.release("vb")
+    for index, step in enumerate(VIN_STEPS):
+        deck.force("vcore", "vcore_forced", step)
+        deck.sweep(f"buffer_{index}", "v(vref)")
+    deck.force("vcore", "vcore_forced")
+    for index, supply in enumerate(BUFFER_SUPPLIES):
+        deck.lines.append(f"alter vsup dc = {supply}")
+        deck.code(BLOCK_CODE, supply)
+        deck.sweep(f"buffer_supply_{index}", "v(vref)")
+    deck.lines.append(f"alter vsup dc = {MODEL_VDD}")
+    deck.release("vcore")
+
+    deck.lines += [f'echo "{name} = ${name}"' for name in ("vreg_forced", "vb_forced", "vcore_forced")]
+    return deck
+
+
+def ip_deck(title, header, netlist, root, script, levels=()):
+    includes = [header, netlist] + [Path(root) / "netlist" / f"{level}.spice" for level in levels]
+    lines = [f"* {title}"] + [f".include {path}" for path in includes]
+    lines += [".param bit0=0 bit1=0 bit2=0", f".include {Path(root) / FIXTURE}"]
+    lines += forcing_lines()
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale"]
+    lines += script.lines
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(folder, name, temps):
+    path = Path(folder) / f"{name}.txt"
+    if not path.is_file():
+        raise SimulationError(f"{path}: the run wrote no data")
+    rows = []
+    for line in path.read_text().splitlines():
+        if line.strip():
+            try:
+                rows.append([float(word) for word in line.split()])
+            except ValueError as exc:
+                raise SimulationError(f"{path}: unreadable row {line!r}") from exc
+    data = np.asarray(rows)
+    start, stop, step = temps
+    expected = np.arange(start, stop + step / 2, step)
+    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] != expected.size:
+        raise SimulationError(f"{path}: expected {expected.size} rows of temperature and value")
+    if not np.allclose(data[:, 0], expected, atol=1e-6):
+        raise SimulationError(f"{path}: swept {data[0, 0]:g} to {data[-1, 0]:g} C")
+    if not np.all(np.isfinite(data[:, 1])):
+        raise SimulationError(f"{path}: holds a value that is not finite")
+    return data[:, 1]
+
+
+def run_blocks(folder, header, netlist, root, levels=(), temps=TEMPS, whole=True):
+    """Run the block runs and return their data: sweeps by name and the forced values."""
+    folder = Path(folder)
+    script = block_script(temps, whole)
+    for name in script.files:
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+    figures = run(ip_deck("swaref block runs", header, netlist, root, script, levels), folder, "blocks")
+    data = {name: read_sweep(folder, name, temps) for name in script.files}
+    for name in ("vreg_forced", "vb_forced", "vcore_forced"):
+        if name not in figures:
+            raise SimulationError(f"{folder}: the block runs printed no {name}")
+        data[name] = figures[name]
+    start, stop, step = temps
+    data["temps"] = np.arange(start, stop + step / 2, step)
+    return data
+
+
+def least_squares(columns, values):
+    matrix = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("the fit is singular: too few distinct points")
+    return solution
+
+
+def polynomial(x, degree):
+    return [x ** power for power in range(degree + 1)]
+
+
+def code_log(code, weights):
+    added = sum(bit * weight for bit, weight in zip(bits(code), weights))
+    return math.log(1.0 + added / LOAD_UNITS)
+
+
+def fit_trim(temps, drops, passes=WEIGHT_PASSES):
+    """Slope, bend and bit weights of the trim from the drop of VREF,2TP at each code.
+
+    drops[code] holds VREF,2TP at code 0 minus that at the code, against
+    temperature. The drop is VT (slope L + bend L^2) with L = ln(1 + units / 4).
+    The slope is fitted with the weights held, then each weight from its own
+    code with the slope held, until both settle.
+    """
+    x = axis(temps)
+    vt = thermal_voltage(temps)
+    weights = list(NOMINAL_WEIGHTS)
+    for _ in range(passes):
+        columns, values = [[], [], []], []
+        for code in CODES[1:]:
+            log = code_log(code, weights)
+            columns[0].append(vt * log)
+            columns[1].append(vt * x * log)
+            columns[2].append(vt * log * log)
+            values.append(drops[code])
+        slope_0, slope_1, bend = least_squares([np.concatenate(c) for c in columns], np.concatenate(values))
+        slope = slope_0 + slope_1 * x
+        for bit in range(3):
+            target = drops[1 << bit] / vt
+            if abs(bend) < 1e-12:
+                log = target / slope
+            else:
+                log = (-slope + np.sqrt(slope * slope + 4 * bend * target)) / (2 * bend)
+            if not np.all(np.isfinite(log)):
+                raise ValueError(f"bit {bit}: its drop fits no load")
+            weights[bit] = float(np.mean(LOAD_UNITS * np.expm1(log)))
+    return {"trim_slope_0": slope_0, "trim_slope_1": slope_1, "trim_bend": bend,
+            "weight_0": weights[0], "weight_1": weights[1], "weight_2": weights[2]}
+
+
+def fit_ptype(data):
+    """VREF,2TP, C3 and the trim from the p-type runs with VREG and VB forced.
+
+    Each run gives VCORE against VB. With u = VCORE - VB the stage follows
+    VCORE = VREF,2TP - C3 u - c3_bend u^2, so at each temperature and code a
+    linear fit of the four VB points gives VREF,2TP, C3 and the bend.
+    """
+    temps = data["temps"]
+    x = axis(temps)
+    points = len(VB_STEPS)
+    c3 = np.zeros((len(CODES), temps.size))
+    bend = np.zeros_like(c3)
+    for code in CODES:
+        for index in range(temps.size):
+            vb = np.array([data["vb_forced"] + step for step in VB_STEPS])
+            vcore = np.array([data[f"ptype_{code}_{k}"][index] for k in range(points)])
+            gap = vcore - vb
+            _, c3[code, index], bend[code, index] = least_squares(
+                [np.ones(points), -gap, -gap * gap], vcore)
+    c3_0, c3_1 = least_squares(polynomial(x, 1), c3.mean(axis=0))
+    c3_bend = float(bend.mean())
+    coupling = c3_0 + c3_1 * x
+
+    def replica(vcore, vb):
+        gap = vcore - vb
+        return vcore + coupling * gap + c3_bend * gap * gap
+
+    vp = {code: np.mean([replica(data[f"ptype_{code}_{k}"], data["vb_forced"] + step)
+                         for k, step in enumerate(VB_STEPS)], axis=0) for code in CODES}
+    # The short weight run has three temperatures, too few for the full curve
+    degree = min(4, temps.size - 1)
+    params = {f"vp_{k}": value for k, value in enumerate(least_squares(polynomial(x, degree), vp[0]))}
+    moved = replica(data["ptype_reg"], data["vb_forced"])
+    params.update(zip(("vp_reg_0", "vp_reg_1"), least_squares(polynomial(x, 1), (moved - vp[0]) / REG_STEP)))
+    params.update(fit_trim(temps, {code: vp[0] - vp[code] for code in CODES}))
+    params.update(c3_0=c3_0, c3_1=c3_1, c3_bend=c3_bend)
+    return params, vp
+
+
+def fit(data):
+    """The model's parameters from the block runs."""
+    temps = data["temps"]
+    x = axis(temps)
+    n = temps.size
+    params = {"tcentre": T_CENTRE, "thalf": T_HALF, "vdd0": MODEL_VDD, "load_units": LOAD_UNITS,
+              "vreg_forced": data["vreg_forced"], "vcore_forced": data["vcore_forced"]}
+
+    # Pre-regulator against temperature and supply
+    columns = [np.tile(c, len(PREREG_SUPPLIES)) for c in polynomial(x, 3)]
+    moved = np.repeat(np.array(PREREG_SUPPLIES) - MODEL_VDD, n)
+    columns += [moved, moved * np.tile(x, len(PREREG_SUPPLIES))]
+    values = np.concatenate([data[f"prereg_{k}"] for k in range(len(PREREG_SUPPLIES))])
+    names = ["vreg_0", "vreg_1", "vreg_2", "vreg_3", "vreg_line_0", "vreg_line_1"]
+    params.update(zip(names, least_squares(columns, values)))
+
+    # n-type stage against temperature and VREG
+    params.update({f"vb_{k}": value for k, value in enumerate(least_squares(polynomial(x, 4), data["ntype_0"]))})
+    params.update(zip(("vb_reg_0", "vb_reg_1"),
+                      least_squares(polynomial(x, 1), (data["ntype_1"] - data["ntype_0"]) / REG_STEP)))
+
+    # p-type stage
+    ptype, _ = fit_ptype(data)
+    params.update(ptype)
+
+    # Buffer error against temperature, input and supply
+    columns, values = [[] for _ in range(9)], []
+    runs = [(data["vcore_forced"] + step, MODEL_VDD, data[f"buffer_{k}"]) for k, step in enumerate(VIN_STEPS)]
+    runs += [(data["vcore_forced"], supply, data[f"buffer_supply_{k}"]) for k, supply in enumerate(BUFFER_SUPPLIES)]
+    for vin, supply, vref in runs:
+        moved = vin - data["vcore_forced"]
+        line = supply - MODEL_VDD
+        for column, value in zip(columns, [1, x, x ** 2, x ** 3, moved, moved * x, moved ** 2, line, line * x]):
+            column.append(np.broadcast_to(value, x.shape))
+        values.append(vref - vin)
+    names = ["err_00", "err_10", "err_20", "err_30", "err_01", "err_11", "err_02", "err_line_0", "err_line_1"]
+    params.update(zip(names, least_squares([np.concatenate(c) for c in columns], np.concatenate(values))))
+    return {name: float(value) for name, value in params.items()}
+
+
+def weight_error_pct(params):
+    """Largest error of the fitted bit weights against 1, 2 and 4 units, in %."""
+    return max(abs(params[f"weight_{bit}"] / nominal - 1) * 100 for bit, nominal in enumerate(NOMINAL_WEIGHTS))
+
+
+def model_card(params, name="swaref_fit"):
+    lines = [f".model {name} swaref_model"]
+    lines += [f"+ {key}={value:.12g}" for key, value in sorted(params.items())]
+    return "\n".join(lines) + "\n"

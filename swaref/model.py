@@ -1,0 +1,153 @@
+"""The Verilog-A model against the transistors: parameters from block runs, then both swept."""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from swaref import fit, kit
+from swaref.ngspice import SimulationError, run
+
+OSDI = Path("build") / "model" / "swaref.osdi"
+COMPARE_TEMPS = (0, 70, 5)
+COMPARE_SUPPLIES = (1.4, 1.95)
+SUPPLY_CODE = 3
+
+
+def comparison_script(temps=COMPARE_TEMPS, prefix="", probe="v(vref)"):
+    """VREF at every code at 1.8 V, and at one code at the ends of the supply."""
+    deck = fit.Deck(temps)
+    for code in fit.CODES:
+        deck.code(code, fit.MODEL_VDD)
+        deck.sweep(f"{prefix}code_{code}", probe)
+    for index, supply in enumerate(COMPARE_SUPPLIES):
+        deck.lines.append(f"alter vsup dc = {supply}")
+        deck.code(SUPPLY_CODE, supply)
+        deck.sweep(f"{prefix}supply_{index}", probe)
+    deck.lines.append('echo "sweeps = 1"')
+    return deck
+
+
+def model_deck(osdi, params, script):
+    """The model in the trim fixture's place: supply, trim pins and 5 pF."""
+    lines = ["* swaref Verilog-A model", fit.model_card(params).rstrip(),
+             f"vsup vdd 0 {fit.MODEL_VDD}",
+             "vbit0 trim0 0 0", "vbit1 trim1 0 0", "vbit2 trim2 0 0",
+             "nref vdd vref trim0 trim1 trim2 0 swaref_fit", "cload vref 0 5p",
+             "", ".control", f"pre_osdi {Path(osdi).resolve()}", "set wr_singlescale"]
+    lines += script.lines + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweeps(folder, script):
+    return {name: fit.read_sweep(folder, name, script.temps) for name in script.files}
+
+
+def run_transistors(folder, header, netlist, root, levels=()):
+    script = comparison_script()
+    for name in script.files:
+        (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
+    run(fit.ip_deck("swaref against temperature, code and supply", header, netlist, root, script, levels),
+        folder, "transistors")
+    return read_sweeps(folder, script)
+
+
+def run_model(folder, osdi, params):
+    script = comparison_script(prefix="model_")
+    for name in script.files:
+        (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
+    run(model_deck(osdi, params, script), folder, "model")
+    return {name.removeprefix("model_"): values for name, values in read_sweeps(folder, script).items()}
+
+
+def agreement(model, transistors):
+    """Largest |model - transistors| in mV at 1.8 V over every code, and at the supply ends."""
+    missing = sorted(set(transistors) - set(model))
+    if missing:
+        raise ValueError(f"the model run lacks {', '.join(missing)}")
+    worst = {name: float(np.max(np.abs(model[name] - transistors[name]))) * 1e3 for name in transistors}
+    codes = [worst[f"code_{code}"] for code in fit.CODES]
+    supplies = [worst[f"supply_{k}"] for k in range(len(COMPARE_SUPPLIES))]
+    return {"error_mv": max(codes), "error_supply_mv": max(supplies),
+            **{f"error_code{code}_mv": value for code, value in zip(fit.CODES, codes)}}
+
+
+def check_osdi(root):
+    osdi = Path(root) / OSDI
+    if not osdi.is_file():
+        raise ValueError(f"{OSDI} is missing: run make model first")
+    return osdi
+
+
+def compare(folder, header, netlist, root, levels=()):
+    """Block runs and the transistor sweep side by side, then the model from the fit."""
+    folder = Path(folder)
+    osdi = check_osdi(root)
+    blocks, whole = folder / "blocks", folder / "transistors"
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fitted = pool.submit(fit.run_blocks, blocks, header, netlist, root, levels)
+        swept = pool.submit(run_transistors, whole, header, netlist, root, levels)
+        data, transistors = fitted.result(), swept.result()
+    params = fit.fit(data)
+    (folder / "swaref_fit.model").write_text(fit.model_card(params))
+    model = run_model(folder / "model", osdi, params)
+    figures = agreement(model, transistors)
+    figures["weight_error_pct"] = fit.weight_error_pct(params)
+    figures["c3"] = params["c3_0"]
+    return figures, params, model, transistors
+
+
+def signoff_paths():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    unset = [name for name in names if not os.environ.get(name)]
+    if unset:
+        raise ValueError(f"{', '.join(unset)} not set")
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ValueError(f"not found: {path}")
+    return header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()
+
+
+def levels_for(netlist):
+    """The schematic levels that the supplied netlist does not define."""
+    defined = kit.subcircuit_names(Path(netlist).read_text())
+    return [level for level in kit.LEVELS if level not in defined]
+
+
+def weights_only(folder, header, netlist, root, levels=()):
+    """The trim bit weights alone, from the p-type runs, for the short weight bench."""
+    data = fit.run_blocks(folder, header, netlist, root, levels, temps=fit.WEIGHT_TEMPS, whole=False)
+    params, _ = fit.fit_ptype(data)
+    return {"weight_error_pct": fit.weight_error_pct(params),
+            **{f"weight_{bit}": params[f"weight_{bit}"] for bit in range(3)}}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m swaref.model")
+    parser.add_argument("--weights", action="store_true", help="fit the trim bit weights alone")
+    arguments = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        header, netlist, folder = signoff_paths()
+        levels = levels_for(netlist)
+        if arguments.weights:
+            figures = weights_only(folder, header, netlist, root, levels)
+        else:
+            figures, params, _, _ = compare(folder, header, netlist, root, levels)
+            for bit in range(3):
+                figures[f"weight_{bit}"] = params[f"weight_{bit}"]
+    except (OSError, ValueError, SimulationError) as exc:
+        print(f"swaref.model: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
