@@ -47,6 +47,9 @@ module swaref_model(vdd, vref, trim0, trim1, trim2, vss);
     parameter real weight_0 = 1.0;
     parameter real weight_1 = 2.0;
     parameter real weight_2 = 4.0;
+    parameter real weight_tc_0 = 0.0;
+    parameter real weight_tc_1 = 0.0;
+    parameter real weight_tc_2 = 0.0;
     parameter real trim_slope_0 = 1.0;
     parameter real trim_slope_1 = 0.0;
     parameter real trim_bend = 0.0;
@@ -93,8 +96,10 @@ module swaref_model(vdd, vref, trim0, trim1, trim2, vss);
            + (vb_reg_0 + vb_reg_1 * x) * (vreg - vreg_forced);
 
         // p-type stage with its well at its source; each load unit switched in
-        // lowers its output by a PTAT step
-        added = bit0 * weight_0 + bit1 * weight_1 + bit2 * weight_2;
+        // lowers its output by a PTAT step. A unit's threshold offset makes its
+        // weight drift with temperature.
+        added = bit0 * weight_0 * exp(weight_tc_0 * x) + bit1 * weight_1 * exp(weight_tc_1 * x)
+              + bit2 * weight_2 * exp(weight_tc_2 * x);
         code_log = ln(1.0 + added / load_units);
         slope = trim_slope_0 + trim_slope_1 * x;
         vp = vp_0 + x * (vp_1 + x * (vp_2 + x * (vp_3 + x * vp_4)))

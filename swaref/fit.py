@@ -214,8 +214,9 @@ def polynomial(x, degree):
 
 
 def code_log(code, weights):
+    """ln(1 + units / 4) of a code, with weights as numbers or curves against temperature."""
     added = sum(bit * weight for bit, weight in zip(bits(code), weights))
-    return math.log(1.0 + added / LOAD_UNITS)
+    return np.log(1.0 + np.asarray(added) / LOAD_UNITS)
 
 
 def fit_trim(temps, drops, passes=WEIGHT_PASSES):
@@ -223,12 +224,15 @@ def fit_trim(temps, drops, passes=WEIGHT_PASSES):
 
     drops[code] holds VREF,2TP at code 0 minus that at the code, against
     temperature. The drop is VT (slope L + bend L^2) with L = ln(1 + units / 4).
-    The slope is fitted with the weights held, then each weight from its own
-    code with the slope held, until both settle.
+    A unit's threshold offset scales its current by exp(-dVTH / n VT), so each
+    bit's weight carries its own exponential slope against temperature. The
+    slope is fitted with the weights held, then each weight from its own code
+    with the slope held, until both settle.
     """
     x = axis(temps)
     vt = thermal_voltage(temps)
-    weights = list(NOMINAL_WEIGHTS)
+    weights = [np.full(x.shape, weight) for weight in NOMINAL_WEIGHTS]
+    fitted = {}
     for _ in range(passes):
         columns, values = [[], [], []], []
         for code in CODES[1:]:
@@ -245,11 +249,14 @@ def fit_trim(temps, drops, passes=WEIGHT_PASSES):
                 log = target / slope
             else:
                 log = (-slope + np.sqrt(slope * slope + 4 * bend * target)) / (2 * bend)
-            if not np.all(np.isfinite(log)):
+            weight = LOAD_UNITS * np.expm1(log)
+            if not np.all(np.isfinite(weight)) or np.any(weight <= 0):
                 raise ValueError(f"bit {bit}: its drop fits no load")
-            weights[bit] = float(np.mean(LOAD_UNITS * np.expm1(log)))
-    return {"trim_slope_0": slope_0, "trim_slope_1": slope_1, "trim_bend": bend,
-            "weight_0": weights[0], "weight_1": weights[1], "weight_2": weights[2]}
+            level, tilt = least_squares(polynomial(x, 1), np.log(weight))
+            fitted[f"weight_{bit}"] = math.exp(level)
+            fitted[f"weight_tc_{bit}"] = tilt
+            weights[bit] = math.exp(level) * np.exp(tilt * x)
+    return {"trim_slope_0": slope_0, "trim_slope_1": slope_1, "trim_bend": bend, **fitted}
 
 
 def fit_ptype(data):
@@ -297,7 +304,8 @@ def fit(data):
     x = axis(temps)
     n = temps.size
     params = {"tcentre": T_CENTRE, "thalf": T_HALF, "vdd0": MODEL_VDD, "load_units": LOAD_UNITS,
-              "vreg_forced": data["vreg_forced"], "vcore_forced": data["vcore_forced"]}
+              "vreg_forced": data["vreg_forced"], "vb_forced": data["vb_forced"],
+              "vcore_forced": data["vcore_forced"]}
 
     # Pre-regulator against temperature and supply
     columns = [np.tile(c, len(PREREG_SUPPLIES)) for c in polynomial(x, 3)]
@@ -336,7 +344,80 @@ def weight_error_pct(params):
     return max(abs(params[f"weight_{bit}"] / nominal - 1) * 100 for bit, nominal in enumerate(NOMINAL_WEIGHTS))
 
 
+# Kept with the fit for the mismatch terms, but not a parameter of the model
+FIT_ONLY = ("vb_forced",)
+
+
 def model_card(params, name="swaref_fit"):
     lines = [f".model {name} swaref_model"]
-    lines += [f"+ {key}={value:.12g}" for key, value in sorted(params.items())]
+    lines += [f"+ {key}={value:.12g}" for key, value in sorted(params.items()) if key not in FIT_ONLY]
     return "\n".join(lines) + "\n"
+
+
+# Mismatch terms: a short run of every block at three temperatures, with the
+# inputs forced at the nominal run's values, so that a sample's terms are the
+# difference of its short fit from the same short fit without mismatch
+TERM_TEMPS = (0, 70, 35)
+TERM_DEGREE = 2
+
+
+def terms_script(forced, temps=TERM_TEMPS):
+    deck = Deck(temps)
+    for name in ("vreg_forced", "vb_forced", "vcore_forced"):
+        deck.lines.append(f'set {name} = "{forced[name]:.9g}"')
+    deck.code(0, MODEL_VDD)
+    deck.sweep("terms_prereg", "v(xdut.vreg)")
+    deck.force("vreg", "vreg_forced")
+    deck.sweep("terms_ntype", "v(xdut.vb)")
+    deck.force("vb", "vb_forced")
+    for code in CODES:
+        deck.code(code, MODEL_VDD)
+        deck.sweep(f"terms_ptype_{code}", "v(xdut.vcore)")
+    deck.release("vreg")
+    deck.release("vb")
+    deck.force("vcore", "vcore_forced")
+    deck.sweep("terms_buffer", "v(vref)")
+    deck.lines.append('echo "sweeps = 1"')
+    return deck
+
+
+def run_terms(folder, header, netlist, root, forced, levels=(), name="terms"):
+    folder = Path(folder)
+    script = terms_script(forced)
+    for sweep in script.files:
+        (folder / f"{sweep}.txt").unlink(missing_ok=True)
+    run(ip_deck("swaref mismatch terms", header, netlist, root, script, levels), folder, name)
+    data = {sweep: read_sweep(folder, sweep, script.temps) for sweep in script.files}
+    start, stop, step = script.temps
+    data["temps"] = np.arange(start, stop + step / 2, step)
+    return data
+
+
+def fit_terms(data, params):
+    """The low-order parameters that a short run fixes, with C3 taken from params."""
+    temps = data["temps"]
+    x = axis(temps)
+    curve = polynomial(x, TERM_DEGREE)
+    coupling = params["c3_0"] + params["c3_1"] * x
+
+    def replica(vcore):
+        gap = vcore - params["vb_forced"]
+        return vcore + coupling * gap + params["c3_bend"] * gap * gap
+
+    terms = {}
+    for prefix, values in (("vreg", data["terms_prereg"]), ("vb", data["terms_ntype"]),
+                           ("vp", replica(data["terms_ptype_0"]))):
+        terms.update({f"{prefix}_{k}": value for k, value in enumerate(least_squares(curve, values))})
+    error = data["terms_buffer"] - params["vcore_forced"]
+    terms.update({f"err_{k}0": value for k, value in enumerate(least_squares(curve, error))})
+    drops = {code: replica(data["terms_ptype_0"]) - replica(data[f"terms_ptype_{code}"]) for code in CODES}
+    terms.update(fit_trim(temps, drops))
+    return {name: float(value) for name, value in terms.items()}
+
+
+def with_terms(params, sample, nominal):
+    """params moved by a sample's terms less the nominal run's."""
+    moved = dict(params)
+    for name, value in sample.items():
+        moved[name] = params[name] + value - nominal[name]
+    return moved
