@@ -31,6 +31,7 @@ BLOCK_CODE = 3
 LOAD_UNITS = 4.0
 NOMINAL_WEIGHTS = (1.0, 2.0, 4.0)
 WEIGHT_PASSES = 30
+REFINE_STEPS = 60
 
 # A forcing resistor is either a short or an open
 SHORT = "1m"
@@ -248,7 +249,7 @@ def fit_trim(temps, drops, passes=WEIGHT_PASSES):
             if abs(bend) < 1e-12:
                 log = target / slope
             else:
-                log = (-slope + np.sqrt(slope * slope + 4 * bend * target)) / (2 * bend)
+                log = (-slope + np.sqrt(np.maximum(slope * slope + 4 * bend * target, 0))) / (2 * bend)
             weight = LOAD_UNITS * np.expm1(log)
             if not np.all(np.isfinite(weight)) or np.any(weight <= 0):
                 raise ValueError(f"bit {bit}: its drop fits no load")
@@ -256,7 +257,54 @@ def fit_trim(temps, drops, passes=WEIGHT_PASSES):
             fitted[f"weight_{bit}"] = math.exp(level)
             fitted[f"weight_tc_{bit}"] = tilt
             weights[bit] = math.exp(level) * np.exp(tilt * x)
-    return {"trim_slope_0": slope_0, "trim_slope_1": slope_1, "trim_bend": bend, **fitted}
+    start = np.array([slope_0, slope_1, bend] + [math.log(fitted[f"weight_{bit}"]) for bit in range(3)]
+                     + [fitted[f"weight_tc_{bit}"] for bit in range(3)])
+    solution = refine_trim(x, vt, drops, start)
+    names = ["trim_slope_0", "trim_slope_1", "trim_bend"]
+    result = dict(zip(names, solution[:3]))
+    for bit in range(3):
+        result[f"weight_{bit}"] = math.exp(solution[3 + bit])
+        result[f"weight_tc_{bit}"] = solution[6 + bit]
+    return {name: float(value) for name, value in result.items()}
+
+
+def trim_residuals(x, vt, drops, theta):
+    slope = theta[0] + theta[1] * x
+    weights = [np.exp(theta[3 + bit] + theta[6 + bit] * x) for bit in range(3)]
+    parts = []
+    for code in CODES[1:]:
+        log = code_log(code, weights)
+        parts.append((drops[code] - vt * (slope * log + theta[2] * log * log)) / vt)
+    return np.concatenate(parts)
+
+
+def refine_trim(x, vt, drops, theta, steps=REFINE_STEPS):
+    """All nine trim parameters together, by damped Gauss-Newton from the alternating fit.
+
+    The alternating fit creeps along the direction that trades the weights'
+    common scale against the slope, so it ends short of the answer.
+    """
+    damping = 1e-3
+    residual = trim_residuals(x, vt, drops, theta)
+    cost = float(residual @ residual)
+    for _ in range(steps):
+        jacobian = np.empty((residual.size, theta.size))
+        for index in range(theta.size):
+            step = 1e-7 * max(1.0, abs(theta[index]))
+            moved = theta.copy()
+            moved[index] += step
+            jacobian[:, index] = (trim_residuals(x, vt, drops, moved) - residual) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual
+        trial = theta - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), gradient)
+        trial_residual = trim_residuals(x, vt, drops, trial)
+        trial_cost = float(trial_residual @ trial_residual)
+        if np.isfinite(trial_cost) and trial_cost <= cost:
+            theta, residual, cost = trial, trial_residual, trial_cost
+            damping = max(damping / 10, 1e-12)
+        else:
+            damping *= 10
+    return theta
 
 
 def fit_ptype(data):

@@ -1,0 +1,222 @@
+import math
+
+import numpy as np
+import pytest
+
+from swaref import fit, model, population
+from swaref.ngspice import SimulationError
+
+TEMPS = np.arange(0, 71, 10.0)
+
+
+def drops(weights, tilts=(0.0, 0.0, 0.0), slope=(1.3, 0.05), bend=-0.04):
+    x = fit.axis(TEMPS)
+    vt = fit.thermal_voltage(TEMPS)
+    curves = [w * np.exp(t * x) for w, t in zip(weights, tilts)]
+    table = {}
+    for code in fit.CODES:
+        log = fit.code_log(code, curves)
+        table[code] = vt * ((slope[0] + slope[1] * x) * log + bend * log * log)
+    return table
+
+
+# Trim weights
+
+def test_fit_trim_finds_binary_weights():
+    found = fit.fit_trim(TEMPS, drops((1.0, 2.0, 4.0)))
+    assert [found[f"weight_{bit}"] for bit in range(3)] == pytest.approx([1, 2, 4], rel=1e-3)
+    assert found["trim_slope_0"] == pytest.approx(1.3, rel=1e-3)
+    assert found["trim_bend"] == pytest.approx(-0.04, abs=1e-3)
+    assert fit.weight_error_pct(found) < 0.2
+
+
+def test_fit_trim_sees_a_unit_on_the_wrong_bit():
+    found = fit.fit_trim(TEMPS, drops((1.0, 3.0, 3.0)))
+    assert found["weight_1"] == pytest.approx(3, rel=0.02)
+    assert found["weight_2"] == pytest.approx(3, rel=0.02)
+    assert fit.weight_error_pct(found) == pytest.approx(50, abs=2)
+
+
+def test_fit_trim_follows_a_weight_that_drifts_with_temperature():
+    found = fit.fit_trim(TEMPS, drops((0.9, 2.1, 4.0), tilts=(0.08, -0.05, 0.0)))
+    assert found["weight_0"] == pytest.approx(0.9, rel=5e-3)
+    assert found["weight_tc_0"] == pytest.approx(0.08, abs=5e-3)
+    assert found["weight_tc_1"] == pytest.approx(-0.05, abs=5e-3)
+
+
+def test_fit_trim_rejects_a_code_that_raises_the_output():
+    table = drops((1.0, 2.0, 4.0))
+    table[2] = -table[2]
+    with pytest.raises(ValueError):
+        fit.fit_trim(TEMPS, table)
+
+
+def test_weight_error_takes_the_worst_bit_in_either_order():
+    low = {"weight_0": 1.0, "weight_1": 2.5, "weight_2": 4.0}
+    high = {"weight_0": 1.1, "weight_1": 2.0, "weight_2": 3.0}
+    assert fit.weight_error_pct(low) == pytest.approx(25)
+    assert fit.weight_error_pct(high) == pytest.approx(25)
+
+
+# p-type stage
+
+def test_fit_ptype_recovers_c3_and_the_replica():
+    x = fit.axis(TEMPS)
+    replica = 0.22 - 0.004 * x
+    c3 = 0.25 + 0.01 * x
+    data = {"temps": TEMPS, "vb_forced": 0.21}
+    code_drops = drops((1.0, 2.0, 4.0))
+    for code in fit.CODES:
+        target = replica - code_drops[code]
+        for index, step in enumerate(fit.VB_STEPS):
+            vb = 0.21 + step
+            data[f"ptype_{code}_{index}"] = (target + c3 * vb) / (1 + c3)
+    data["ptype_reg"] = (replica + 0.02 * fit.REG_STEP + c3 * 0.21) / (1 + c3)
+    params, vp = fit.fit_ptype(data)
+    assert params["c3_0"] == pytest.approx(0.25, abs=1e-6)
+    assert params["c3_1"] == pytest.approx(0.01, abs=1e-6)
+    assert params["vp_0"] == pytest.approx(0.22, abs=1e-9)
+    assert params["vp_1"] == pytest.approx(-0.004, abs=1e-9)
+    assert params["vp_reg_0"] == pytest.approx(0.02, abs=1e-6)
+    assert vp[3] == pytest.approx(replica - code_drops[3], abs=1e-9)
+
+
+def test_least_squares_refuses_a_singular_fit():
+    with pytest.raises(ValueError):
+        fit.least_squares([np.ones(3), np.ones(3)], np.arange(3.0))
+
+
+# Sweep files
+
+def write(path, rows):
+    path.write_text("".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+
+
+def test_read_sweep_reads_a_temperature_sweep(tmp_path):
+    write(tmp_path / "a.txt", [(temp, 0.2 + temp * 1e-4) for temp in range(0, 71, 35)])
+    assert fit.read_sweep(tmp_path, "a", (0, 70, 35)) == pytest.approx([0.2, 0.2035, 0.207])
+
+
+@pytest.mark.parametrize("rows", [
+    [(0, 0.2), (35, 0.2)],
+    [(0, 0.2), (30, 0.2), (70, 0.2)],
+    [(0, 0.2), (35, float("nan")), (70, 0.2)],
+    [(0, 0.2, 1.0), (35, 0.2, 1.0), (70, 0.2, 1.0)],
+])
+def test_read_sweep_fails_on_a_short_or_garbled_sweep(tmp_path, rows):
+    write(tmp_path / "a.txt", rows)
+    with pytest.raises(SimulationError):
+        fit.read_sweep(tmp_path, "a", (0, 70, 35))
+
+
+def test_read_sweep_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        fit.read_sweep(tmp_path, "none", (0, 70, 35))
+
+
+def test_read_sweep_fails_on_text(tmp_path):
+    (tmp_path / "a.txt").write_text("0 0.2\n35 oops\n70 0.2\n")
+    with pytest.raises(SimulationError):
+        fit.read_sweep(tmp_path, "a", (0, 70, 35))
+
+
+# Mismatch terms
+
+def test_with_terms_moves_by_the_difference_only():
+    params = {"vb_0": 0.2, "weight_1": 2.0, "c3_0": 0.25}
+    moved = fit.with_terms(params, {"vb_0": 0.203, "weight_1": 1.9}, {"vb_0": 0.201, "weight_1": 2.0})
+    assert moved == pytest.approx({"vb_0": 0.202, "weight_1": 1.9, "c3_0": 0.25})
+
+
+def test_model_card_leaves_out_fit_only_values():
+    card = fit.model_card({"vb_0": 0.2, "vb_forced": 0.21})
+    assert "vb_0=0.2" in card and "vb_forced" not in card
+
+
+# Agreement
+
+def sweeps(offset):
+    base = {f"code_{code}": np.linspace(0.2, 0.21, 15) for code in fit.CODES}
+    base.update({f"supply_{k}": np.linspace(0.2, 0.21, 15) for k in range(2)})
+    return {name: values + offset.get(name, 0.0) for name, values in base.items()}
+
+
+def test_agreement_is_the_largest_difference_in_mv():
+    transistors = sweeps({})
+    moved = sweeps({"code_5": 1.2e-3, "code_2": -0.4e-3, "supply_1": 0.7e-3})
+    figures = model.agreement(moved, transistors)
+    assert figures["error_mv"] == pytest.approx(1.2)
+    assert figures["error_code2_mv"] == pytest.approx(0.4)
+    assert figures["error_supply_mv"] == pytest.approx(0.7)
+
+
+def test_agreement_sees_a_negative_difference():
+    figures = model.agreement(sweeps({"code_0": -2e-3}), sweeps({}))
+    assert figures["error_mv"] == pytest.approx(2.0)
+
+
+def test_agreement_fails_when_the_model_lacks_a_sweep():
+    moved = sweeps({})
+    del moved["code_7"]
+    with pytest.raises(ValueError):
+        model.agreement(moved, sweeps({}))
+
+
+# Population
+
+HEADER = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 gmin=1e-17\n.temp 27\n"
+
+
+def test_sample_header_switches_mismatch_on_with_its_seed():
+    text = population.sample_header(HEADER, 17)
+    assert ".param MC_MM_SWITCH=1" in text and ".param MC_PR_SWITCH=0" in text
+    assert ".option seed=17 gmin=1e-17" in text
+
+
+def test_sample_header_adds_a_seed_where_there_is_none():
+    text = population.sample_header(".param MC_MM_SWITCH=0\n", 5)
+    assert text.endswith(".option seed=5\n")
+
+
+def test_sample_header_needs_the_mismatch_switch():
+    with pytest.raises(ValueError):
+        population.sample_header(".option seed=1\n", 2)
+
+
+def test_trimmed_picks_the_flattest_code_and_its_tc():
+    temps = population.compare_temps()
+    table = {f"code_{code}": 0.2 + (4 - code) * 1e-5 * (temps - 35) for code in fit.CODES}
+    table["code_4"] = 0.2 + 2e-7 * (temps - 35) ** 2
+    code, tc = population.trimmed(table, temps)
+    assert code == 4
+    assert tc == pytest.approx(2e-7 * 35 ** 2 / (table["code_4"].mean() * 70) * 1e6, rel=1e-6)
+
+
+def rows(values):
+    return [{"seed": k + 1, "code": 3, "tc_ppm": value, "vref_mv": 200.0, "weight_error_pct": 1.0}
+            for k, value in enumerate(values)]
+
+
+def test_summary_takes_the_worst_sample_in_either_order():
+    assert population.summary(rows([40.0, 120.0, 60.0]))["tc_ppm"] == 120.0
+    figures = population.summary(rows([120.0, 40.0, 60.0]))
+    assert figures["tc_ppm"] == 120.0 and figures["worst_seed"] == 1
+    assert figures["over_limit"] == 1 and figures["code3_count"] == 3
+
+
+def test_summary_fails_on_no_sample_or_a_bad_one():
+    with pytest.raises(ValueError):
+        population.summary([])
+    with pytest.raises(ValueError):
+        population.summary(rows([40.0, math.nan]))
+
+
+def test_table_round_trip_and_garbled_table(tmp_path):
+    path = tmp_path / "population.csv"
+    population.write_table(path, rows([40.0, 55.5]))
+    assert [row["tc_ppm"] for row in population.read_table(path)] == [40.0, 55.5]
+    path.write_text("seed,code,tc_ppm\n1,3,oops\n")
+    with pytest.raises(ValueError):
+        population.read_table(path)
+    with pytest.raises(ValueError):
+        population.read_table(tmp_path / "missing.csv")
