@@ -4,6 +4,7 @@ CONFIG := signoff/swaref.toml
 BENCH ?= vref
 CORNER ?= tt
 TEMP ?=
+JOBS ?= 4
 
 # Short process names map to the sign-off corner of that process
 corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_hot,$(patsubst fs,fs_cold,$(CORNER))))))
@@ -48,9 +49,15 @@ crossings: layout
 layout: deps
 	$(PYTHON) layout/swaref_core.py build/gds/swaref_core.gds
 
-mc-trim datasheet:
+mc-trim:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# The datasheet reads sign-off's values, so sign-off runs first where they are missing
+datasheet: layout
+	@test -f build/signoff/swaref_core/spec/values.csv || signoff run signoff/swaref_core.toml -j $(JOBS)
+	@test -f build/signoff/swaref/spec/values.csv || signoff run $(CONFIG) -j $(JOBS)
+	$(PYTHON) -m swaref.datasheet --jobs $(JOBS)
 
 clean:
 	rm -rf build

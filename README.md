@@ -103,7 +103,8 @@ is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 | `make size` | every device size of the netlists and the gates that the tables give at those sizes |
 | `make trim-table` | the code the trim search picks at each corner |
 | `make crossings` | the short benches at the range crossings beyond the five corners |
-| `make mc-trim`, `make datasheet` | not built yet, and fail |
+| `make datasheet` | doc/datasheet.md and its plots, from sign-off's values and its own runs on the extracted core; runs sign-off first where its values are missing (`JOBS=4` ngspice runs at once) |
+| `make mc-trim` | not built yet, and fails |
 
 swaref has no logic of its own: the trim bits are pins driven from the chip's
 fuse register.
