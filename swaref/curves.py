@@ -8,7 +8,7 @@ import numpy as np
 
 from swaref import kit, trim
 from swaref.measure import finite_array, line_sensitivity_ppm_per_v, settling_time, step_figures
-from swaref.ngspice import SimulationError, read_columns, run
+from swaref.ngspice import read_columns, run
 
 FORWARD_LIMIT_MV = 150.0
 FORWARD_SWEEP = (0, 70, 1)
@@ -498,7 +498,7 @@ def steps(context):
         axis.set_ylabel("VREF change (%)")
         axis.legend(fontsize=7, loc="lower right")
         axis.grid(True, alpha=0.3)
-        rows.append([kind, corner, temp_text(temp), codes[corner], f"{figures['step_dev_pct']:.3f}",
+        rows.append([kind, corner, f"{temp:g} C", codes[corner], f"{figures['step_dev_pct']:.3f}",
                      f"{signoff_pct:.3f}", f"{figures['vreg_dev_mv']:.1f}", f"{figures['kick_mv']:.2f}"])
     axes[1][0].set_xlabel("time after the step starts (ms)")
     name = save(context, plot, "steps.png")
@@ -521,10 +521,6 @@ def steps(context):
               f"(datasheet run steps, {EXTRACTED})", name),
     ]
     return "\n".join(text)
-
-
-def temp_text(temp):
-    return f"{temp:g} C"
 
 
 # Supply rejection
