@@ -4,6 +4,7 @@ CONFIG := signoff/swaref.toml
 BENCH ?= vref
 CORNER ?= tt
 TEMP ?=
+JOBS ?= 4
 
 # Short process names map to the sign-off corner of that process
 corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_hot,$(patsubst fs,fs_cold,$(CORNER))))))
@@ -60,9 +61,11 @@ mc-trim: layout model
 	signoff sim $(CONFIG) trim_population --corner tt --samples 0 --out build/signoff/mc-trim
 	@echo "samples: build/signoff/mc-trim/spec/trim_population/tt/population.csv"
 
-datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# The datasheet reads sign-off's values, so sign-off runs first where they are missing
+datasheet: layout model
+	@test -f build/signoff/swaref_core/spec/values.csv || signoff run signoff/swaref_core.toml -j $(JOBS)
+	@test -f build/signoff/swaref/spec/values.csv || signoff run $(CONFIG) -j $(JOBS)
+	$(PYTHON) -m swaref.datasheet --jobs $(JOBS)
 
 clean:
 	rm -rf build
