@@ -55,8 +55,8 @@ def run_transistors(folder, header, netlist, root, levels=()):
     return read_sweeps(folder, script)
 
 
-def run_model(folder, osdi, params):
-    script = comparison_script(prefix="model_")
+def run_model(folder, osdi, params, temps=COMPARE_TEMPS):
+    script = comparison_script(temps, prefix="model_")
     for name in script.files:
         (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
     run(model_deck(osdi, params, script), folder, "model")
@@ -125,6 +125,94 @@ def weights_only(folder, header, netlist, root, levels=()):
     params, _ = fit.fit_ptype(data)
     return {"weight_error_pct": fit.weight_error_pct(params),
             **{f"weight_{bit}": params[f"weight_{bit}"] for bit in range(3)}}
+
+
+# Datasheet
+
+FINE_TEMPS = (0, 70, 1)
+
+
+def corner_agreement(context, corner, netlist):
+    from swaref.curves import TRIM_VDD
+    folder = context.work / "model" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.corner_header(corner, context.root, vdd=TRIM_VDD))
+    figures, params, _, transistors = compare(folder, header, netlist, context.root, levels=[])
+    fine = run_model(folder / "fine", check_osdi(context.root), params, FINE_TEMPS)
+    return figures, params, transistors, fine
+
+
+def section(context):
+    """VREF against temperature from the model on a 1 C grid, with the extracted points."""
+    from swaref import curves
+    from swaref.measure import box_tc_ppm
+
+    codes = curves.corner_codes(context)
+    netlist = curves.ip_netlist(context, "model")
+    runs = dict(zip(kit.CORNERS, curves.parallel(
+        context, lambda corner: corner_agreement(context, corner, netlist), kit.CORNERS)))
+    coarse = np.arange(COMPARE_TEMPS[0], COMPARE_TEMPS[1] + 1, COMPARE_TEMPS[2])
+    fine = np.arange(FINE_TEMPS[0], FINE_TEMPS[1] + 1, FINE_TEMPS[2])
+
+    # Every code at tt
+    plot, axes = curves.figure(height=4.0)
+    axis = axes[0][0]
+    _, _, transistors, model_fine = runs["tt"]
+    for code in fit.CODES:
+        line, = axis.plot(fine, model_fine[f"code_{code}"] * 1e3, linewidth=1, label=f"code {code}")
+        axis.plot(coarse, transistors[f"code_{code}"] * 1e3, "o", markersize=3, color=line.get_color())
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=4)
+    codes_png = curves.save(context, plot, "model_codes.png")
+
+    # Each corner at its own code
+    plot, axes = curves.figure(height=4.0)
+    axis = axes[0][0]
+    rows = []
+    for corner, (figures, params, transistors, model_fine) in runs.items():
+        code = codes[corner]
+        modelled, simulated = model_fine[f"code_{code}"], transistors[f"code_{code}"]
+        centre = modelled.mean()
+        line, = axis.plot(fine, (modelled - centre) * 1e3, linewidth=1, label=f"{corner}, code {code}")
+        axis.plot(coarse, (simulated - centre) * 1e3, "o", markersize=3, color=line.get_color())
+        rows.append([corner, code, f"{figures['error_mv']:.3f}", f"{figures['error_supply_mv']:.3f}",
+                     f"{box_tc_ppm(fine, modelled):.1f}", f"{box_tc_ppm(coarse, simulated):.1f}",
+                     f"{params['c3_0']:.3f}",
+                     " / ".join(f"{params[f'weight_{bit}']:.2f}" for bit in range(3))])
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF - its mean on the model (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    trimmed_png = curves.save(context, plot, "model_trimmed.png")
+
+    text = [
+        "## VREF against temperature and the model",
+        "",
+        "The Verilog-A model (model/swaref.va, compiled with OpenVAF) gives VREF from the pre-regulator's "
+        "VREG(T, VDD), the n-type stage's VREF,2TN(T, VREG), the p-type stage's VREF,2TP(T, VREG, code) "
+        "with the load's body coupling C3, and the buffer's error. Its parameters are fitted at each "
+        "corner to block runs of that corner on the extracted core, each block alone with its input "
+        "forced and loaded by its next stage, never to VREF itself. The model is then compared with "
+        "the whole IP on transistors over 0 to 70 C at 1.8 V at every code, and at 1.4 and 1.95 V at code 3.",
+        "",
+        curves.table(["Corner", "Code", "Model error, 8 codes (mV)", "Model error, 1.4 and 1.95 V (mV)",
+                      "TC after trim, model (ppm/C)", "TC after trim, extracted (ppm/C)", "C3 at 35 C",
+                      "Bit weights (units)"], rows),
+        "",
+        "Model errors are the largest |model - transistors| over 0 to 70 C in 5 C steps. The model's TC "
+        "is taken on its 1 C grid and the extracted TC on the 5 C points (datasheet run model, "
+        f"{curves.EXTRACTED}). The sign-off row model_agreement holds the tt figure to 1.5 mV.",
+        "",
+        curves.image(f"VREF at every code at tt, 1.8 V: lines from the model on a 1 C grid, points from "
+                     f"the {curves.EXTRACTED} (datasheet run model)", codes_png),
+        "",
+        curves.image(f"VREF after trim at each corner at its own code, 1.8 V, less the model's mean: lines "
+                     f"from the model, points from the {curves.EXTRACTED} (datasheet run model)", trimmed_png),
+    ]
+    return "\n".join(text)
 
 
 def main(argv=None):

@@ -114,6 +114,62 @@ def summary(rows):
     return figures
 
 
+# Datasheet
+
+RUNS = (("make mc-trim", Path("build") / "signoff" / "mc-trim"),
+        ("the sign-off run", Path("build") / "signoff" / "swaref"))
+
+
+def latest_table(root):
+    """The samples' table of make mc-trim, or else of the sign-off run."""
+    for name, folder in RUNS:
+        path = Path(root) / folder / "spec" / "trim_population" / "tt" / TABLE
+        if path.is_file():
+            return name, path
+    raise ValueError("no trim population table: run make mc-trim first")
+
+
+def section(context):
+    from swaref import curves
+
+    name, path = latest_table(context.root)
+    rows = read_table(path)
+    figures = summary(rows)
+    tc = np.array([row["tc_ppm"] for row in rows])
+
+    plot, axes = curves.figure(height=3.2)
+    axis = axes[0][0]
+    axis.hist(tc, bins=np.arange(0, max(LIMIT, tc.max()) + 10, 5), color="tab:blue")
+    axis.axvline(LIMIT, color="red", linestyle="--", label=f"stretch limit, {LIMIT:.0f} ppm/C")
+    axis.set_xlabel("TC after the sample's own trim (ppm/C)")
+    axis.set_ylabel("samples")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    picture = curves.save(context, plot, "population.png")
+
+    counts = [figures[f"code{code}_count"] for code in fit.CODES]
+    text = [
+        "## Trim population",
+        "",
+        f"{figures['samples']} mismatch samples at tt, each trimmed with its own code by the same search "
+        "as the transistor trim (the flattest code between 0 and 70 C), then its box TC over 0 to 70 C "
+        "at 1.8 V. Each sample's mismatch terms come from short block runs of that sample at 0, 35 and "
+        "70 C on the extracted core with the kit's mismatch models and a fixed seed, and move the "
+        "parameters of the tt model, which then gives the sample's curve at every code. "
+        f"The table is that of {name} ({path.relative_to(context.root)}), so these figures are from the model.",
+        "",
+        curves.table(["Worst (ppm/C)", "Mean", "Sigma", "Median", "95th percentile", "Over 100 ppm/C"],
+                     [[f"{figures['tc_ppm']:.1f} (seed {figures['worst_seed']})", f"{figures['tc_mean_ppm']:.1f}",
+                       f"{figures['tc_sigma_ppm']:.1f}", f"{figures['tc_median_ppm']:.1f}",
+                       f"{figures['tc_p95_ppm']:.1f}", figures["over_limit"]]]),
+        "",
+        curves.table(["Code"] + [str(code) for code in fit.CODES], [["Samples"] + counts]),
+        "",
+        curves.image(f"TC after trim over {figures['samples']} mismatch samples, tt (model, from {name})", picture),
+    ]
+    return "\n".join(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m swaref.population")
     parser.add_argument("--samples", type=int, default=SAMPLES)
