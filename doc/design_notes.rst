@@ -466,3 +466,46 @@ These stand in ``signoff/pending`` with their figures.
   and fs, 0 C, schematic). A ramp much slower than 10 us couples too little
   onto kick, and vg and the buffer's tail then come up on their sources
   alone. Neither case is a bench yet.
+
+
+Model
+-----
+
+The Verilog-A model (model/swaref.va) is fitted at each corner to block runs
+on the extracted core (swaref.fit): the pre-regulator at four supplies, the
+n-type stage with VREG forced, the p-type stage with VREG and VB forced at four
+VB points and every code, and the buffer with VCORE forced. A forced node is
+driven through a resistor that the run switches between 1 mOhm and 1e18 Ohm.
+
+Scratch runs of swaref.model's comparison outside sign-off (model, extracted
+core, 1.8 V, every code, 0 to 70 C in 5 C steps) gave a largest error of
+0.068 mV at tt, 0.088 at ss_cold, 0.080 at ff_hot, 0.105 at sf_hot and
+0.194 mV at fs_cold; at 1.4 and 1.95 V at code 3 the errors are about the same.
+
+Failures while fitting:
+
+* A trim bit's weight was first a constant. Under mismatch the model then
+  missed the transistors by up to 0.77 mV at code 3 with a PTAT trend, because
+  a unit's threshold offset scales its current by exp(-dVTH/(n VT)). Each bit
+  now carries an exponential slope of its weight against temperature, and the
+  error of seed 1 fell to 0.16 mV.
+* The weights were first fitted by alternating between slope and weights. On
+  a synthetic curve with a unit on the wrong bit it ended at 2.77 units
+  against 3 after 30 passes, because it creeps along the direction that trades
+  the weights' scale against the slope. A damped Gauss-Newton step on all nine
+  trim parameters now follows the alternating start.
+
+Trim population
+---------------
+
+Each sample's mismatch terms come from short block runs of that sample at 0,
+35 and 70 C, taken less the same short runs without mismatch, and move the tt
+model's parameters. Eight seeds checked against the transistor trim search
+(scratch runs, extracted core, tt) gave the same code in seven and TC within
+-7 to +9 ppm/C, the model reading high in six of eight (for example seed 6:
+33.4 ppm/C on transistors, 42.6 on the model). The 200-sample figure is the
+sign-off bench trim_population; its run time was not measured to its end here.
+
+The planted fault trim_weight wires one unit of bit 2 to bit 1's gate in both
+the netlist and the layout. LVS matched on a patched copy, and the trim_weights
+figure rose from 3.0% to 54.3% at tt (scratch runs).

@@ -64,7 +64,8 @@ hand-written netlists alone.
 | PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | | 56.4 dB at ss_cold |
 | Stage current at ss, 0 C (stage_currents, core schematic) | at least 4 pA | | p-type 3.88 pA, not met |
 | Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
-| Model agreement (model) | at most 1.5 mV | | not built |
+| Model agreement (model) | at most 1.5 mV | 0.068 mV | |
+| Model trim bit weights against 1, 2, 4 units (trim_weights) | at most 10% | 3.0% | |
 
 The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
 in KLayout and Magic, matches its schematic in LVS, covers 26461 um2 and gives
@@ -104,7 +105,8 @@ is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 | `make trim-table` | the code the trim search picks at each corner |
 | `make crossings` | the short benches at the range crossings beyond the five corners |
 | `make datasheet` | doc/datasheet.md and its plots, from sign-off's values and its own runs on the extracted core; runs sign-off first where its values are missing (`JOBS=4` ngspice runs at once) |
-| `make mc-trim` | not built yet, and fails |
+| `make model` | build/model/swaref.osdi from model/swaref.va with OpenVAF |
+| `make mc-trim` | the trim population: 200 mismatch samples at tt, each trimmed by its own code on the model, with its samples' table in build/signoff/mc-trim |
 
 swaref has no logic of its own: the trim bits are pins driven from the chip's
 fuse register.
