@@ -509,3 +509,14 @@ sign-off bench trim_population; its run time was not measured to its end here.
 The planted fault trim_weight wires one unit of bit 2 to bit 1's gate in both
 the netlist and the layout. LVS matched on a patched copy, and the trim_weights
 figure rose from 3.0% to 54.3% at tt (scratch runs).
+
+Output noise
+------------
+
+The first .noise runs solved at a false operating point (VREF 392 mV, about
+1 uA of supply current at tt) with no error printed. In a noise analysis the
+kit's devices get internal drain and source nodes, tied with 1000 S when the
+series resistance is zero, and the buffer's nrd=0 nrs=0 devices then do not
+settle at abstol 1e-17. The noise runs use a copy of the netlist in which the
+buffer takes the kit's default nrd and nrs, and each run's operating point
+must match the signed-off netlist's within 0.1 mV (worst seen 2.3 uV).
