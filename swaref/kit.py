@@ -160,3 +160,17 @@ def ip_netlist(root, folder):
     # Written out in full, so that a reader can see which subcircuits it defines
     path.write_text("".join(f"* from {name.resolve()}\n{name.read_text()}\n" for name in files))
     return path
+
+
+def signoff_paths():
+    """Header, netlist and run folder that sign-off gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    unset = [name for name in names if not os.environ.get(name)]
+    if unset:
+        raise ValueError(f"{', '.join(unset)} not set")
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ValueError(f"not found: {path}")
+    return header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()

@@ -1,7 +1,6 @@
 """The Verilog-A model against the transistors: parameters from block runs, then both swept."""
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -98,19 +97,6 @@ def compare(folder, header, netlist, root, levels=()):
     figures["weight_error_pct"] = fit.weight_error_pct(params)
     figures["c3"] = params["c3_0"]
     return figures, params, model, transistors
-
-
-def signoff_paths():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    unset = [name for name in names if not os.environ.get(name)]
-    if unset:
-        raise ValueError(f"{', '.join(unset)} not set")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ValueError(f"not found: {path}")
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve()
 
 
 def levels_for(netlist):
@@ -221,7 +207,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     root = Path.cwd()
     try:
-        header, netlist, folder = signoff_paths()
+        header, netlist, folder = kit.signoff_paths()
         levels = levels_for(netlist)
         if arguments.weights:
             figures = weights_only(folder, header, netlist, root, levels)

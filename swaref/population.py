@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from swaref import fit, model
+from swaref import fit, kit, model
 from swaref.measure import box_tc_ppm
 from swaref.ngspice import SimulationError
 from swaref.trim import pick_code
@@ -180,7 +180,7 @@ def main(argv=None):
         return 1
     root = Path.cwd()
     try:
-        header, netlist, folder = model.signoff_paths()
+        header, netlist, folder = kit.signoff_paths()
         rows = population(folder, header, netlist, root, model.levels_for(netlist),
                           arguments.samples, arguments.workers)
         figures = summary(rows)

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from collections.abc import Mapping
 from pathlib import Path
@@ -111,17 +110,9 @@ def check_root(root):
 
 
 def signoff_search(root):
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    unset = [name for name in names if not os.environ.get(name)]
-    if unset:
-        raise ValueError(f"{', '.join(unset)} not set")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ValueError(f"not found: {path}")
+    header, netlist, folder = kit.signoff_paths()
     check_root(root)
-    return search(os.environ["SIGNOFF_DIR"], header, netlist, root)
+    return search(folder, header, netlist, root)
 
 
 def corner_search(corner, root):
