@@ -503,8 +503,14 @@ Each sample's mismatch terms come from short block runs of that sample at 0,
 model's parameters. Eight seeds checked against the transistor trim search
 (scratch runs, extracted core, tt) gave the same code in seven and TC within
 -7 to +9 ppm/C, the model reading high in six of eight (for example seed 6:
-33.4 ppm/C on transistors, 42.6 on the model). The 200-sample figure is the
-sign-off bench trim_population; its run time was not measured to its end here.
+33.4 ppm/C on transistors, 42.6 on the model). The sign-off run of CI (trim_population at tt, 200 samples, model with terms
+from the extracted core) gave a worst TC after trim of 98.0 ppm/C against the
+stretch limit of 100, and ran in about 8 minutes on 4 workers.
+
+The trim_weights figure of the unpatched design in the same run is 3.0% at
+tt and 9.57% at ff_hot, close to its 10% limit. Most of it is a common scale
+of all three weights, which the fit trades against the trim slope, so the
+row is near its limit without any wrong unit. The figure is left as it is.
 
 The planted fault trim_weight wires one unit of bit 2 to bit 1's gate in both
 the netlist and the layout. LVS matched on a patched copy, and the trim_weights

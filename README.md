@@ -64,8 +64,9 @@ hand-written netlists alone.
 | PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | | 56.4 dB at ss_cold |
 | Stage current at ss, 0 C (stage_currents, core schematic) | at least 4 pA | | p-type 3.88 pA, not met |
 | Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
-| Model agreement (model) | at most 1.5 mV | 0.068 mV | |
-| Model trim bit weights against 1, 2, 4 units (trim_weights) | at most 10% | 3.0% | |
+| Model agreement, model against extracted core (model) | at most 1.5 mV | 0.067 mV | |
+| Model's fitted trim bit weights against 1, 2, 4 units (trim_weights) | at most 10% | 3.0% | 9.57% at ff_hot |
+| TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 98.0 ppm/C | |
 
 The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
 in KLayout and Magic, matches its schematic in LVS, covers 26461 um2 and gives
