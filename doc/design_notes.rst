@@ -477,10 +477,14 @@ n-type stage with VREG forced, the p-type stage with VREG and VB forced at four
 VB points and every code, and the buffer with VCORE forced. A forced node is
 driven through a resistor that the run switches between 1 mOhm and 1e18 Ohm.
 
-Scratch runs of swaref.model's comparison outside sign-off (model, extracted
-core, 1.8 V, every code, 0 to 70 C in 5 C steps) gave a largest error of
-0.068 mV at tt, 0.088 at ss_cold, 0.080 at ff_hot, 0.105 at sf_hot and
-0.194 mV at fs_cold; at 1.4 and 1.95 V at code 3 the errors are about the same.
+The datasheet run model (make datasheet, model against the extracted core and
+the schematic buffer, every code at 1.8 V, 0 to 70 C in 5 C steps) gave a
+largest error of 0.067 mV at tt, 0.086 at ss_cold, 0.078 at ff_hot, 0.109 at
+sf_hot and 0.198 mV at fs_cold. At 1.4 and 1.95 V at code 3 the same run gave
+0.054, 0.068, 0.066, 0.074 and 0.149 mV. The model's TC after trim agrees with
+the extracted one within 2 ppm/C at four corners; at fs_cold it reads 49.7
+ppm/C against 63.4, which at a VREF of 119 mV is a difference of 0.12 mV over
+70 C, inside the model's error there.
 
 Failures while fitting:
 
@@ -503,8 +507,9 @@ Each sample's mismatch terms come from short block runs of that sample at 0,
 model's parameters. Eight seeds checked against the transistor trim search
 (scratch runs, extracted core, tt) gave the same code in seven and TC within
 -7 to +9 ppm/C, the model reading high in six of eight (for example seed 6:
-33.4 ppm/C on transistors, 42.6 on the model). The sign-off run of CI (trim_population at tt, 200 samples, model with terms
-from the extracted core) gave a worst TC after trim of 98.0 ppm/C against the
+33.4 ppm/C on transistors, 42.6 on the model). The sign-off run of CI
+(trim_population at tt, 200 samples, model with terms from the extracted core)
+gave a worst TC after trim of 98.0 ppm/C against the
 stretch limit of 100, and ran in about 8 minutes on 4 workers.
 
 The trim_weights figure of the unpatched design in the same run is 3.0% at

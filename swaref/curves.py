@@ -71,6 +71,15 @@ def read_trace(path, names, minimum=2):
             {name: finite_array(columns[name], f"{Path(path).name} {name}", minimum) for name in names})
 
 
+def trace(folder, kind, title, header, netlist, body, analysis, probes, names, minimum, counted="v(vref)"):
+    """One deck in folder: the analysis, its probes written to kind.txt, read back as scale and columns."""
+    data = folder / f"{kind}.txt"
+    data.unlink(missing_ok=True)
+    control = [*analysis, f"wrdata {data.name} {probes}", f"let points = length({counted})", "print points"]
+    run(compose(title, header, netlist, body, control), folder, kind)
+    return read_trace(data, names, minimum)
+
+
 # Trim codes
 
 def trim_searches(context):
@@ -346,15 +355,9 @@ def line(context):
 
     def sweep(job):
         corner, temp = job
-        folder = context.work / "line" / f"{corner}_{temp}"
-        data = folder / "line.txt"
-        data.unlink(missing_ok=True)
-        header = kit.corner_header(corner, context.root, temp=temp)
-        control = ["dc vsup 1.4 1.9501 0.025", f"wrdata {data.name} v(vref) v(xdut.vreg)",
-                   "let points = length(v(vref))", "print points"]
-        run(compose(f"line sensitivity, {corner}, {temp} C", header, netlist, fixture(codes[corner]), control),
-            folder, "line")
-        return read_trace(data, ["vref", "vreg"], 12)
+        return trace(context.work / "line" / f"{corner}_{temp}", "line", f"line sensitivity, {corner}, {temp} C",
+                     kit.corner_header(corner, context.root, temp=temp), netlist, fixture(codes[corner]),
+                     ["dc vsup 1.4 1.9501 0.025"], "v(vref) v(xdut.vreg)", ["vref", "vreg"], 12)
 
     curves = dict(zip(jobs, parallel(context, sweep, jobs)))
 
@@ -464,15 +467,10 @@ STEP_START = 1e-3
 
 def step_run(context, netlist, kind, corner, temp, code):
     start, end = (1.95, 1.4) if kind == "drop" else (1.4, 1.95)
-    folder = context.work / "steps" / kind
-    data = folder / "step.txt"
-    data.unlink(missing_ok=True)
     header = kit.corner_header(corner, context.root, vdd=end, temp=temp)
     supply = f"dc {start} pwl(0 {start} 1m {start} 1.01m {{vdd}})"
-    control = ["tran 20u 31.01m", f"wrdata {data.name} {STEP_PROBES}", "let points = length(v(vref))", "print points"]
-    run(compose(f"supply {kind}, {corner}, {temp:g} C", header, netlist, fixture(code, supply), control),
-        folder, "step")
-    times, traces = read_trace(data, STEP_NODES, 100)
+    times, traces = trace(context.work / "steps" / kind, "step", f"supply {kind}, {corner}, {temp:g} C", header,
+                          netlist, fixture(code, supply), ["tran 20u 31.01m"], STEP_PROBES, STEP_NODES, 100)
     return times, traces, step_figures(times, traces)
 
 
@@ -530,14 +528,11 @@ def psrr(context):
     netlist = ip_netlist(context, "psrr")
 
     def sweep(corner):
-        folder = context.work / "psrr" / corner
-        data = folder / "psrr.txt"
-        data.unlink(missing_ok=True)
-        control = ["ac dec 20 1 100k", "let rejection = -db(v(vref))", f"wrdata {data.name} rejection",
-                   "let points = length(rejection)", "print points"]
-        run(compose(f"supply rejection, {corner}", kit.corner_header(corner, context.root), netlist,
-                    fixture(codes[corner], "dc {vdd} ac 1"), control), folder, "psrr")
-        frequencies, columns = read_trace(data, ["rejection"], 50)
+        frequencies, columns = trace(context.work / "psrr" / corner, "psrr", f"supply rejection, {corner}",
+                                     kit.corner_header(corner, context.root), netlist,
+                                     fixture(codes[corner], "dc {vdd} ac 1"),
+                                     ["ac dec 20 1 100k", "let rejection = -db(v(vref))"], "rejection",
+                                     ["rejection"], 50, counted="rejection")
         return frequencies, columns["rejection"]
 
     curves = dict(zip(kit.CORNERS, parallel(context, sweep, kit.CORNERS)))
@@ -613,22 +608,18 @@ def loop(context):
     level = loop_level(context.root)
 
     def sweep(corner):
-        folder = context.work / "loop" / corner
-        data = folder / "loop.txt"
-        data.unlink(missing_ok=True)
         body = fixture(codes[corner]).replace("xdut vdd vref trim0 trim1 trim2 0 swaref",
                                                "xdut vdd vref vfb trim0 trim1 trim2 0 swaref_loop")
         body = "\n".join([level, "", body, "",
                           "* Loop break at vfb, a series voltage and a shunt current at the same cut",
                           "vinj vfb vref dc 0 ac 1", "iinj 0 vref dc 0 ac 0"])
-        control = ["ac dec 20 0.1 100meg", "let tv = -v(vref)/v(vfb)", "set vplot = $curplot",
-                   "alter vinj acmag=0", "alter iinj acmag=1", "ac dec 20 0.1 100meg",
-                   "let ti = -(1 + i(vinj))/i(vinj)", "let tv = {$vplot}.tv",
-                   "let t = (tv*ti - 1)/(tv + ti + 2)", "let gain = db(t)", "let phase = 180/pi*cph(t)",
-                   f"wrdata {data.name} gain phase", "let points = length(gain)", "print points"]
-        run(compose(f"buffer loop gain, {corner}", kit.corner_header(corner, context.root), netlist, body, control),
-            folder, "loop")
-        frequencies, columns = read_trace(data, ["gain", "phase"], 50)
+        analysis = ["ac dec 20 0.1 100meg", "let tv = -v(vref)/v(vfb)", "set vplot = $curplot",
+                    "alter vinj acmag=0", "alter iinj acmag=1", "ac dec 20 0.1 100meg",
+                    "let ti = -(1 + i(vinj))/i(vinj)", "let tv = {$vplot}.tv",
+                    "let t = (tv*ti - 1)/(tv + ti + 2)", "let gain = db(t)", "let phase = 180/pi*cph(t)"]
+        frequencies, columns = trace(context.work / "loop" / corner, "loop", f"buffer loop gain, {corner}",
+                                     kit.corner_header(corner, context.root), netlist, body, analysis,
+                                     "gain phase", ["gain", "phase"], 50, counted="gain")
         return frequencies, columns["gain"], columns["phase"]
 
     curves = dict(zip(kit.CORNERS, parallel(context, sweep, kit.CORNERS)))
@@ -687,14 +678,11 @@ def current(context):
 
     def settle(job):
         corner, temp = job
-        folder = context.work / "current" / f"{corner}_{temp}"
-        data = folder / "current.txt"
-        data.unlink(missing_ok=True)
-        header = kit.corner_header(corner, context.root, vdd=TRIM_VDD, temp=temp)
-        control = ["tran 50u 10m", "let supply = -i(vsup)", f"wrdata {data.name} supply", "let points = length(v(vref))", "print points"]
-        run(compose(f"supply current, {corner}, {temp} C", header, netlist, fixture(codes[corner]), control),
-            folder, "current")
-        times, columns = read_trace(data, ["supply"], 50)
+        times, columns = trace(context.work / "current" / f"{corner}_{temp}", "current",
+                               f"supply current, {corner}, {temp} C",
+                               kit.corner_header(corner, context.root, vdd=TRIM_VDD, temp=temp), netlist,
+                               fixture(codes[corner]), ["tran 50u 10m", "let supply = -i(vsup)"], "supply",
+                               ["supply"], 50)
         return settled_current(times, columns["supply"], 5e-3, 10e-3)
 
     currents = dict(zip(jobs, parallel(context, settle, jobs)))

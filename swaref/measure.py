@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from swaref.ngspice import SimulationError, read_columns
+from swaref.ngspice import read_columns, report
 
 TEMP_RANGE = (0.0, 70.0)
 TEMP_STEP = 5.0
@@ -200,15 +200,7 @@ def main(argv=None):
         return 1
 
     # Print nothing until every figure is known, so a failure leaves no partial result
-    try:
-        figures = COMMANDS[argv[0]](Path(folder))
-    except (OSError, ValueError, SimulationError) as exc:
-        print(f"swaref.measure {argv[0]}: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report(f"swaref.measure {argv[0]}", lambda: COMMANDS[argv[0]](Path(folder)))
 
 if __name__ == "__main__":
     sys.exit(main())

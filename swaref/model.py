@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from swaref import fit, kit
-from swaref.ngspice import SimulationError, run
+from swaref.ngspice import report, run
 
 OSDI = Path("build") / "model" / "swaref.osdi"
 COMPARE_TEMPS = (0, 70, 5)
@@ -206,22 +206,18 @@ def main(argv=None):
     parser.add_argument("--weights", action="store_true", help="fit the trim bit weights alone")
     arguments = parser.parse_args(argv)
     root = Path.cwd()
-    try:
+
+    def figures():
         header, netlist, folder = kit.signoff_paths()
         levels = levels_for(netlist)
         if arguments.weights:
-            figures = weights_only(folder, header, netlist, root, levels)
-        else:
-            figures, params, _, _ = compare(folder, header, netlist, root, levels)
-            for bit in range(3):
-                figures[f"weight_{bit}"] = params[f"weight_{bit}"]
-    except (OSError, ValueError, SimulationError) as exc:
-        print(f"swaref.model: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            return weights_only(folder, header, netlist, root, levels)
+        found, params, _, _ = compare(folder, header, netlist, root, levels)
+        for bit in range(3):
+            found[f"weight_{bit}"] = params[f"weight_{bit}"]
+        return found
 
+    return report("swaref.model", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -22,6 +23,21 @@ set num_threads=1
 
 class SimulationError(RuntimeError):
     pass
+
+
+def report(label, compute):
+    """A command bench's figures, printed as 'name = value' only once compute() has found them all.
+
+    A failure prints its reason under label and nothing else, and gives exit status 1.
+    """
+    try:
+        figures = compute()
+    except (OSError, ValueError, SimulationError) as exc:
+        print(f"{label}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
 
 
 def run(deck_text, folder, name="run", timeout=600):

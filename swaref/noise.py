@@ -316,15 +316,3 @@ def section(context):
     picture = "noise.png"
     plot(results, out / picture)
     return text(results, picture)
-
-
-def main():
-    root = Path.cwd()
-    context = SimpleNamespace(root=root, out=root / "doc", work=root / "build" / "datasheet",
-                              values=[], jobs=2)
-    print(section(context))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -11,7 +11,7 @@ import numpy as np
 
 from swaref import fit, kit, model
 from swaref.measure import box_tc_ppm
-from swaref.ngspice import SimulationError
+from swaref.ngspice import report
 from swaref.trim import pick_code
 
 SAMPLES = 200
@@ -179,18 +179,13 @@ def main(argv=None):
         print("swaref.population: at least 2 samples and 1 worker", file=sys.stderr)
         return 1
     root = Path.cwd()
-    try:
-        header, netlist, folder = kit.signoff_paths()
-        rows = population(folder, header, netlist, root, model.levels_for(netlist),
-                          arguments.samples, arguments.workers)
-        figures = summary(rows)
-    except (OSError, ValueError, SimulationError) as exc:
-        print(f"swaref.population: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
 
+    def figures():
+        header, netlist, folder = kit.signoff_paths()
+        return summary(population(folder, header, netlist, root, model.levels_for(netlist),
+                                  arguments.samples, arguments.workers))
+
+    return report("swaref.population", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -75,6 +75,13 @@ the buffer's input.
 
 ![Layout of swaref_core](doc/layout.png)
 
+The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the
+same sign-off values and its own runs on the extracted core: VREF against
+temperature from the model and the transistors, the body-bias prediction
+check, the load's forward bias, line, start-up, supply steps, PSRR, the
+buffer's loop gain, current, the trim population, output noise, the pins
+and every row with its margin.
+
 Everything that is not met or not built stands in `signoff/pending`, which CI
 prints. The design and its failures are explained in `doc/design_notes.rst`,
 and the review of the plan in `doc/design_review.rst`.
@@ -82,9 +89,10 @@ and the review of the plan in `doc/design_review.rst`.
 ## Getting started
 
 The machine needs ngspice, Magic, netgen and KLayout, the SKY130 kit under
-`PDK_ROOT`, Python 3.11 with numpy and gdstk (installed by `make deps`), and
-the `signoff` command, which is a required tool of this project. On a fresh
-machine these two commands draw the core, run the main bench at the typical
+`PDK_ROOT`, Python 3.11 with numpy, gdstk and matplotlib (installed by
+`make deps`), OpenVAF for the model (`make model`), and the `signoff`
+command, which is a required tool of this project. On a fresh machine these
+two commands draw the core, build the model, run the main bench at the typical
 corner on its extraction, and pass the tests:
 
 ```
