@@ -8,10 +8,10 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from swaref import kit
+from swaref import curves, kit
 from swaref.measure import finite_array
 from swaref.ngspice import SimulationError, read_columns, run
-from swaref.prediction import check_netlist, check_operating_point, search_code
+from swaref.prediction import check_netlist, check_operating_point
 
 NAME = "noise"
 CORNERS = ("tt", "ss_cold", "fs_cold")
@@ -296,9 +296,7 @@ def section(context):
     check_netlist(netlist)
     jobs = max(1, int(context.jobs))
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        codes = list(pool.map(lambda corner: search_code(work / f"trim_{corner}", corner, root, netlist),
-                              CORNERS))
+    codes = [curves.corner_codes(context)[corner] for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
             lambda point: measure(work / point[0], point[0], point[1], root, netlist),

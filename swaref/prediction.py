@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from swaref import kit, trim
+from swaref import curves, kit
 from swaref.measure import finite_array
 from swaref.ngspice import SimulationError, read_columns, run
 from swaref.size import SIZES, TableError, read_table
@@ -205,15 +205,6 @@ def coupling_c3(well, raised, step=RAISE):
     return slope / (1 - slope)
 
 
-def search_code(folder, corner, root, netlist):
-    """The corner's own trim code on the extracted core, at the trim rows' 1.8 V."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(kit.corner_header(corner, root, vdd=trim.TRIM_VDD))
-    return trim.search(folder, header, netlist, root)["code"]
-
-
 def check_netlist(netlist):
     # A hierarchical extraction would define its own swaref_ptype, which the replica must not take
     if "swaref_ptype" in kit.subcircuit_names(Path(netlist).read_text()):
@@ -369,15 +360,6 @@ def summary(result):
             f"VB shift {result.vb_shift[0] * 1e3:.4f} mV")
 
 
-def run_codes(context, corners, netlist):
-    work = Path(context.work) / NAME
-    with ThreadPoolExecutor(max_workers=max(1, int(context.jobs))) as pool:
-        futures = {corner: pool.submit(search_code, work / f"trim_{corner}", corner,
-                                       Path(context.root), netlist)
-                   for corner in corners}
-        return {corner: future.result() for corner, future in futures.items()}
-
-
 def section(context):
     root = Path(context.root)
     work = Path(context.work) / NAME
@@ -386,7 +368,7 @@ def section(context):
     length = load_length(root / "swaref" / "sizes.toml")
     body_table("tt", length, root / "build" / "tables")
 
-    codes = run_codes(context, kit.CORNERS, netlist)
+    codes = curves.corner_codes(context)
     points = [("tt", TYPICAL_CODE)]
     points += [(corner, code) for corner, code in codes.items() if (corner, code) != ("tt", TYPICAL_CODE)]
     with ThreadPoolExecutor(max_workers=max(1, int(context.jobs))) as pool:
