@@ -82,6 +82,15 @@ def trace(folder, kind, title, header, netlist, body, analysis, probes, names, m
 
 # Trim codes
 
+def trim_folder(context, kind, corner):
+    """The run folder work/kind/corner, with the corner's header at the trim rows' 1.8 V in it."""
+    folder = context.work / kind / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.corner_header(corner, context.root, vdd=TRIM_VDD))
+    return folder, header
+
+
 def trim_searches(context):
     """Each corner's trim search on the extracted core at 1.8 V, kept in context.trim."""
     if context.trim:
@@ -89,11 +98,7 @@ def trim_searches(context):
     netlist = ip_netlist(context, "codes")
 
     def search(corner):
-        folder = context.work / "codes" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(kit.corner_header(corner, context.root, vdd=TRIM_VDD))
-        return trim.search(folder, header, netlist, context.root)
+        return trim.search(*trim_folder(context, "codes", corner), netlist, context.root)
 
     found = parallel(context, search, kit.CORNERS)
     context.trim.update(zip(kit.CORNERS, found))
@@ -300,10 +305,7 @@ def well_forward(context):
     netlist = ip_netlist(context, "well_forward")
 
     def sweep(corner):
-        folder = context.work / "well_forward" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(kit.corner_header(corner, context.root, vdd=TRIM_VDD))
+        folder, header = trim_folder(context, "well_forward", corner)
         return trim.sweep_code(folder, header, netlist, context.root, searches[corner]["code"],
                                FORWARD_SWEEP, "forward", levels=[])
 

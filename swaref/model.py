@@ -119,11 +119,8 @@ FINE_TEMPS = (0, 70, 1)
 
 
 def corner_agreement(context, corner, netlist):
-    from swaref.curves import TRIM_VDD
-    folder = context.work / "model" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(kit.corner_header(corner, context.root, vdd=TRIM_VDD))
+    from swaref.curves import trim_folder
+    folder, header = trim_folder(context, "model", corner)
     figures, params, _, transistors = compare(folder, header, netlist, context.root, levels=[])
     fine = run_model(folder / "fine", check_osdi(context.root), params, FINE_TEMPS)
     return figures, params, transistors, fine
