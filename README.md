@@ -118,7 +118,7 @@ is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 | `make mc-trim` | the trim population: 200 mismatch samples at tt, each trimmed by its own code on the model, with its samples' table in build/signoff/mc-trim |
 
 swaref has no logic of its own: the trim bits are pins driven from the chip's
-fuse register.
+fuse register, so there is no logic bench, OpenROAD flow or logic fault.
 
 ## Layout of the project
 
