@@ -509,8 +509,12 @@ model's parameters. Eight seeds checked against the transistor trim search
 -7 to +9 ppm/C, the model reading high in six of eight (for example seed 6:
 33.4 ppm/C on transistors, 42.6 on the model). The sign-off run of CI
 (trim_population at tt, 200 samples, model with terms from the extracted core)
-gave a worst TC after trim of 98.0 ppm/C against the
-stretch limit of 100, and ran in about 8 minutes on 4 workers.
+gave a worst TC after trim of 98.0 ppm/C against the stretch limit of 100,
+and ran in about 8 minutes on 4 workers. make mc-trim on a fresh clone, after
+its CI run, gave the same 98.03 ppm/C (seed 133) in 6 minutes, with 125
+samples at code 3, 71 at code 4 and 4 at code 5. make datasheet then took
+under 3 minutes with sign-off's values in place and wrote doc/datasheet.md
+and every plot exactly as committed.
 
 The trim_weights figure of the unpatched design in the same run is 3.0% at
 tt and 9.57% at ff_hot, close to its 10% limit. Most of it is a common scale

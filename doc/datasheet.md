@@ -281,5 +281,5 @@ What is not met or not built stands in the pending list, as follows.
 ```
 # What is not met or not built yet, one row each; sign-off prints this list.
 swaref:spec:stage_floor_ptype          3.88 pA at ss_cold, 0 C (floor 4 pA, core schematic): a wider M9 meets it only by moving the trim centre, which cost 13 ppm/C of tc_typical's margin, so it stays after three recorded attempts (design notes)
-swaref:spec:stage_over_leakage_ntype   6.1 at fs_cold, 70 C and 8.1 at ss_cold, 70 C (rule 10): M7's own source junction grows with its width as its channel current does, and halving the source diffusion broke the TC rows, so it stays after three recorded attempts (design notes)
+swaref:spec:stage_over_leakage_ntype   6.1 at fs_cold, 70 C and 8.1 at ss_cold, 70 C (at least 10): M7's own source junction grows with its width as its channel current does, and halving the source diffusion broke the TC rows, so it stays after three recorded attempts (design notes)
 ```
