@@ -199,8 +199,8 @@ def main(argv=None):
         print("swaref.measure: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
-    # Print nothing until every figure is known, so a failure leaves no partial result
     return report(f"swaref.measure {argv[0]}", lambda: COMMANDS[argv[0]](Path(folder)))
+
 
 if __name__ == "__main__":
     sys.exit(main())

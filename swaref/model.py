@@ -216,5 +216,6 @@ def main(argv=None):
 
     return report("swaref.model", figures)
 
+
 if __name__ == "__main__":
     sys.exit(main())

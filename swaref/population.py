@@ -187,5 +187,6 @@ def main(argv=None):
 
     return report("swaref.population", figures)
 
+
 if __name__ == "__main__":
     sys.exit(main())
