@@ -25,12 +25,17 @@ foreach code 0 1 2 3 4 5 6 7 6 5 4 3 2 1 0
   alter vbit2 dc = $&level
   op
 
-  * an unselected gate must sit at vreg, a selected one at vss
-  let off = (1 - $b0) * abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate0))
-  let off = max(off, (1 - $b1) * abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate1)))
-  let off = max(off, (1 - $b2) * abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate2)))
-  let on = max($b0 * v(xdut.xcore.xptype_gate0), $b1 * v(xdut.xcore.xptype_gate1))
-  let on = max(on, $b2 * v(xdut.xcore.xptype_gate2))
+  * units 1 to code are selected and sit at vss, the rest sit at vreg
+  let off = 0
+  let on = 0
+  foreach unit 1 2 3 4 5 6 7
+    let gate = v(xdut.xcore.xptype_gate$unit)
+    if $unit > $code
+      let off = max(off, abs(v(xdut.vreg) - gate))
+    else
+      let on = max(on, gate)
+    end
+  end
   let worst = max($worst, off)
   set worst = "$&worst"
   let off_mv = off * 1000

@@ -14,10 +14,11 @@ let buffer_error_mv = abs(v(vref) - v(xdut.vcore)) * 1000
 let vb_mv = v(xdut.vb) * 1000
 let vreg_mv = v(xdut.vreg) * 1000
 
-* bits 0 and 1 are off, so their unit gates must sit at vreg
-let off0 = v(xdut.vreg) - v(xdut.xcore.xptype_gate0)
-let off1 = v(xdut.vreg) - v(xdut.xcore.xptype_gate1)
-let off_gate_mv = max(abs(off0), abs(off1)) * 1000
+* units 5 to 7 are off, so their gates must sit at vreg
+let off5 = abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate5))
+let off6 = abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate6))
+let off7 = abs(v(xdut.vreg) - v(xdut.xcore.xptype_gate7))
+let off_gate_mv = max(max(off5, off6), off7) * 1000
 
 echo "vref_mv = $&vref_mv"
 echo "buffer_error_mv = $&buffer_error_mv"
