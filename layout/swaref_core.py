@@ -272,6 +272,27 @@ class Block:
         self.right = max(self.right, x + SD)
         return x + SD
 
+    def contacts(self, y, x0=-math.inf, x1=math.inf):
+        """Centres of the li-to-met1 contacts on row y between x0 and x1."""
+        spots = []
+        for polygon in self.cell.polygons:
+            if (polygon.layer, polygon.datatype) == MCON:
+                (left, low), (right, high) = polygon.bounding_box()
+                centre = (left + right) / 2
+                if abs((low + high) / 2 - y) < 0.003 and x0 <= centre <= x1:
+                    spots.append(centre)
+        return spots
+
+    def strap(self, y, spots):
+        """A met1 segment on row y across the given x positions, for a net of one slice."""
+        rect(self.cell, MET1, min(spots) - 0.2, y - BUS / 2, max(spots) + 0.2, y + BUS / 2)
+
+    def riser(self, x, rows):
+        """A met2 line at x with a via onto each row."""
+        for y in rows:
+            cut(self.cell, VIA, x, y, 0.15)
+        rect(self.cell, MET2, x - TRUNK / 2, min(rows) - 0.25, x + TRUNK / 2, max(rows) + 0.25)
+
     def buses_for(self, rows):
         """Remember the bus rows of a band so that finish() draws them."""
         for net, y in rows.items():
@@ -344,61 +365,114 @@ def deep_well(block, x0, y0, x1, y1, net):
 
 def ptype():
     unit_w, unit_l = 0.42, 0.25
-    switch_w, switch_l = 0.42, 0.5
+    logic_w, logic_l = 0.42, 0.5
 
-    # Eleven units in one well: M8 (m), trim bit 0 (0), bit 1 (1) and bit 2 (2),
-    # mirrored about the centre so that each weight sits on both halves
-    order = "2m12m0m21m2"
-    unit_gate = {"m": "vss", "0": "gate0", "1": "gate1", "2": "gate2"}
+    # Load row, one position a unit between two end dummies. Code c selects trim
+    # units 1 to c, so unit 1 takes the centre and each next unit the nearest
+    # free place on alternate sides: the selected units' centroid then never
+    # strays more than half a pitch from the row's centre, and a gradient along
+    # the row moves every step alike. M8's always-on units fill the ends in pairs.
+    order = ["vss", "vss", "gate6", "gate4", "gate2", "gate1", "gate3", "gate5", "gate7",
+             "vss", "vss"]
 
-    block = Block("swaref_ptype", local=("gate0", "gate1", "gate2", "trimb0", "trimb1", "trimb2"))
-    x = block.start
+    # Per unit: nMOS and pMOS of its decoder gate, each one diffusion with the
+    # inverter's pMOS ahead of the p row; None is a strip between series devices
+    decoder = {
+        1: (["vss", "off1", "vss", "off1"], ["trim0", "trim1", "trim2"],
+            ["on1", "vdd", None, None, "off1"], ["off1", "trim0", "trim1", "trim2"]),
+        2: (["vss", "off2", "vss"], ["trim1", "trim2"],
+            ["on2", "vdd", None, "off2"], ["off2", "trim1", "trim2"]),
+        3: (["vss", "off3", None, "vss"], ["trim2", "trim1", "trim0"],
+            ["on3", "vdd", "d3a", "off3", "d3a"], ["off3", "trim2", "trim1", "trim0"]),
+        4: (["vss", "off4"], ["trim2"],
+            ["on4", "vdd", "off4"], ["off4", "trim2"]),
+        5: (["off5", "d5b", "vss", "d5b"], ["trim2", "trim1", "trim0"],
+            ["on5", "vdd", "off5", None, "vdd"], ["off5", "trim2", "trim1", "trim0"]),
+        6: (["off6", None, "vss"], ["trim2", "trim1"],
+            ["on6", "vdd", "off6", "vdd"], ["off6", "trim2", "trim1"]),
+        7: (["off7", None, None, "vss"], ["trim2", "trim1", "trim0"],
+            ["on7", "vdd", "off7", "vdd", "off7"], ["off7", "trim2", "trim1", "trim0"]),
+    }
 
-    # Switches and the bit inverters' nMOS, one row a bit
+    block = Block("swaref_ptype")
+
+    # Bands of the decoder: n strips, shared gates, p strips. Names without a
+    # digit are rows that each unit's slice uses for its own nets.
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "vreg", "gate0", "gate1", "gate2", "trimb0", "trimb1", "trimb2"),
-                       y + BUS_PITCH * 1.5)
-    block.buses_for(below)
-    row_y = max(below.values()) + 0.9
-    above = block.band(("trim0", "trim1", "trim2", "trimb0", "trimb1", "trimb2"),
-                       row_y + switch_w + 1.0)
-    block.buses_for(above)
-    left = x
-    for bit in range(3):
-        strips = [f"trimb{bit}", "vss", f"gate{bit}", "vreg"]
-        gates = [f"trim{bit}", f"trim{bit}", f"trimb{bit}"]
-        x = block.mos(x, row_y, switch_w, switch_l, strips, gates, "n", below, above) + 1.0
-    block.tap(left, x - 1.0, y, "p")
+    nsd = block.band(("vss", "vreg", "gate", "on", "off", "d"), y + BUS_PITCH * 1.5)
+    block.buses_for({net: nsd[net] for net in ("vss", "vreg")})
+    n_y = max(nsd.values()) + 0.9
+    gates = block.band(("trim0", "trim1", "trim2", "off", "on"), n_y + logic_w + 1.0)
+    block.buses_for({net: gates[net] for net in ("trim0", "trim1", "trim2")})
+    p_y = max(gates.values()) + 1.0 + logic_w
+    psd = block.band(("d", "off", "on", "vdd"), p_y + 0.9)
+    block.buses_for({"vdd": psd["vdd"]})
+    vdd_tap_y = psd["vdd"] + BUS_PITCH
+    block.buses_for({"vdd": vdd_tap_y})
 
-    # Bit inverters' pMOS, mirrored so their gates share the band above
-    prow_y = max(above.values()) + 1.0 + switch_w
-    pbelow = block.band(("trimb0", "trimb1", "trimb2", "vdd"), prow_y + 0.9)
-    block.buses_for(pbelow)
-    ntap_y = pbelow["vdd"]
-    x += 0.5
-    pleft = x
-    for bit in range(3):
-        x = block.mos(x, prow_y, switch_w, switch_l, [f"trimb{bit}", "vdd"], [f"trim{bit}"], "p",
-                      pbelow, above, flip=True) + 1.0
-    block.tap(pleft, x - 1.0, ntap_y + BUS_PITCH, "n")
-    block.buses_for({"vdd": ntap_y + BUS_PITCH})
-    well(block.cell, NWELL, pleft, prow_y - switch_w, x - 1.0, ntap_y + BUS_PITCH + 0.145, 0.2)
-    vdd_well_top = ntap_y + BUS_PITCH + 0.345
+    # Unit gates run left to the load row, vss nearest it as a shield
+    routing = block.band([f"gate{k}" for k in range(7, 0, -1)] + ["vss"],
+                         vdd_tap_y + 1.6)
+    block.buses_for({"vss": routing["vss"]})
 
-    # Load row: M8 and the trim units between two dummies
-    load_below = block.band(("vss", "vcore"), vdd_well_top + 1.6)
-    block.buses_for(load_below)
-    load_y = max(load_below.values()) + 0.9
-    load_above = block.band(("vss", "gate0", "gate1", "gate2", "vb"),
-                            load_y + unit_w + 1.0)
-    block.buses_for(load_above)
-    units = [("vcore", "vss", unit_gate[u]) for u in order]
+    # One slice a unit: switches with the inverter's nMOS, the decoder's nMOS,
+    # then the p row. Each local net rises in met2 in the gap after a diffusion.
+    x = block.start
+    risers = []
+    for k, (n_strips, n_gates, p_strips, p_gates) in decoder.items():
+        names = {"gate": f"gate{k}", "on": f"on{k}", "off": f"off{k}"}
+        n_rows = {names.get(net, net): row for net, row in nsd.items()}
+        n_rows[f"d{k}b"] = nsd["d"]
+        gate_rows = {names.get(net, net): row for net, row in gates.items()}
+        p_rows = {names.get(net, net): row for net, row in psd.items()}
+        p_rows[f"d{k}a"] = psd["d"]
+        left = x
+
+        end = block.mos(x, n_y, logic_w, logic_l, ["vreg", f"gate{k}", "vss", f"on{k}"],
+                        [f"off{k}", f"on{k}", f"off{k}"], "n", n_rows, gate_rows)
+        gate_x = end + 0.5
+        end = block.mos(end + 1.0, n_y, logic_w, logic_l, n_strips, n_gates, "n", n_rows,
+                        gate_rows)
+        on_x = end + 0.5
+        end = block.mos(end + 1.0, p_y, logic_w, logic_l, p_strips, p_gates, "p", p_rows,
+                        gate_rows, flip=True)
+        off_x = end + 0.5
+        x = end + 1.0
+
+        for band, keys in ((nsd, ("gate", "on", "off", "d")), (gates, ("off", "on")),
+                           (psd, ("d", "off", "on"))):
+            for key in keys:
+                spots = block.contacts(band[key], left, x)
+                spots += [{"gate": gate_x, "on": on_x, "off": off_x}[key]] if key != "d" else []
+                if len(spots) > 1:
+                    block.strap(band[key], spots)
+        block.riser(gate_x, (nsd["gate"], routing[f"gate{k}"]))
+        block.riser(on_x, (nsd["on"], gates["on"], psd["on"]))
+        block.riser(off_x, (nsd["off"], gates["off"], psd["off"]))
+        risers.append(gate_x)
+    decoder_end = x - 1.0
+
+    block.tap(block.start, decoder_end, y, "p")
+    block.tap(block.start, decoder_end, vdd_tap_y, "n")
+    well(block.cell, NWELL, block.start, p_y - logic_w, decoder_end, vdd_tap_y + 0.145, 0.2)
+
+    # Load row, gates down to the routing band and strips up, in the well at vb
+    load_y = max(routing.values()) + 1.0 + unit_w
+    load_sd = block.band(("vcore", "vss"), load_y + 0.9)
+    block.buses_for(load_sd)
+    vb_tap_y = load_sd["vss"] + BUS_PITCH
+    block.buses_for({"vb": vb_tap_y})
+    units = [("vcore", "vss", gate) for gate in order]
     x = block.start + 1.0
-    load_end = block.islands(x, load_y, unit_w, unit_l, units, "p", load_below, load_above,
-                             dummies="vss")
-    block.tap(x, load_end, load_above["vb"], "n")
-    well(block.cell, NWELL, x, load_y, load_end, load_above["vb"] + 0.145, 0.2)
+    load_end = block.islands(x, load_y, unit_w, unit_l, units, "p", load_sd, routing,
+                             dummies="vss", flip=True)
+    block.tap(x, load_end, vb_tap_y, "n")
+    well(block.cell, NWELL, x, load_y - unit_w, load_end, vb_tap_y + 0.145, 0.2)
+
+    for k, riser_x in enumerate(risers, start=1):
+        row = routing[f"gate{k}"]
+        block.strap(row, block.contacts(row) + [riser_x])
     return block.finish()
 
 
