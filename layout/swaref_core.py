@@ -367,16 +367,17 @@ def ptype():
     unit_w, unit_l = 0.42, 0.25
     logic_w, logic_l = 0.42, 0.5
 
-    # Load row, one position a unit between two end dummies. Code c selects trim
-    # units 1 to c, so unit 1 takes the centre and each next unit the nearest
-    # free place on alternate sides: the selected units' centroid then never
-    # strays more than half a pitch from the row's centre, and a gradient along
-    # the row moves every step alike. M8's always-on units fill the ends in pairs.
+    # Load row, one place a unit between two end dummies. Code c selects trim
+    # units 1 to c, so unit 1 takes the centre and each later unit the nearest
+    # free place on alternate sides. The selected units' centroid then stays
+    # within half a pitch of the row's centre, so a linear gradient along the
+    # row barely moves any code's load. M8's always-on units fill both ends.
     order = ["vss", "vss", "gate6", "gate4", "gate2", "gate1", "gate3", "gate5", "gate7",
              "vss", "vss"]
 
-    # Per unit: nMOS and pMOS of its decoder gate, each one diffusion with the
-    # inverter's pMOS ahead of the p row; None is a strip between series devices
+    # Decoder gate of each unit as n strips, n gates, p strips and p gates, one
+    # diffusion each. The p row starts with the unit's inverter pMOS, and None
+    # is an uncontacted strip between series devices.
     decoder = {
         1: (["vss", "off1", "vss", "off1"], ["trim0", "trim1", "trim2"],
             ["on1", "vdd", None, None, "off1"], ["off1", "trim0", "trim1", "trim2"]),
@@ -419,7 +420,7 @@ def ptype():
     # One slice a unit: switches with the inverter's nMOS, the decoder's nMOS,
     # then the p row. Each local net rises in met2 in the gap after a diffusion.
     x = block.start
-    risers = []
+    gate_risers = []
     for k, (n_strips, n_gates, p_strips, p_gates) in decoder.items():
         names = {"gate": f"gate{k}", "on": f"on{k}", "off": f"off{k}"}
         n_rows = {names.get(net, net): row for net, row in nsd.items()}
@@ -440,17 +441,19 @@ def ptype():
         off_x = end + 0.5
         x = end + 1.0
 
+        # Local straps and risers
+        riser_x = {"gate": gate_x, "on": on_x, "off": off_x}
         for band, keys in ((nsd, ("gate", "on", "off", "d")), (gates, ("off", "on")),
                            (psd, ("d", "off", "on"))):
             for key in keys:
                 spots = block.contacts(band[key], left, x)
-                spots += [{"gate": gate_x, "on": on_x, "off": off_x}[key]] if key != "d" else []
+                spots += [riser_x[key]] if key in riser_x else []
                 if len(spots) > 1:
                     block.strap(band[key], spots)
         block.riser(gate_x, (nsd["gate"], routing[f"gate{k}"]))
         block.riser(on_x, (nsd["on"], gates["on"], psd["on"]))
         block.riser(off_x, (nsd["off"], gates["off"], psd["off"]))
-        risers.append(gate_x)
+        gate_risers.append(gate_x)
     decoder_end = x - 1.0
 
     block.tap(block.start, decoder_end, y, "p")
@@ -470,9 +473,10 @@ def ptype():
     block.tap(x, load_end, vb_tap_y, "n")
     well(block.cell, NWELL, x, load_y - unit_w, load_end, vb_tap_y + 0.145, 0.2)
 
-    for k, riser_x in enumerate(risers, start=1):
+    # Unit gates from their risers to the load row
+    for k, riser in enumerate(gate_risers, start=1):
         row = routing[f"gate{k}"]
-        block.strap(row, block.contacts(row) + [riser_x])
+        block.strap(row, block.contacts(row) + [riser])
     return block.finish()
 
 
