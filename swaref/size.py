@@ -278,6 +278,7 @@ SIZES = Path(__file__).with_name("sizes.toml")
 BLOCKS = ("swaref_prereg", "swaref_ntype", "swaref_ptype", "swaref_startup", "swaref_buffer")
 MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 TRIM_BITS = 3
+TRIM_UNITS = 2 ** TRIM_BITS - 1
 MID_CODE = 3
 
 
@@ -324,10 +325,10 @@ def read_sizes(path=SIZES):
 
 
 def trim_units(load):
-    """Trim bit k switches in 2**k copies of the load's unit, so the code counts units."""
-    return [Device(f"u{bit}", load.model, load.w, load.l, 2 ** bit, 1,
-                   f"equation: 2^{bit} units of {load.name}, the weight of trim bit {bit}")
-            for bit in range(TRIM_BITS)]
+    """Seven copies of the load's unit, switched as a thermometer code, so code c adds c units."""
+    return [Device(f"u{unit}", load.model, load.w, load.l, 1, 1,
+                   f"equation: one unit of {load.name}, selected by codes {unit} and up")
+            for unit in range(1, TRIM_UNITS + 1)]
 
 
 def block_devices(sizes):
@@ -422,7 +423,7 @@ class Core:
         """Change of the p-type stage's PTAT slope over the whole code, in V/K."""
         slope = self.tables.slope_factor(process, temp, "pfet_01v8", 0.5)
         c3 = self.tables.c3(process, temp, self.m8.l)
-        ratio = self.load_width(2 ** TRIM_BITS - 1) / self.load_width(0)
+        ratio = self.load_width(TRIM_UNITS) / self.load_width(0)
         return slope * BOLTZMANN_OVER_Q * math.log(ratio) / (1 + c3)
 
 

@@ -43,6 +43,26 @@ def pick_code(cold, hot):
     return min(CODES, key=lambda code: (abs(float(hot[code]) - float(cold[code])), code))
 
 
+def reversals(cold, hot):
+    """Code steps at which VREF at 0 C, at 70 C or its slope turns against the whole range.
+
+    The direction of each curve is that from code 0 to code 7, and a step that
+    reverses any of the three counts once. A step that leaves a curve exactly
+    where it was does not count.
+    """
+    pick_code(cold, hot)
+    curves = [[float(cold[code]) for code in CODES], [float(hot[code]) for code in CODES]]
+    curves.append([high - low for low, high in zip(*curves)])
+    count = 0
+    for step in range(len(CODES) - 1):
+        for curve in curves:
+            direction = math.copysign(1.0, curve[-1] - curve[0])
+            if (curve[step + 1] - curve[step]) * direction < 0:
+                count += 1
+                break
+    return count
+
+
 def deck(header, netlist, root, code, sweep, data, levels=LEVELS):
     start, stop, step = sweep
     bits = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(3))
@@ -99,6 +119,7 @@ def search(folder, header, netlist, root):
         "tc_ppm": box_tc_ppm(temps, columns["vref"]),
         "code": code,
         "well_forward_mv": float((columns["vcore"] - columns["vb"]).max()) * 1e3,
+        "reversals": reversals(cold, hot),
     }
 
 
@@ -132,11 +153,12 @@ def print_figures(figures):
     print(f"tc_ppm = {figures['tc_ppm']:.6g}")
     print(f"code = {figures['code']}")
     print(f"well_forward_mv = {figures['well_forward_mv']:.6g}")
+    print(f"reversals = {figures['reversals']}")
 
 
 def print_table(root):
     failed = False
-    print(f"{'corner':<8} {'code':>4} {'tc_ppm':>8} {'well_forward_mv':>16}")
+    print(f"{'corner':<8} {'code':>4} {'tc_ppm':>8} {'well_forward_mv':>16} {'reversals':>9}")
     for corner in kit.CORNERS:
         try:
             figures = corner_search(corner, root)
@@ -146,7 +168,7 @@ def print_table(root):
             failed = True
             continue
         print(f"{corner:<8} {figures['code']:>4} {figures['tc_ppm']:>8.1f} "
-              f"{figures['well_forward_mv']:>16.1f}")
+              f"{figures['well_forward_mv']:>16.1f} {figures['reversals']:>9}")
     return 1 if failed else 0
 
 

@@ -237,7 +237,7 @@ def test_a_changed_width_is_found():
 def test_trim_units_follow_the_load_unit():
     sizes = size.read_sizes()
     units = size.trim_units(sizes["swaref_ptype"]["m8"])
-    assert [unit.copies for unit in units] == [1, 2, 4]
+    assert [unit.copies for unit in units] == [1] * 7
     assert {(unit.w, unit.l) for unit in units} == {(sizes["swaref_ptype"]["m8"].w, sizes["swaref_ptype"]["m8"].l)}
 
 

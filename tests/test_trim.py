@@ -78,6 +78,54 @@ def test_pick_refuses_a_bad_code_set(cold, hot):
         pick_code(cold, hot)
 
 
+# Reversals
+
+def test_a_monotonic_family_has_no_reversal():
+    cold, hot = family()
+    assert trim.reversals(cold, hot) == 0
+    assert trim.reversals(reverse(cold), reverse(hot)) == 0
+
+
+def test_a_reversal_of_vref_when_cold_counts_its_step():
+    cold, hot = family()
+    cold[4] = cold[2]
+    assert trim.reversals(cold, hot) == 1
+
+
+def test_each_reversed_step_counts():
+    cold, hot = family()
+    cold[2] = cold[0]
+    hot[6] = hot[4]
+    assert trim.reversals(cold, hot) == 2
+
+
+def test_a_reversal_of_the_slope_alone_counts():
+    # both ends fall with the code, but step 5 to 6 flattens the slope
+    cold = {code: 0.25 - 1e-3 * code for code in range(8)}
+    hot = {code: 0.25 - 1.5e-3 * code for code in range(8)}
+    hot[6] = 0.2424
+    assert all(hot[code + 1] < hot[code] for code in range(7))
+    assert trim.reversals(cold, hot) == 1
+
+
+def test_a_step_that_reverses_two_curves_counts_once():
+    cold, hot = family()
+    cold[6], hot[6] = cold[4], hot[4]
+    assert trim.reversals(cold, hot) == 1
+
+
+def test_a_step_that_does_not_move_is_no_reversal():
+    cold, hot = family()
+    cold[3], hot[3] = cold[2], hot[2]
+    assert trim.reversals(cold, hot) == 0
+
+
+def test_reversals_refuse_a_bad_code_set():
+    cold, hot = family(range(7))
+    with pytest.raises(ValueError):
+        trim.reversals(cold, hot)
+
+
 # Deck
 
 def test_deck_includes_in_order_and_sets_the_bits(tmp_path):
@@ -116,6 +164,7 @@ def test_search_reports_the_chosen_code(tmp_path, monkeypatch):
     assert figures["tc_ppm"] == pytest.approx(box_tc_ppm(temps, [vref(5, t) for t in temps]), rel=1e-6)
     # VCORE - VB is largest at 0 C
     assert figures["well_forward_mv"] == pytest.approx((vref(5, 0) + 1e-3 - 0.2) * 1e3, rel=1e-6)
+    assert figures["reversals"] == 0
 
 
 def test_search_fails_on_a_short_sweep(tmp_path, monkeypatch):
