@@ -41,15 +41,23 @@ module swaref_model(vdd, vref, trim0, trim1, trim2, vss);
     parameter real vp_reg_0 = 0.0;
     parameter real vp_reg_1 = 0.0;
 
-    // Trim: load units of M8 and of each bit, and the slope that a code adds,
-    // from the same run at all eight codes
+    // Trim: load units of M8 and of each of the seven units from the load
+    // runs, and the slope that a code adds from the p-type run at every code
     parameter real load_units = 4.0;
-    parameter real weight_0 = 1.0;
-    parameter real weight_1 = 2.0;
-    parameter real weight_2 = 4.0;
-    parameter real weight_tc_0 = 0.0;
+    parameter real weight_1 = 1.0;
+    parameter real weight_2 = 1.0;
+    parameter real weight_3 = 1.0;
+    parameter real weight_4 = 1.0;
+    parameter real weight_5 = 1.0;
+    parameter real weight_6 = 1.0;
+    parameter real weight_7 = 1.0;
     parameter real weight_tc_1 = 0.0;
     parameter real weight_tc_2 = 0.0;
+    parameter real weight_tc_3 = 0.0;
+    parameter real weight_tc_4 = 0.0;
+    parameter real weight_tc_5 = 0.0;
+    parameter real weight_tc_6 = 0.0;
+    parameter real weight_tc_7 = 0.0;
     parameter real trim_slope_0 = 1.0;
     parameter real trim_slope_1 = 0.0;
     parameter real trim_bend = 0.0;
@@ -76,6 +84,7 @@ module swaref_model(vdd, vref, trim0, trim1, trim2, vss);
 
     real x, vt, supply, vreg, vb, vp, added, code_log, slope, c3, gap, gap0, vcore, vin, vout;
     real bit0, bit1, bit2;
+    real unit1, unit2, unit3, unit4, unit5, unit6, unit7;
 
     analog begin
         x = ($temperature - `P_CELSIUS0 - tcentre) / thalf;
@@ -86,6 +95,15 @@ module swaref_model(vdd, vref, trim0, trim1, trim2, vss);
         bit0 = 1.0 / (1.0 + exp(-(V(trim0, vss) - 0.5 * supply) / logic_width));
         bit1 = 1.0 / (1.0 + exp(-(V(trim1, vss) - 0.5 * supply) / logic_width));
         bit2 = 1.0 / (1.0 + exp(-(V(trim2, vss) - 0.5 * supply) / logic_width));
+
+        // Thermometer decode, code c selects units 1 to c
+        unit1 = 1.0 - (1.0 - bit0) * (1.0 - bit1) * (1.0 - bit2);
+        unit2 = 1.0 - (1.0 - bit1) * (1.0 - bit2);
+        unit3 = 1.0 - (1.0 - bit2) * (1.0 - bit1 * bit0);
+        unit4 = bit2;
+        unit5 = bit2 * (1.0 - (1.0 - bit1) * (1.0 - bit0));
+        unit6 = bit2 * bit1;
+        unit7 = bit2 * bit1 * bit0;
 
         // Pre-regulator
         vreg = vreg_0 + x * (vreg_1 + x * (vreg_2 + x * vreg_3))
@@ -98,8 +116,10 @@ module swaref_model(vdd, vref, trim0, trim1, trim2, vss);
         // p-type stage with its well at its source; each load unit switched in
         // lowers its output by a PTAT step. A unit's threshold offset makes its
         // weight drift with temperature.
-        added = bit0 * weight_0 * exp(weight_tc_0 * x) + bit1 * weight_1 * exp(weight_tc_1 * x)
-              + bit2 * weight_2 * exp(weight_tc_2 * x);
+        added = unit1 * weight_1 * exp(weight_tc_1 * x) + unit2 * weight_2 * exp(weight_tc_2 * x)
+              + unit3 * weight_3 * exp(weight_tc_3 * x) + unit4 * weight_4 * exp(weight_tc_4 * x)
+              + unit5 * weight_5 * exp(weight_tc_5 * x) + unit6 * weight_6 * exp(weight_tc_6 * x)
+              + unit7 * weight_7 * exp(weight_tc_7 * x);
         code_log = ln(1.0 + added / load_units);
         slope = trim_slope_0 + trim_slope_1 * x;
         vp = vp_0 + x * (vp_1 + x * (vp_2 + x * (vp_3 + x * vp_4)))

@@ -25,13 +25,11 @@ VIN_STEPS = (-0.04, 0.0, 0.04)
 BUFFER_SUPPLIES = (1.4, 1.95)
 BLOCK_CODE = 3
 
-# M8 is four units of the trim unit's size, and the bits add 1, 2 and 4 units
-# as the p-type stage's netlist draws them. The fit finds the weights that the
-# drawn units really have.
+# M8 is four units of the trim unit's size, and code c selects trim units 1
+# to c. Each unit's load comes from its own run, with M9 idle.
 LOAD_UNITS = 4.0
-NOMINAL_WEIGHTS = (1.0, 2.0, 4.0)
-WEIGHT_PASSES = 30
-REFINE_STEPS = 60
+UNITS = tuple(range(1, 8))
+WEIGHT_FLOOR = 1e-3
 
 # A forcing resistor is either a short or an open
 SHORT = "1m"
@@ -53,6 +51,22 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
+def selected(levels):
+    """Thermometer decode of three bit levels into the seven unit selections.
+
+    The product form takes levels between 0 and 1 as the model's smooth pins
+    give them, and is exact at 0 and 1.
+    """
+    b0, b1, b2 = levels
+    return [1 - (1 - b0) * (1 - b1) * (1 - b2),
+            1 - (1 - b1) * (1 - b2),
+            1 - (1 - b2) * (1 - b1 * b0),
+            b2,
+            b2 * (1 - (1 - b1) * (1 - b0)),
+            b2 * b1,
+            b2 * b1 * b0]
+
+
 class Deck:
     """An unrolled .control script of DC temperature sweeps, one data file a sweep."""
 
@@ -60,6 +74,7 @@ class Deck:
         self.lines = []
         self.files = []
         self.temps = temps
+        self.grids = {}
 
     def code(self, code, vdd):
         for bit, value in enumerate(bits(code)):
@@ -73,10 +88,30 @@ class Deck:
     def release(self, node):
         self.lines.append(f"alter rforce_{node} {OPEN}")
 
-    def sweep(self, name, probe):
-        start, stop, step = self.temps
+    def sweep(self, name, probe, temps=None):
+        temps = temps or self.temps
+        start, stop, step = temps
         self.lines += [f"dc temp {start} {stop} {step}", f"wrdata {name}.txt {probe}"]
         self.files.append(name)
+        self.grids[name] = temps
+
+    def grid(self, name):
+        return self.grids.get(name, self.temps)
+
+    def load_runs(self, prefix="load", temps=WEIGHT_TEMPS):
+        """The load current at every code with VREG and VCORE at one voltage and VB forced.
+
+        M9 then has no drain voltage and carries nothing, so the forcing source
+        on VCORE feeds M8 and the selected units alone. VREG and VB must already
+        be forced, and vcore_forced set.
+        """
+        self.force("vreg", "vcore_forced")
+        self.force("vcore", "vcore_forced")
+        for code in CODES:
+            self.code(code, MODEL_VDD)
+            self.sweep(f"{prefix}_{code}", "i(vforce_vcore)", temps)
+        self.release("vcore")
+        self.force("vreg", "vreg_forced")
 
     def at_centre(self, vector, probe):
         # A let vector lives in its plot only, so the value is kept as a variable
@@ -97,8 +132,9 @@ def block_script(temps=TEMPS, whole=True):
     The pre-regulator runs the whole core at four supplies. The n-type stage
     runs with VREG forced, its output on the load's well. The p-type stage runs
     with VREG and VB forced at every code, and the buffer with VCORE forced.
-    Each forced value is taken at 35 C from the block before it. Without
-    whole, only the p-type stage is swept, for its trim weights.
+    Each forced value is taken at 35 C from the block before it. The load
+    runs give each trim unit's weight. Without whole, only the forced values
+    and the load runs are taken, for the short weight bench.
     """
     deck = Deck(temps)
     deck.code(BLOCK_CODE, MODEL_VDD)
@@ -118,19 +154,23 @@ def block_script(temps=TEMPS, whole=True):
         deck.sweep("ntype_1", "v(xdut.vb)")
 
     deck.force("vreg", "vreg_forced")
-    for code in CODES:
-        deck.code(code, MODEL_VDD)
-        for index, step in enumerate(VB_STEPS):
-            deck.force("vb", "vb_forced", step)
-            deck.sweep(f"ptype_{code}_{index}", "v(xdut.vcore)")
-    deck.code(0, MODEL_VDD)
-    deck.force("vb", "vb_forced")
-    deck.force("vreg", "vreg_forced", REG_STEP)
-    deck.sweep("ptype_reg", "v(xdut.vcore)")
+    if whole:
+        for code in CODES:
+            deck.code(code, MODEL_VDD)
+            for index, step in enumerate(VB_STEPS):
+                deck.force("vb", "vb_forced", step)
+                deck.sweep(f"ptype_{code}_{index}", "v(xdut.vcore)")
+        deck.code(0, MODEL_VDD)
+        deck.force("vb", "vb_forced")
+        deck.force("vreg", "vreg_forced", REG_STEP)
+        deck.sweep("ptype_reg", "v(xdut.vcore)")
+        deck.force("vreg", "vreg_forced")
 
-    deck.force("vreg", "vreg_forced")
+    deck.force("vb", "vb_forced")
     deck.code(BLOCK_CODE, MODEL_VDD)
     deck.at_centre("vcore_forced", "v(xdut.vcore)")
+    deck.load_runs()
+    deck.code(BLOCK_CODE, MODEL_VDD)
     if not whole:
         deck.lines += [f'echo "{name} = ${name}"' for name in ("vreg_forced", "vb_forced", "vcore_forced")]
         return deck
@@ -192,14 +232,19 @@ def run_blocks(folder, header, netlist, root, levels=(), temps=TEMPS, whole=True
     for name in script.files:
         (folder / f"{name}.txt").unlink(missing_ok=True)
     figures = run(ip_deck("swaref block runs", header, netlist, root, script, levels), folder, "blocks")
-    data = {name: read_sweep(folder, name, temps) for name in script.files}
+    data = {name: read_sweep(folder, name, script.grid(name)) for name in script.files}
     for name in ("vreg_forced", "vb_forced", "vcore_forced"):
         if name not in figures:
             raise SimulationError(f"{folder}: the block runs printed no {name}")
         data[name] = figures[name]
-    start, stop, step = temps
-    data["temps"] = np.arange(start, stop + step / 2, step)
+    data["temps"] = grid(temps)
+    data["load_temps"] = grid(WEIGHT_TEMPS)
     return data
+
+
+def grid(temps):
+    start, stop, step = temps
+    return np.arange(start, stop + step / 2, step)
 
 
 def least_squares(columns, values):
@@ -215,96 +260,63 @@ def polynomial(x, degree):
 
 
 def code_log(code, weights):
-    """ln(1 + units / 4) of a code, with weights as numbers or curves against temperature."""
-    added = sum(bit * weight for bit, weight in zip(bits(code), weights))
+    """ln(1 + units / 4) of a code, with unit weights as numbers or curves against temperature."""
+    added = sum(unit * weight for unit, weight in zip(selected(bits(code)), weights))
     return np.log(1.0 + np.asarray(added) / LOAD_UNITS)
 
 
-def fit_trim(temps, drops, passes=WEIGHT_PASSES):
-    """Slope, bend and bit weights of the trim from the drop of VREF,2TP at each code.
+def added_units(loads):
+    """Units of load that each code adds, 4 (I(c) - I(0)) / I(0), from the load currents."""
+    base = np.asarray(loads[0], dtype=float)
+    if not np.all(np.isfinite(base)) or np.any(base == 0):
+        raise ValueError("the load run carries no current at code 0")
+    return {code: LOAD_UNITS * (np.asarray(loads[code], dtype=float) - base) / base for code in CODES}
+
+
+def fit_weights(temps, loads):
+    """Each unit's weight and its drift against temperature from the load currents.
+
+    Unit k's weight is the load that code k adds beyond code k - 1, in units
+    of M8's mean unit. A unit's threshold offset scales its current by
+    exp(-dVTH / n VT), so the weight carries an exponential slope against
+    temperature. A unit that adds nothing is held at a small floor so that
+    its logarithm exists.
+    """
+    x = axis(temps)
+    added = added_units(loads)
+    params = {}
+    for unit in UNITS:
+        weight = np.maximum(added[unit] - added[unit - 1], WEIGHT_FLOOR)
+        level, tilt = least_squares(polynomial(x, 1), np.log(weight))
+        params[f"weight_{unit}"] = math.exp(level)
+        params[f"weight_tc_{unit}"] = tilt
+    return {name: float(value) for name, value in params.items()}
+
+
+def weight_curves(temps, params):
+    x = axis(temps)
+    return [params[f"weight_{unit}"] * np.exp(params[f"weight_tc_{unit}"] * x) for unit in UNITS]
+
+
+def fit_trim(temps, drops, weights):
+    """Slope and bend of the trim from the drop of VREF,2TP at each code, the weights held.
 
     drops[code] holds VREF,2TP at code 0 minus that at the code, against
-    temperature. The drop is VT (slope L + bend L^2) with L = ln(1 + units / 4).
-    A unit's threshold offset scales its current by exp(-dVTH / n VT), so each
-    bit's weight carries its own exponential slope against temperature. The
-    slope is fitted with the weights held, then each weight from its own code
-    with the slope held, until both settle.
+    temperature. The drop is VT (slope L + bend L^2) with L = ln(1 + units / 4),
+    and the units come from the load runs, so the fit is linear.
     """
     x = axis(temps)
     vt = thermal_voltage(temps)
-    weights = [np.full(x.shape, weight) for weight in NOMINAL_WEIGHTS]
-    fitted = {}
-    for _ in range(passes):
-        columns, values = [[], [], []], []
-        for code in CODES[1:]:
-            log = code_log(code, weights)
-            columns[0].append(vt * log)
-            columns[1].append(vt * x * log)
-            columns[2].append(vt * log * log)
-            values.append(drops[code])
-        slope_0, slope_1, bend = least_squares([np.concatenate(c) for c in columns], np.concatenate(values))
-        slope = slope_0 + slope_1 * x
-        for bit in range(3):
-            target = drops[1 << bit] / vt
-            if abs(bend) < 1e-12:
-                log = target / slope
-            else:
-                log = (-slope + np.sqrt(np.maximum(slope * slope + 4 * bend * target, 0))) / (2 * bend)
-            weight = LOAD_UNITS * np.expm1(log)
-            if not np.all(np.isfinite(weight)) or np.any(weight <= 0):
-                raise ValueError(f"bit {bit}: its drop fits no load")
-            level, tilt = least_squares(polynomial(x, 1), np.log(weight))
-            fitted[f"weight_{bit}"] = math.exp(level)
-            fitted[f"weight_tc_{bit}"] = tilt
-            weights[bit] = math.exp(level) * np.exp(tilt * x)
-    start = np.array([slope_0, slope_1, bend] + [math.log(fitted[f"weight_{bit}"]) for bit in range(3)]
-                     + [fitted[f"weight_tc_{bit}"] for bit in range(3)])
-    solution = refine_trim(x, vt, drops, start)
-    names = ["trim_slope_0", "trim_slope_1", "trim_bend"]
-    result = dict(zip(names, solution[:3]))
-    for bit in range(3):
-        result[f"weight_{bit}"] = math.exp(solution[3 + bit])
-        result[f"weight_tc_{bit}"] = solution[6 + bit]
-    return {name: float(value) for name, value in result.items()}
-
-
-def trim_residuals(x, vt, drops, theta):
-    slope = theta[0] + theta[1] * x
-    weights = [np.exp(theta[3 + bit] + theta[6 + bit] * x) for bit in range(3)]
-    parts = []
+    curves = weight_curves(temps, weights)
+    columns, values = [[], [], []], []
     for code in CODES[1:]:
-        log = code_log(code, weights)
-        parts.append((drops[code] - vt * (slope * log + theta[2] * log * log)) / vt)
-    return np.concatenate(parts)
-
-
-def refine_trim(x, vt, drops, theta, steps=REFINE_STEPS):
-    """All nine trim parameters together, by damped Gauss-Newton from the alternating fit.
-
-    The alternating fit creeps along the direction that trades the weights'
-    common scale against the slope, so it ends short of the answer.
-    """
-    damping = 1e-3
-    residual = trim_residuals(x, vt, drops, theta)
-    cost = float(residual @ residual)
-    for _ in range(steps):
-        jacobian = np.empty((residual.size, theta.size))
-        for index in range(theta.size):
-            step = 1e-7 * max(1.0, abs(theta[index]))
-            moved = theta.copy()
-            moved[index] += step
-            jacobian[:, index] = (trim_residuals(x, vt, drops, moved) - residual) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ residual
-        trial = theta - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), gradient)
-        trial_residual = trim_residuals(x, vt, drops, trial)
-        trial_cost = float(trial_residual @ trial_residual)
-        if np.isfinite(trial_cost) and trial_cost <= cost:
-            theta, residual, cost = trial, trial_residual, trial_cost
-            damping = max(damping / 10, 1e-12)
-        else:
-            damping *= 10
-    return theta
+        log = code_log(code, curves)
+        columns[0].append(vt * log)
+        columns[1].append(vt * x * log)
+        columns[2].append(vt * log * log)
+        values.append(drops[code])
+    solution = least_squares([np.concatenate(c) for c in columns], np.concatenate(values))
+    return dict(zip(("trim_slope_0", "trim_slope_1", "trim_bend"), (float(v) for v in solution)))
 
 
 def fit_ptype(data):
@@ -341,7 +353,8 @@ def fit_ptype(data):
     params = {f"vp_{k}": value for k, value in enumerate(least_squares(polynomial(x, degree), vp[0]))}
     moved = replica(data["ptype_reg"], data["vb_forced"])
     params.update(zip(("vp_reg_0", "vp_reg_1"), least_squares(polynomial(x, 1), (moved - vp[0]) / REG_STEP)))
-    params.update(fit_trim(temps, {code: vp[0] - vp[code] for code in CODES}))
+    params.update(fit_weights(data["load_temps"], {code: data[f"load_{code}"] for code in CODES}))
+    params.update(fit_trim(temps, {code: vp[0] - vp[code] for code in CODES}, params))
     params.update(c3_0=c3_0, c3_1=c3_1, c3_bend=c3_bend)
     return params, vp
 
@@ -388,8 +401,11 @@ def fit(data):
 
 
 def weight_error_pct(params):
-    """Largest error of the fitted bit weights against 1, 2 and 4 units, in %."""
-    return max(abs(params[f"weight_{bit}"] / nominal - 1) * 100 for bit, nominal in enumerate(NOMINAL_WEIGHTS))
+    """Largest error, in %, of a fitted unit weight against one M8 unit or of a code's load against its units."""
+    weights = [params[f"weight_{unit}"] for unit in UNITS]
+    errors = [abs(weight - 1) for weight in weights]
+    errors += [abs(sum(weights[:code]) / code - 1) for code in UNITS]
+    return max(errors) * 100
 
 
 # Kept with the fit for the mismatch terms, but not a parameter of the model
@@ -421,6 +437,7 @@ def terms_script(forced, temps=TERM_TEMPS):
     for code in CODES:
         deck.code(code, MODEL_VDD)
         deck.sweep(f"terms_ptype_{code}", "v(xdut.vcore)")
+    deck.load_runs("terms_load", temps)
     deck.release("vreg")
     deck.release("vb")
     deck.force("vcore", "vcore_forced")
@@ -435,9 +452,8 @@ def run_terms(folder, header, netlist, root, forced, levels=(), name="terms"):
     for sweep in script.files:
         (folder / f"{sweep}.txt").unlink(missing_ok=True)
     run(ip_deck("swaref mismatch terms", header, netlist, root, script, levels), folder, name)
-    data = {sweep: read_sweep(folder, sweep, script.temps) for sweep in script.files}
-    start, stop, step = script.temps
-    data["temps"] = np.arange(start, stop + step / 2, step)
+    data = {sweep: read_sweep(folder, sweep, script.grid(sweep)) for sweep in script.files}
+    data["temps"] = grid(script.temps)
     return data
 
 
@@ -459,7 +475,8 @@ def fit_terms(data, params):
     error = data["terms_buffer"] - params["vcore_forced"]
     terms.update({f"err_{k}0": value for k, value in enumerate(least_squares(curve, error))})
     drops = {code: replica(data["terms_ptype_0"]) - replica(data[f"terms_ptype_{code}"]) for code in CODES}
-    terms.update(fit_trim(temps, drops))
+    terms.update(fit_weights(temps, {code: data[f"terms_load_{code}"] for code in CODES}))
+    terms.update(fit_trim(temps, drops, terms))
     return {name: float(value) for name, value in terms.items()}
 
 

@@ -106,11 +106,11 @@ def levels_for(netlist):
 
 
 def weights_only(folder, header, netlist, root, levels=()):
-    """The trim bit weights alone, from the p-type runs, for the short weight bench."""
+    """The trim unit weights alone, from the load runs, for the short weight bench."""
     data = fit.run_blocks(folder, header, netlist, root, levels, temps=fit.WEIGHT_TEMPS, whole=False)
-    params, _ = fit.fit_ptype(data)
+    params = fit.fit_weights(data["load_temps"], {code: data[f"load_{code}"] for code in fit.CODES})
     return {"weight_error_pct": fit.weight_error_pct(params),
-            **{f"weight_{bit}": params[f"weight_{bit}"] for bit in range(3)}}
+            **{f"weight_{unit}": params[f"weight_{unit}"] for unit in fit.UNITS}}
 
 
 # Datasheet
@@ -164,7 +164,7 @@ def section(context):
         rows.append([corner, code, f"{figures['error_mv']:.3f}", f"{figures['error_supply_mv']:.3f}",
                      f"{box_tc_ppm(fine, modelled):.1f}", f"{box_tc_ppm(coarse, simulated):.1f}",
                      f"{params['c3_0']:.3f}",
-                     " / ".join(f"{params[f'weight_{bit}']:.2f}" for bit in range(3))])
+                     " / ".join(f"{params[f'weight_{unit}']:.2f}" for unit in fit.UNITS)])
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VREF - its mean on the model (mV)")
     axis.grid(True, alpha=0.3)
@@ -183,7 +183,7 @@ def section(context):
         "",
         curves.table(["Corner", "Code", "Model error, 8 codes (mV)", "Model error, 1.4 and 1.95 V (mV)",
                       "TC after trim, model (ppm/C)", "TC after trim, extracted (ppm/C)", "C3 at 35 C",
-                      "Bit weights (units)"], rows),
+                      "Unit weights, 1 to 7 (units)"], rows),
         "",
         "Model errors are the largest |model - transistors| over 0 to 70 C in 5 C steps. The model's TC "
         "is taken on its 1 C grid and the extracted TC on the 5 C points (datasheet run model, "
@@ -210,8 +210,8 @@ def main(argv=None):
         if arguments.weights:
             return weights_only(folder, header, netlist, root, levels)
         found, params, _, _ = compare(folder, header, netlist, root, levels)
-        for bit in range(3):
-            found[f"weight_{bit}"] = params[f"weight_{bit}"]
+        for unit in fit.UNITS:
+            found[f"weight_{unit}"] = params[f"weight_{unit}"]
         return found
 
     return report("swaref.model", figures)

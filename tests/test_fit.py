@@ -9,53 +9,103 @@ from swaref.ngspice import SimulationError
 TEMPS = np.arange(0, 71, 10.0)
 
 
-def drops(weights, tilts=(0.0, 0.0, 0.0), slope=(1.3, 0.05), bend=-0.04):
+EQUAL = (1.0,) * 7
+NONE = (0.0,) * 7
+
+
+def curves(weights, tilts=NONE, temps=TEMPS):
+    x = fit.axis(temps)
+    return [w * np.exp(t * x) for w, t in zip(weights, tilts)]
+
+
+def drops(weights, tilts=NONE, slope=(1.3, 0.05), bend=-0.04):
     x = fit.axis(TEMPS)
     vt = fit.thermal_voltage(TEMPS)
-    curves = [w * np.exp(t * x) for w, t in zip(weights, tilts)]
     table = {}
     for code in fit.CODES:
-        log = fit.code_log(code, curves)
+        log = fit.code_log(code, curves(weights, tilts))
         table[code] = vt * ((slope[0] + slope[1] * x) * log + bend * log * log)
     return table
 
 
-# Trim weights
-
-def test_fit_trim_finds_binary_weights():
-    found = fit.fit_trim(TEMPS, drops((1.0, 2.0, 4.0)))
-    assert [found[f"weight_{bit}"] for bit in range(3)] == pytest.approx([1, 2, 4], rel=1e-3)
-    assert found["trim_slope_0"] == pytest.approx(1.3, rel=1e-3)
-    assert found["trim_bend"] == pytest.approx(-0.04, abs=1e-3)
-    assert fit.weight_error_pct(found) < 0.2
-
-
-def test_fit_trim_sees_a_unit_on_the_wrong_bit():
-    found = fit.fit_trim(TEMPS, drops((1.0, 3.0, 3.0)))
-    assert found["weight_1"] == pytest.approx(3, rel=0.02)
-    assert found["weight_2"] == pytest.approx(3, rel=0.02)
-    assert fit.weight_error_pct(found) == pytest.approx(50, abs=2)
+def loads(weights, tilts=NONE, temps=TEMPS, base=-3e-12):
+    """Load currents at every code: M8's four units and the selected ones."""
+    units = curves(weights, tilts, temps)
+    table = {}
+    for code in fit.CODES:
+        added = sum(selected * unit for selected, unit in zip(fit.selected(fit.bits(code)), units))
+        table[code] = base * (1 + added / fit.LOAD_UNITS) * np.ones(len(temps))
+    return table
 
 
-def test_fit_trim_follows_a_weight_that_drifts_with_temperature():
-    found = fit.fit_trim(TEMPS, drops((0.9, 2.1, 4.0), tilts=(0.08, -0.05, 0.0)))
-    assert found["weight_0"] == pytest.approx(0.9, rel=5e-3)
-    assert found["weight_tc_0"] == pytest.approx(0.08, abs=5e-3)
-    assert found["weight_tc_1"] == pytest.approx(-0.05, abs=5e-3)
+# Thermometer decode
+
+def test_code_selects_its_first_units():
+    for code in fit.CODES:
+        assert fit.selected(fit.bits(code)) == [1] * code + [0] * (7 - code)
 
 
-def test_fit_trim_rejects_a_code_that_raises_the_output():
-    table = drops((1.0, 2.0, 4.0))
-    table[2] = -table[2]
+def test_decode_between_levels_lies_between():
+    levels = fit.selected([0.5, 0.5, 0.5])
+    assert all(0 < level < 1 for level in levels)
+
+
+# Unit weights
+
+def test_fit_weights_finds_equal_units():
+    found = fit.fit_weights(TEMPS, loads(EQUAL))
+    assert [found[f"weight_{unit}"] for unit in fit.UNITS] == pytest.approx(EQUAL, rel=1e-9)
+    assert fit.weight_error_pct(found) < 1e-6
+
+
+def test_fit_weights_follow_a_unit_that_drifts_with_temperature():
+    weights = (0.9, 1.1, 1.0, 1.0, 1.0, 0.8, 1.0)
+    tilts = (0.08, 0.0, -0.05, 0.0, 0.0, 0.0, 0.0)
+    found = fit.fit_weights(TEMPS, loads(weights, tilts))
+    assert found["weight_1"] == pytest.approx(0.9, rel=1e-6)
+    assert found["weight_tc_1"] == pytest.approx(0.08, abs=1e-6)
+    assert found["weight_tc_3"] == pytest.approx(-0.05, abs=1e-6)
+    assert fit.weight_error_pct(found) == pytest.approx(20, rel=1e-6)
+
+
+def test_fit_weights_see_unit_five_on_unit_four_gate():
+    found = fit.fit_weights(TEMPS, loads((1.0, 1.0, 1.0, 2.0, 0.0, 1.0, 1.0)))
+    assert found["weight_4"] == pytest.approx(2, rel=1e-6)
+    assert found["weight_5"] == pytest.approx(fit.WEIGHT_FLOOR, rel=1e-6)
+    assert fit.weight_error_pct(found) == pytest.approx(100, abs=0.2)
+
+
+def test_added_units_are_four_times_the_relative_current():
+    table = loads(EQUAL)
+    added = fit.added_units(table)
+    assert [float(added[code][0]) for code in fit.CODES] == pytest.approx(list(fit.CODES))
+
+
+def test_added_units_refuse_a_load_without_current():
+    table = loads(EQUAL)
+    table[0] = np.zeros(len(TEMPS))
     with pytest.raises(ValueError):
-        fit.fit_trim(TEMPS, table)
+        fit.added_units(table)
 
 
-def test_weight_error_takes_the_worst_bit_in_either_order():
-    low = {"weight_0": 1.0, "weight_1": 2.5, "weight_2": 4.0}
-    high = {"weight_0": 1.1, "weight_1": 2.0, "weight_2": 3.0}
-    assert fit.weight_error_pct(low) == pytest.approx(25)
-    assert fit.weight_error_pct(high) == pytest.approx(25)
+def test_fit_trim_finds_the_slope_with_the_weights_held():
+    weights = (0.9, 1.1, 1.0, 1.2, 1.0, 0.8, 1.0)
+    held = fit.fit_weights(TEMPS, loads(weights))
+    found = fit.fit_trim(TEMPS, drops(weights), held)
+    assert found["trim_slope_0"] == pytest.approx(1.3, rel=1e-6)
+    assert found["trim_slope_1"] == pytest.approx(0.05, abs=1e-6)
+    assert found["trim_bend"] == pytest.approx(-0.04, abs=1e-6)
+
+
+def test_weight_error_takes_a_code_whose_sum_is_off():
+    params = {f"weight_{unit}": 1.0 for unit in fit.UNITS}
+    params["weight_1"], params["weight_2"] = 1.08, 1.08
+    # no unit is 10% off, but code 2 adds 2.16 units against 2
+    assert fit.weight_error_pct(params) == pytest.approx(8)
+    params["weight_1"] = 0.92
+    assert fit.weight_error_pct(params) == pytest.approx(8)
+    params["weight_7"] = 1.25
+    assert fit.weight_error_pct(params) == pytest.approx(25)
 
 
 # p-type stage
@@ -65,13 +115,15 @@ def test_fit_ptype_recovers_c3_and_the_replica():
     replica = 0.22 - 0.004 * x
     c3 = 0.25 + 0.01 * x
     data = {"temps": TEMPS, "vb_forced": 0.21}
-    code_drops = drops((1.0, 2.0, 4.0))
+    code_drops = drops(EQUAL)
     for code in fit.CODES:
         target = replica - code_drops[code]
         for index, step in enumerate(fit.VB_STEPS):
             vb = 0.21 + step
             data[f"ptype_{code}_{index}"] = (target + c3 * vb) / (1 + c3)
     data["ptype_reg"] = (replica + 0.02 * fit.REG_STEP + c3 * 0.21) / (1 + c3)
+    data["load_temps"] = np.array([0.0, 35.0, 70.0])
+    data.update({f"load_{code}": values for code, values in loads(EQUAL, temps=data["load_temps"]).items()})
     params, vp = fit.fit_ptype(data)
     assert params["c3_0"] == pytest.approx(0.25, abs=1e-6)
     assert params["c3_1"] == pytest.approx(0.01, abs=1e-6)
@@ -79,6 +131,8 @@ def test_fit_ptype_recovers_c3_and_the_replica():
     assert params["vp_1"] == pytest.approx(-0.004, abs=1e-9)
     assert params["vp_reg_0"] == pytest.approx(0.02, abs=1e-6)
     assert vp[3] == pytest.approx(replica - code_drops[3], abs=1e-9)
+    assert params["trim_slope_0"] == pytest.approx(1.3, rel=1e-6)
+    assert params["weight_6"] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_least_squares_refuses_a_singular_fit():
@@ -123,9 +177,9 @@ def test_read_sweep_fails_on_text(tmp_path):
 # Mismatch terms
 
 def test_with_terms_moves_by_the_difference_only():
-    params = {"vb_0": 0.2, "weight_1": 2.0, "c3_0": 0.25}
-    moved = fit.with_terms(params, {"vb_0": 0.203, "weight_1": 1.9}, {"vb_0": 0.201, "weight_1": 2.0})
-    assert moved == pytest.approx({"vb_0": 0.202, "weight_1": 1.9, "c3_0": 0.25})
+    params = {"vb_0": 0.2, "weight_4": 1.0, "c3_0": 0.25}
+    moved = fit.with_terms(params, {"vb_0": 0.203, "weight_4": 0.9}, {"vb_0": 0.201, "weight_4": 1.0})
+    assert moved == pytest.approx({"vb_0": 0.202, "weight_4": 0.9, "c3_0": 0.25})
 
 
 def test_model_card_leaves_out_fit_only_values():
