@@ -1,0 +1,89 @@
+* swaref through a supply dip below the range, code 4
+* The deck sets vsup and the hold. grid is the step of the coarse depth grid
+* (0.1 V for make dips). The trim pins follow the supply as in the step
+* benches.
+.param depth=0 grid=0.2
+.include step_fixture.sp
+
+* hold and grid read back in the control block through dummy sources
+vholdread holdread 0 {hold}
+rholdread holdread 0 1
+vgridread gridread 0 {grid}
+rgridread gridread 0 1
+
+.control
+* final values from an operating point at {vdd}
+op
+wrdata final.txt v(vref) v(xdut.xcore.vg)
+let holdus = floor(v(holdread) * 1e6 + 0.5)
+let gridmv = floor(v(gridread) * 1e3 + 0.5)
+let back = 220e-6 + v(holdread)
+let stop = back + 30e-3
+let lifted = v(xdut.xcore.vg) + 0.1
+set holdus = "$&holdus"
+set gridmv = "$&gridmv"
+set back = "$&back"
+set stop = "$&stop"
+set lifted = "$&lifted"
+echo "plan holdus $holdus gridmv $gridmv" > plan.txt
+
+* Loop counters live in the const plot, which every later plot can see
+setplot const
+
+* Bisection
+* A dip trips when vg rises 0.1 V above its final value after the supply
+* is back (at back), lifted by the monitor or by the power-up kick. Depths
+* are in mV; lo trips and hi does not. Each run goes on 30 ms past back.
+let lo = 0
+let hi = 1300
+while hi - lo gt 10
+  let mid = floor((lo + hi) / 20) * 10
+  let depth = mid / 1000
+  alterparam depth = $&depth
+  reset
+  tran 20u $stop
+  let peak = vecmax(v(xdut.xcore.vg) * (time gt $back))
+  set peak = "$&peak"
+  wrdata probe_{$holdus}us_{$&mid}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
+  setplot const
+  if $peak gt $lifted
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+
+* Full recoveries at the bisection depth and 10 and 20 mV deeper, then the
+* grid up to 1.3 V
+let gridstep = $gridmv
+let k = 0
+while k lt 3
+  let mv = hi - 10 * k
+  if mv ge 0
+    let depth = mv / 1000
+    alterparam depth = $&depth
+    reset
+    tran 20u $stop
+    wrdata dip_{$holdus}us_{$&mv}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
+    setplot const
+  end
+  let k = k + 1
+end
+let mv = 0
+while mv le 1300
+  let depth = mv / 1000
+  alterparam depth = $&depth
+  reset
+  tran 20u $stop
+  wrdata dip_{$holdus}us_{$&mv}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
+  setplot const
+  if mv lt 1300
+    let mv = mv + gridstep
+    if mv gt 1300
+      let mv = 1300
+    end
+  else
+    let mv = 1400
+  end
+end
+.endc
