@@ -9,7 +9,7 @@ JOBS ?= 4
 # Short process names map to the sign-off corner of that process
 corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_hot,$(patsubst fs,fs_cold,$(CORNER))))))
 
-.PHONY: all tables size sim signoff test deps trim-table crossings layout model mc-trim datasheet clean
+.PHONY: all tables size sim signoff test deps trim-table crossings dips layout model mc-trim datasheet clean
 
 all: test signoff
 
@@ -44,6 +44,19 @@ crossings: layout
 	  corner=$${point%%:*}; at=$${point#*:}; \
 	  echo "== $$corner at $$at"; \
 	  signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$at --samples 0 --out build/signoff/crossings || exit 1; \
+	done
+
+# The four dip decks on the 0.1 V grid at every corner and temperature,
+# three runs at a time
+DIP_BENCHES := dip_edges dip_100us dip_1ms dip_10ms
+DIP_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+# The core's layout lags its netlists, so the dips run on the schematic
+DIP_FLAGS ?= --schematic
+
+dips: layout
+	@for corner in $(DIP_CORNERS); do \
+	  echo "== $$corner"; \
+	  signoff sim $(CONFIG) $(DIP_BENCHES) --corner $$corner --at temp=0,27,70 --at grid=0.1 --samples 0 -j 3 $(DIP_FLAGS) --out build/signoff/dips/$$corner || exit 1; \
 	done
 
 layout: deps
