@@ -442,6 +442,109 @@ swaref uses no resistor or capacitor of the kit, so the passives corner moves
 nothing but the kit's own devices; ss_cold and ff_hot already carry high and
 low passives.
 
+Dips below the range
+--------------------
+
+A dip of the supply below vg discharges vg through its own source, whose gate
+and p-well sit at vg, so it conducts backwards once VDD is below vg. vg then
+recovers on its source's femtoamps, and VREG follows it down once the cascode
+runs out of headroom. The power-up kick does not help, because its latch
+clears only when the supply falls to about 0.25 V. The start-up block
+therefore watches vg, and vg is now a port of ``swaref_prereg`` and
+``swaref_startup`` and an inner net of ``swaref_core`` (``xcore.vg``), whose
+ports are unchanged.
+
+=================  ==========================================
+Cell               Ports
+=================  ==========================================
+swaref_prereg      vdd vreg kick vg vss
+swaref_startup     vdd vreg vb vcore kick vg vss
+=================  ==========================================
+
+The monitor compares vg with a replica of vg's 2T: the same lvt VGS = 0
+source and long pfet diode from VREG, so the replica sits at vg's working
+level at every corner and temperature. An nMOS pair with eight 1/1 devices on
+vg against one on the replica, a VGS = 0 lvt tail and a VGS = 0 lvt load of
+half the tail on the replica side tips when vg has sagged n VT ln 8 (60 to
+80 mV) below the replica. sense then falls, a pfet raises trip, and an
+inverter pulls vg and the replica to VDD. With both at VDD the vg side wins
+the pair and the trip clears. Only gates of the pair and the drain of the
+re-lift pfet touch vg. The monitor re-lifts vg alone and leaves VREG, VB and
+VCORE to the power-up kick, because a scratch run that lifted vg by 0.37 V
+with everything else settled moved VREF by at most 7.5% and brought it back
+within 1% in about 3 ms (fs, 0 C, schematic), where a full kick takes as long
+as a start-up.
+
+The monitor bench reads the monitor's supply current and its DC load on vg
+(the re-lift pfet's drain current and the pair's gate currents, either sign)
+from the schematic's device currents in the IP's operating point. A second
+monitor on sources set to that operating point was tried first, but with vg
+held by a source the tripped state is a DC solution too, and that operating
+point found it. The figures (monitor bench, schematic) are:
+
+=========  ============  ============  ============  ==========
+Corner     load 0 C      load 70 C     current 27 C  trip at op
+=========  ============  ============  ============  ==========
+tt         0.0006 fA     1.48 fA       0.145 nA      13 mV
+ss_cold    0.0005 fA     1.18 fA       0.071 nA      0.9 mV
+ff_hot     0.0007 fA     1.89 fA       0.295 nA      15 mV
+sf_hot     0.0001 fA     0.25 fA       0.391 nA      0.1 mV
+fs_cold    0.0054 fA     8.55 fA       0.054 nA      183 mV
+=========  ============  ============  ============  ==========
+
+The last column is the trip node in the operating point at 0 C, under the
+inverter's threshold at every corner. The model has no gate tunnelling
+(igcmod = 0), so the load is the re-lift pfet's drain alone. The whole IP
+takes 71.4 nW at tt and 70 C with the monitor (68.3 nW before, power_hot
+row, schematic).
+
+The in-range rows hold with the monitor in place, on the schematic at all
+five corners at 0 and 70 C: supply_step 0.570%, supply_rise 0.583% and
+supply_dip 0.570% at worst (all at fs_cold, 0 C), startup 17.2 ms and
+startup_top 17.5 ms (fs_cold, 0 C), psrr 76.5 dB at tt.
+
+Dip benches
+~~~~~~~~~~~
+
+Four decks share ``bench/dip_fixture.sp``, one a hold: ``dip_edges`` (the
+10 us edges alone), ``dip_100us``, ``dip_1ms`` and ``dip_10ms``. The supply
+falls from {vdd} to the depth and returns through the step benches' fixture.
+Each deck first takes VREF and vg from an operating point at {vdd}, then
+finds by bisection, to 10 mV, the deepest dip after which vg is not lifted
+by 0.1 V above its final value (by the monitor or by the power-up kick), and
+then runs full recoveries there and 10 and 20 mV deeper and on a grid from
+0 to 1.3 V (0.2 V, or 0.1 V with ``grid=0.1``). Every run lasts 30 ms after
+the return and writes its own waveform (for example
+``dip_100us_840mv.txt``). ``python3 -m swaref.dip`` reads them all. It fails
+when a run is missing, short or unreadable, and when VREF never settles, and
+it prints recover_ms (the worst run, including the bisection's), its depth,
+vg's sag at the return in that run, and the bisection result. A deck takes
+about 26 s of CPU at one corner and temperature.
+
+Monitor attempts
+~~~~~~~~~~~~~~~~
+
+37. **The pair's mirror had no headroom at 1.4 V.** With a pMOS mirror on the
+    pair, the pair's common node sits one VGS below vg (about 0.7 V) and the
+    mirror's diode needs 0.7 to 0.8 V at ss and 0 C, so at 1.4 V both drains
+    collapsed. The operating point at ss_cold landed with the monitor holding
+    vg at 1.26 V (scratch run, schematic). Fix: a VGS = 0 lvt load on the
+    replica side in place of the mirror, with the vg side's drains on VDD.
+38. **The trip came late and held vg at VDD.** With the load, a 100 us dip
+    tripped the monitor 10 to 25 ms after the return at ss_cold and fs_cold,
+    0 C, because the replica recovers on its source's 0.14 pA (its
+    capacitance cannot shrink without letting a 0.55 V supply rise couple it
+    past the offset), and the trip then cleared on a 0.7 pA sink. vg sat at
+    VDD for the rest of the run, its diode pushed VREG to 0.88 V and VREF
+    stayed 11% high (fs_cold, 0 C, 0.5 V dip, scratch run, schematic). At
+    tt, 27 C the 0.6 V dip never settled (dip_100us bench, schematic).
+39. **A faster clear was not enough.** A 10 um sink and no capacitor on trip
+    gave 28.2 ms at 0.76 V at tt and 0 C, and at fs_cold and ss_cold, 0 C the
+    0.6 and 0.71 V dips still never settled (dip_100us bench, schematic). The
+    replica's recovery and the pulse length of the re-lift are the open
+    parts: the re-lift must end within about a millisecond, well before the
+    comparator's own response at the cold corners.
+
 Open cases
 ----------
 
@@ -459,14 +562,11 @@ These stand in ``signoff/pending`` with their figures.
   current is M7's own source junction, which grows with M7's width as its
   channel does, and the junction areas are held by the TC (failure 32). The
   TC rows that this rule protects are met.
-* A supply dip below vg, which lies outside the supply range, discharges vg
-  through its source, and vg then recovers on femtoamps. After 1 ms at 0.7 V,
-  vg stays near 0.85 V and x only 55 to 65 mV above VREG, and VREG settles
-  6 mV low. VREF is back within 1% 3 to 4 ms after the dip (scratch deck, ss
-  and fs, 0 C, schematic). A ramp much slower than 10 us couples too little
-  onto kick, and vg and the buffer's tail then come up on their sources
-  alone. Neither case is a bench yet.
-
+* Dips below the range are not yet survived. The first monitor of vg and its
+  benches are described under Dips below the range, with the figures that
+  still miss the dip_recovery rows. A ramp much slower than 10 us couples too
+  little onto kick, and vg and the buffer's tail then come up on their
+  sources alone. That case is not a bench yet.
 
 Model
 -----
