@@ -521,6 +521,39 @@ it prints recover_ms (the worst run, including the bisection's), its depth,
 vg's sag at the return in that run, and the bisection result. A deck takes
 about 26 s of CPU at one corner and temperature.
 
+The four decks at all five corners at 0, 27 and 70 C on the 0.2 V grid
+(signoff sim of the dip benches, schematic) gave the worst recovery in ms,
+with its depth, as below. "none" is a run that was still outside the band
+30 ms after the return, which the post script fails. Every point at 27 and
+70 C meets 25 ms, and 0 C fails at every corner in at least one hold. In
+the worst runs beside the trip, vg sat 77 to 98 mV below its final value at
+the return, so the trip level is where it was meant to be. The failures
+beside the trip are those of attempts 38 and 39, a late trip that then holds
+vg at VDD. Those at 0 to 0.4 V, where the power-up kick fires as well, have
+not been looked into. The decks took 1954 s of CPU for
+the 60 runs, about 33 s a run (10 ms hold the longest). ``make dips`` (the
+0.1 V grid) has not been run yet.
+
+==============  ================  ================  ================  ================
+Point           edges             100 us            1 ms              10 ms           
+==============  ================  ================  ================  ================
+tt, 0 C         none (0.00 V)     28.2 (0.76 V)     28.4 (0.82 V)     23.2 (0.87 V)
+tt, 27 C        5.0 (0.68 V)      6.3 (0.84 V)      4.1 (0.90 V)      5.1 (0.97 V)
+tt, 70 C        0.6 (0.79 V)      0.7 (0.97 V)      0.6 (1.04 V)      0.4 (1.07 V)
+ss_cold, 0 C    none (0.20 V)     none (0.71 V)     none (0.77 V)     none (0.83 V)
+ss_cold, 27 C   9.8 (0.69 V)      8.5 (0.83 V)      10.4 (0.90 V)     7.6 (0.96 V)
+ss_cold, 70 C   0.9 (0.81 V)      0.9 (0.96 V)      1.0 (1.04 V)      1.1 (1.09 V)
+ff_hot, 0 C     18.2 (0.00 V)     14.9 (0.77 V)     12.8 (0.82 V)     11.6 (0.88 V)
+ff_hot, 27 C    3.9 (0.00 V)      3.6 (0.85 V)      2.5 (0.91 V)      2.3 (0.97 V)
+ff_hot, 70 C    0.4 (0.80 V)      0.3 (0.97 V)      0.2 (1.04 V)      0.3 (1.07 V)
+sf_hot, 0 C     none (0.00 V)     none (0.20 V)     8.5 (0.87 V)      7.8 (0.93 V)
+sf_hot, 27 C    13.0 (0.00 V)     10.5 (0.20 V)     2.4 (0.40 V)      1.3 (1.01 V)
+sf_hot, 70 C    1.6 (0.00 V)      0.3 (0.40 V)      0.4 (0.40 V)      0.4 (0.40 V)
+fs_cold, 0 C    none (0.40 V)     none (0.60 V)     none (0.60 V)     none (0.60 V)
+fs_cold, 27 C   17.3 (0.62 V)     14.6 (0.78 V)     16.7 (0.85 V)     12.5 (0.91 V)
+fs_cold, 70 C   1.5 (0.72 V)      1.5 (0.90 V)      1.2 (0.97 V)      1.1 (1.03 V)
+==============  ================  ================  ================  ================
+
 Monitor attempts
 ~~~~~~~~~~~~~~~~
 
