@@ -532,7 +532,9 @@ beside the trip are those of attempts 38 and 39, a late trip that then holds
 vg at VDD. Those at 0 to 0.4 V, where the power-up kick fires as well, have
 not been looked into. The decks took 1954 s of CPU for
 the 60 runs, about 33 s a run (10 ms hold the longest). ``make dips`` (the
-0.1 V grid) has not been run yet.
+0.1 V grid at every corner and temperature) has not been run yet. Its
+grid alone was checked on dip_edges at tt and 27 C, which gave the same
+5.0 ms at 0.68 V over 24 runs (signoff sim with grid=0.1, schematic).
 
 ==============  ================  ================  ================  ================
 Point           edges             100 us            1 ms              10 ms           
