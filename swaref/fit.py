@@ -30,6 +30,7 @@ BLOCK_CODE = 3
 LOAD_UNITS = 4.0
 UNITS = tuple(range(1, 8))
 WEIGHT_FLOOR = 1e-3
+LOAD_VB_STEP = 0.06
 
 # A forcing resistor is either a short or an open
 SHORT = "1m"
@@ -102,14 +103,19 @@ class Deck:
         """The load current at every code with VREG and VCORE at one voltage and VB forced.
 
         M9 then has no drain voltage and carries nothing, so the forcing source
-        on VCORE feeds M8 and the selected units alone. VREG and VB must already
-        be forced, and vcore_forced set.
+        on VCORE feeds M8, the selected units and VCORE's junctions. A second
+        run with VB raised scales the loads and leaves the junctions, which
+        separates the two. VREG and VB must already be forced, and
+        vcore_forced set.
         """
         self.force("vreg", "vcore_forced")
         self.force("vcore", "vcore_forced")
-        for code in CODES:
-            self.code(code, MODEL_VDD)
-            self.sweep(f"{prefix}_{code}", "i(vforce_vcore)", temps)
+        for name, step in ((prefix, 0.0), (f"{prefix}_raised", LOAD_VB_STEP)):
+            self.force("vb", "vb_forced", step)
+            for code in CODES:
+                self.code(code, MODEL_VDD)
+                self.sweep(f"{name}_{code}", "i(vforce_vcore)", temps)
+        self.force("vb", "vb_forced")
         self.release("vcore")
         self.force("vreg", "vreg_forced")
 
@@ -265,15 +271,44 @@ def code_log(code, weights):
     return np.log(1.0 + np.asarray(added) / LOAD_UNITS)
 
 
-def added_units(loads):
-    """Units of load that each code adds, 4 (I(c) - I(0)) / I(0), from the load currents."""
-    base = np.asarray(loads[0], dtype=float)
+def m8_current(loads, raised):
+    """M8's own current at code 0, the load current less VCORE's junctions.
+
+    Raising VB scales every load unit's current by one factor k, which the
+    whole trim's current gives, and leaves the junction current alone, so
+    M8 = (I(0) - I_raised(0)) / (1 - k).
+    """
+    loads = {code: np.asarray(values, dtype=float) for code, values in loads.items()}
+    raised = {code: np.asarray(values, dtype=float) for code, values in raised.items()}
+    trim, trim_raised = loads[7] - loads[0], raised[7] - raised[0]
+    if not np.all(np.isfinite(trim)) or np.any(trim == 0):
+        raise ValueError("the load run shows no current for the trim units")
+    factor = trim_raised / trim
+    if np.any(factor <= 0) or np.any(factor >= 0.95):
+        raise ValueError(f"raising VB scaled the trim units' current by {factor}, expected well below 1")
+    return (loads[0] - raised[0]) / (1 - factor)
+
+
+def added_units(loads, raised):
+    """Units of load that each code adds, 4 (I(c) - I(0)) / I_M8, from the load currents."""
+    base = m8_current(loads, raised)
     if not np.all(np.isfinite(base)) or np.any(base == 0):
         raise ValueError("the load run carries no current at code 0")
-    return {code: LOAD_UNITS * (np.asarray(loads[code], dtype=float) - base) / base for code in CODES}
+    return {code: LOAD_UNITS * (np.asarray(loads[code], dtype=float) - loads[0]) / base for code in CODES}
 
 
-def fit_weights(temps, loads):
+def junction_share(loads, raised):
+    """Share of the load current at code 0 that VCORE's junctions carry."""
+    return 1 - m8_current(loads, raised) / np.asarray(loads[0], dtype=float)
+
+
+def load_data(data, prefix="load"):
+    """The load currents and the raised-VB currents of a run, by code."""
+    return ({code: data[f"{prefix}_{code}"] for code in CODES},
+            {code: data[f"{prefix}_raised_{code}"] for code in CODES})
+
+
+def fit_weights(temps, loads, raised):
     """Each unit's weight and its drift against temperature from the load currents.
 
     Unit k's weight is the load that code k adds beyond code k - 1, in units
@@ -283,7 +318,7 @@ def fit_weights(temps, loads):
     its logarithm exists.
     """
     x = axis(temps)
-    added = added_units(loads)
+    added = added_units(loads, raised)
     params = {}
     for unit in UNITS:
         weight = np.maximum(added[unit] - added[unit - 1], WEIGHT_FLOOR)
@@ -353,7 +388,7 @@ def fit_ptype(data):
     params = {f"vp_{k}": value for k, value in enumerate(least_squares(polynomial(x, degree), vp[0]))}
     moved = replica(data["ptype_reg"], data["vb_forced"])
     params.update(zip(("vp_reg_0", "vp_reg_1"), least_squares(polynomial(x, 1), (moved - vp[0]) / REG_STEP)))
-    params.update(fit_weights(data["load_temps"], {code: data[f"load_{code}"] for code in CODES}))
+    params.update(fit_weights(data["load_temps"], *load_data(data)))
     params.update(fit_trim(temps, {code: vp[0] - vp[code] for code in CODES}, params))
     params.update(c3_0=c3_0, c3_1=c3_1, c3_bend=c3_bend)
     return params, vp
@@ -475,7 +510,7 @@ def fit_terms(data, params):
     error = data["terms_buffer"] - params["vcore_forced"]
     terms.update({f"err_{k}0": value for k, value in enumerate(least_squares(curve, error))})
     drops = {code: replica(data["terms_ptype_0"]) - replica(data[f"terms_ptype_{code}"]) for code in CODES}
-    terms.update(fit_weights(temps, {code: data[f"terms_load_{code}"] for code in CODES}))
+    terms.update(fit_weights(temps, *load_data(data, "terms_load")))
     terms.update(fit_trim(temps, drops, terms))
     return {name: float(value) for name, value in terms.items()}
 

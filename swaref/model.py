@@ -108,9 +108,12 @@ def levels_for(netlist):
 def weights_only(folder, header, netlist, root, levels=()):
     """The trim unit weights alone, from the load runs, for the short weight bench."""
     data = fit.run_blocks(folder, header, netlist, root, levels, temps=fit.WEIGHT_TEMPS, whole=False)
-    params = fit.fit_weights(data["load_temps"], {code: data[f"load_{code}"] for code in fit.CODES})
+    loads, raised = fit.load_data(data)
+    params = fit.fit_weights(data["load_temps"], loads, raised)
+    junctions = fit.junction_share(loads, raised)
     return {"weight_error_pct": fit.weight_error_pct(params),
-            **{f"weight_{unit}": params[f"weight_{unit}"] for unit in fit.UNITS}}
+            **{f"weight_{unit}": params[f"weight_{unit}"] for unit in fit.UNITS},
+            "junction_pct": float(np.max(junctions)) * 100}
 
 
 # Datasheet

@@ -28,14 +28,19 @@ def drops(weights, tilts=NONE, slope=(1.3, 0.05), bend=-0.04):
     return table
 
 
-def loads(weights, tilts=NONE, temps=TEMPS, base=-3e-12):
-    """Load currents at every code: M8's four units and the selected ones."""
+def loads(weights, tilts=NONE, temps=TEMPS, base=-3e-12, junction=-0.2e-12, scale=1.0):
+    """Load currents at every code: M8's four units, the selected ones and VCORE's junctions."""
     units = curves(weights, tilts, temps)
     table = {}
     for code in fit.CODES:
         added = sum(selected * unit for selected, unit in zip(fit.selected(fit.bits(code)), units))
-        table[code] = base * (1 + added / fit.LOAD_UNITS) * np.ones(len(temps))
+        table[code] = (scale * base * (1 + added / fit.LOAD_UNITS) + junction) * np.ones(len(temps))
     return table
+
+
+def both(weights, tilts=NONE, temps=TEMPS, **keys):
+    """The load currents and those with VB raised, which scales the units to 60%."""
+    return loads(weights, tilts, temps, **keys), loads(weights, tilts, temps, scale=0.6, **keys)
 
 
 # Thermometer decode
@@ -53,7 +58,7 @@ def test_decode_between_levels_lies_between():
 # Unit weights
 
 def test_fit_weights_finds_equal_units():
-    found = fit.fit_weights(TEMPS, loads(EQUAL))
+    found = fit.fit_weights(TEMPS, *both(EQUAL))
     assert [found[f"weight_{unit}"] for unit in fit.UNITS] == pytest.approx(EQUAL, rel=1e-9)
     assert fit.weight_error_pct(found) < 1e-6
 
@@ -61,7 +66,7 @@ def test_fit_weights_finds_equal_units():
 def test_fit_weights_follow_a_unit_that_drifts_with_temperature():
     weights = (0.9, 1.1, 1.0, 1.0, 1.0, 0.8, 1.0)
     tilts = (0.08, 0.0, -0.05, 0.0, 0.0, 0.0, 0.0)
-    found = fit.fit_weights(TEMPS, loads(weights, tilts))
+    found = fit.fit_weights(TEMPS, *both(weights, tilts))
     assert found["weight_1"] == pytest.approx(0.9, rel=1e-6)
     assert found["weight_tc_1"] == pytest.approx(0.08, abs=1e-6)
     assert found["weight_tc_3"] == pytest.approx(-0.05, abs=1e-6)
@@ -69,28 +74,36 @@ def test_fit_weights_follow_a_unit_that_drifts_with_temperature():
 
 
 def test_fit_weights_see_unit_five_on_unit_four_gate():
-    found = fit.fit_weights(TEMPS, loads((1.0, 1.0, 1.0, 2.0, 0.0, 1.0, 1.0)))
+    found = fit.fit_weights(TEMPS, *both((1.0, 1.0, 1.0, 2.0, 0.0, 1.0, 1.0)))
     assert found["weight_4"] == pytest.approx(2, rel=1e-6)
     assert found["weight_5"] == pytest.approx(fit.WEIGHT_FLOOR, rel=1e-6)
     assert fit.weight_error_pct(found) == pytest.approx(100, abs=0.2)
 
 
-def test_added_units_are_four_times_the_relative_current():
-    table = loads(EQUAL)
-    added = fit.added_units(table)
+def test_added_units_leave_out_the_junctions():
+    table, raised = both(EQUAL)
+    added = fit.added_units(table, raised)
     assert [float(added[code][0]) for code in fit.CODES] == pytest.approx(list(fit.CODES))
+    # the junctions' 0.2 pA against M8's 3 pA
+    assert fit.junction_share(table, raised) == pytest.approx(0.2 / 3.2)
 
 
-def test_added_units_refuse_a_load_without_current():
-    table = loads(EQUAL)
-    table[0] = np.zeros(len(TEMPS))
+def test_added_units_refuse_a_trim_without_current():
+    table, raised = both(EQUAL)
+    table[7] = table[0]
     with pytest.raises(ValueError):
-        fit.added_units(table)
+        fit.added_units(table, raised)
+
+
+def test_added_units_refuse_a_raised_run_that_scales_nothing():
+    table = loads(EQUAL)
+    with pytest.raises(ValueError):
+        fit.added_units(table, loads(EQUAL))
 
 
 def test_fit_trim_finds_the_slope_with_the_weights_held():
     weights = (0.9, 1.1, 1.0, 1.2, 1.0, 0.8, 1.0)
-    held = fit.fit_weights(TEMPS, loads(weights))
+    held = fit.fit_weights(TEMPS, *both(weights))
     found = fit.fit_trim(TEMPS, drops(weights), held)
     assert found["trim_slope_0"] == pytest.approx(1.3, rel=1e-6)
     assert found["trim_slope_1"] == pytest.approx(0.05, abs=1e-6)
@@ -123,7 +136,9 @@ def test_fit_ptype_recovers_c3_and_the_replica():
             data[f"ptype_{code}_{index}"] = (target + c3 * vb) / (1 + c3)
     data["ptype_reg"] = (replica + 0.02 * fit.REG_STEP + c3 * 0.21) / (1 + c3)
     data["load_temps"] = np.array([0.0, 35.0, 70.0])
-    data.update({f"load_{code}": values for code, values in loads(EQUAL, temps=data["load_temps"]).items()})
+    table, raised = both(EQUAL, temps=data["load_temps"])
+    data.update({f"load_{code}": values for code, values in table.items()})
+    data.update({f"load_raised_{code}": values for code, values in raised.items()})
     params, vp = fit.fit_ptype(data)
     assert params["c3_0"] == pytest.approx(0.25, abs=1e-6)
     assert params["c3_1"] == pytest.approx(0.01, abs=1e-6)
