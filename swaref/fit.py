@@ -35,6 +35,7 @@ LOAD_VB_STEP = 0.06
 # A forcing resistor is either a short or an open
 SHORT = "1m"
 OPEN = "1e18"
+METER = "1"
 FORCED = {"vreg": "xdut.vreg", "vb": "xdut.vb", "vcore": "xdut.vcore"}
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -100,16 +101,22 @@ class Deck:
         return self.grids.get(name, self.temps)
 
     def load_runs(self, prefix="load", temps=WEIGHT_TEMPS):
-        """The load current at every code with VREG and VCORE at one voltage and VB forced.
+        """The current into VCORE at every code with VREG, VB and VCORE forced.
 
-        M9 then has no drain voltage and carries nothing, so the forcing source
-        on VCORE feeds M8, the selected units and VCORE's junctions. A second
-        run with VB raised scales the loads and leaves the junctions, which
-        separates the two. VREG and VB must already be forced, and
-        vcore_forced set.
+        The forcing source on VCORE feeds M8 and the selected units, less M9's
+        current and VCORE's junctions, which no code moves. A second run with
+        VB raised scales the loads alone, which separates the two. VREG is
+        left at its working value because with VREG at VCORE an unselected
+        unit's gate would sit at VSG = 0, where at fs and 0 C it still carries
+        a few percent of a selected unit. VREG and VB must already be forced,
+        and vcore_forced set.
         """
-        self.force("vreg", "vcore_forced")
         self.force("vcore", "vcore_forced")
+
+        # The source's current is solved through the forcing resistor, and at
+        # 1 mOhm the rounding of VCORE alone is 0.04 pA, 1% of the load at ss,
+        # 0 C. At 1 Ohm the load moves VCORE by nanovolts.
+        self.lines.append(f"alter rforce_vcore {METER}")
         for name, step in ((prefix, 0.0), (f"{prefix}_raised", LOAD_VB_STEP)):
             self.force("vb", "vb_forced", step)
             for code in CODES:
@@ -117,7 +124,6 @@ class Deck:
                 self.sweep(f"{name}_{code}", "i(vforce_vcore)", temps)
         self.force("vb", "vb_forced")
         self.release("vcore")
-        self.force("vreg", "vreg_forced")
 
     def at_centre(self, vector, probe):
         # A let vector lives in its plot only, so the value is kept as a variable
@@ -272,7 +278,7 @@ def code_log(code, weights):
 
 
 def m8_current(loads, raised):
-    """M8's own current at code 0, the load current less VCORE's junctions.
+    """M8's own current at code 0, the forcing current less M9's and the junctions'.
 
     Raising VB scales every load unit's current by one factor k, which the
     whole trim's current gives, and leaves the junction current alone, so
@@ -295,11 +301,6 @@ def added_units(loads, raised):
     if not np.all(np.isfinite(base)) or np.any(base == 0):
         raise ValueError("the load run carries no current at code 0")
     return {code: LOAD_UNITS * (np.asarray(loads[code], dtype=float) - loads[0]) / base for code in CODES}
-
-
-def junction_share(loads, raised):
-    """Share of the load current at code 0 that VCORE's junctions carry."""
-    return 1 - m8_current(loads, raised) / np.asarray(loads[0], dtype=float)
 
 
 def load_data(data, prefix="load"):

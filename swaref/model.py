@@ -110,10 +110,8 @@ def weights_only(folder, header, netlist, root, levels=()):
     data = fit.run_blocks(folder, header, netlist, root, levels, temps=fit.WEIGHT_TEMPS, whole=False)
     loads, raised = fit.load_data(data)
     params = fit.fit_weights(data["load_temps"], loads, raised)
-    junctions = fit.junction_share(loads, raised)
     return {"weight_error_pct": fit.weight_error_pct(params),
-            **{f"weight_{unit}": params[f"weight_{unit}"] for unit in fit.UNITS},
-            "junction_pct": float(np.max(junctions)) * 100}
+            **{f"weight_{unit}": params[f"weight_{unit}"] for unit in fit.UNITS}}
 
 
 # Datasheet

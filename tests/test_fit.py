@@ -28,8 +28,8 @@ def drops(weights, tilts=NONE, slope=(1.3, 0.05), bend=-0.04):
     return table
 
 
-def loads(weights, tilts=NONE, temps=TEMPS, base=-3e-12, junction=-0.2e-12, scale=1.0):
-    """Load currents at every code: M8's four units, the selected ones and VCORE's junctions."""
+def loads(weights, tilts=NONE, temps=TEMPS, base=-3e-12, junction=2.6e-12, scale=1.0):
+    """Currents into VCORE at every code: M8's four units and the selected ones, less M9's."""
     units = curves(weights, tilts, temps)
     table = {}
     for code in fit.CODES:
@@ -84,8 +84,7 @@ def test_added_units_leave_out_the_junctions():
     table, raised = both(EQUAL)
     added = fit.added_units(table, raised)
     assert [float(added[code][0]) for code in fit.CODES] == pytest.approx(list(fit.CODES))
-    # the junctions' 0.2 pA against M8's 3 pA
-    assert fit.junction_share(table, raised) == pytest.approx(0.2 / 3.2)
+    assert fit.m8_current(table, raised) == pytest.approx(np.full(len(TEMPS), -3e-12))
 
 
 def test_added_units_refuse_a_trim_without_current():
