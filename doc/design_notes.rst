@@ -41,9 +41,11 @@ IP draws 2.0, 6.9 and 38 nA at tt, 1.8 V and 0, 27 and 70 C, most of it in
 the tail (power bench at those temperatures, extracted core).
 
 A trim code c turns c extra load units on beside M8, so a higher code makes
-VCORE more CTAT. M8 is 4 units and the trim adds 1, 2 and 4 units, so the load
-runs from 4 to 11 units. At tt the search picks code 3, and the five corners
-pick codes 0 (ss_cold) to 6 (ff_hot) (trim_tc bench, CI sign-off run).
+VCORE more CTAT. M8 is 4 units, and a static CMOS decoder on VDD turns the
+three trim pins into a thermometer code over seven equal units, so the load
+runs from 4 to 11 units and each step of the code adds one unit in every part.
+At tt the search picks code 3, and the five corners pick codes 0 (ss_cold) to
+6 (ff_hot) (trim_tc bench, schematic with the NAND decoder of failure 37).
 
 The start-up kick is a fifth leaf cell, ``swaref_startup``. Its MOS capacitor
 couples the supply ramp onto the kick node, and three nfet_01v8 devices lift
@@ -98,7 +100,7 @@ Sizing
 its W, L, fingers and copies, then the gates that the tables give at those
 sizes. Most sizes were set by simulation, and ``swaref/sizes.toml`` holds them
 with the reason for each. The trim units follow from the load by equation
-(bit k switches in 2^k copies of M8's unit). A test compares the printout with
+(unit k is one copy of M8's unit, selected by codes k and up). A test compares the printout with
 the widths and lengths in ``netlist/`` and fails on any difference. CI keeps
 the output in build/size.txt. At this landing it showed, from the tables:
 
@@ -357,6 +359,37 @@ made while sizing, and were not kept as benches.
     than VCORE, so the VREF figure alone understated VCORE's excursion. The
     step benches now print VCORE's excursion and the change of VREF - VCORE
     beside the row's figure.
+37. **The decoder's pfet stacks lost the operating point.** With the
+    thermometer decoder as drawn, the trim search at tt picked code 2 at
+    93.5 ppm/C and counted 5 reversals (trim_tc bench, tt, schematic).
+    At codes 3, 6 and 7 every stepping method failed and ngspice fell back to
+    a pseudo-transient solution with VREG at 705 mV and VB at 405 mV at 0 C.
+    At exactly those codes a node between two series pfets of the decoder
+    (d1a and d5a at code 3, d1b and d2a at code 6, all five at code 7) sits
+    between two devices at VSG = 0. Such a node has about 1e-16 S to
+    anything by estimate, against 0.1 S on the supply's 10 ohm, so Newton cannot settle
+    it to reltol 1e-5. Nodes between two off nfets leak enough and converge
+    at codes 0, 1 and 4. Nodesets, ``.ic``, pivtol, either linear solver and
+    1000 iterations did not help. A 1e15 ohm resistor from d1a and d5a to VDD,
+    or reltol 1e-4, did (scratch decks, tt, 0 C, code 3). The cure belongs in
+    the netlist, not in the benches, because the extraction has the same
+    nodes under names that no bench can reach: a decoder of NAND gates only
+    (parallel pfets, series nfets, three input inverters) makes the same
+    seven selections. On a scratch copy with that decoder every code solved
+    its operating point at every corner, and the trim figures of this
+    landing come from that copy. The netlist keeps the drawn decoder until
+    the layout follows.
+38. **The first load runs read the units light.** With VREG forced to VCORE,
+    so that M9 carried nothing, the trim_weights bench read every unit at
+    0.95 of an M8 unit at tt and 0.83 at fs_cold (17.3%, limit 10%),
+    because an unselected unit's gate then sits at VSG = 0, where at fs and
+    0 C it still carries a few percent of a selected unit. The forcing
+    resistor of 1 mOhm also rounded the current by about 0.04 pA, 1% of the
+    load at ss, 0 C. Fix: VREG stays at its working value, a second run with
+    VB raised by 60 mV scales the loads alone and so removes M9's current
+    and VCORE's junctions, and VCORE is metered through 1 ohm. The figure
+    is now 0.01 to 0.73% (trim_weights bench, five corners, schematic, the
+    copy of failure 37).
 
 Settling of the core nodes
 --------------------------
@@ -396,6 +429,25 @@ because vg moves by only 1 to 4 mV in a step when cold (up to 12 mV at 70 C,
 where its source's DIBL shifts it) and is lifted past its final value at
 start-up.
 
+VB was probed again with the present core (M7 at 400 um, the seven trim
+units and the NAND decoder of failure 37) by the same AC probe, at 0 C and
+1.4 V at the code that each corner picks (scratch deck, schematic). M7's
+current is the device's own drain current at the operating point, and the
+start-up column is the startup bench on the same copy:
+
+=====  =====  ==========  ========  =======  ========  ========
+Node   Case   C (pF)      I (pA)    g        C/g       Start-up
+=====  =====  ==========  ========  =======  ========  ========
+VB     ss     0.93        4.5 (M7)  157 pS   5.9 ms    13.4 ms
+VB     fs     0.93        3.1 (M7)  108 pS   8.6 ms    17.2 ms
+=====  =====  ==========  ========  =======  ========  ========
+
+Doubling M7 doubled both VB's capacitance and its conductance, so C/g stays
+near the first table's. The trim adds no gate area on VB against the binary
+trim, because both have eleven 0.42/0.25 devices in the well, and the decoder
+sits on VDD. Start-up keeps 7.8 ms of margin at fs_cold against 25 ms
+(17.5 ms at 1.95 V).
+
 In the step traces (buffer on a quiet rail) VREG and x move together, and
 VREG falls to 1/e of its dip in 1.7 ms at ss and 2.9 ms at fs, about
 (C_VREG + C_x)/g with a slow part from the cascode's DIBL. VB, the slowest
@@ -419,6 +471,61 @@ schematic the same rows give 0.51%. Without the deep n-well diode in
 0.71% (scratch copy of this landing without the diode line, extracted core,
 the same benches). PSRR at 100 Hz is 56.4 dB at ss_cold, its worst corner
 (stretch row, CI sign-off run).
+
+Trim under mismatch
+-------------------
+
+The binary trim of the first layout (bit k switched 2^k units) did not hold
+under mismatch. A unit's threshold offset moves its subthreshold current by
+tens of percent, so in a given part bit 2 could weigh less than bits 0 and 1
+together. Under 20 mismatch samples on the extracted core, fs_cold had 3
+samples whose VREF was not monotonic in the code and one sample that trimmed
+only to 144 ppm/C (limit 120), and sf_hot needed code 7, the end of the range.
+
+The thermometer code fixes the order. Code c selects units 1 to c, so each
+step adds exactly one more unit in every part, whatever the units' mismatch,
+and the slope and both ends of VREF move the same way at every step. The
+trim search prints the number of code steps at which VREF at 0 C, VREF at
+70 C or their difference turns against the step from code 0 to code 7, and
+the row trim_reversals holds it at zero in every sample.
+
+The trim_mismatch bench at every corner, 20 samples, 1.8 V, on the schematic
+with the NAND decoder of failure 37, gave:
+
+=========  ==================  =========  =========
+Corner     Worst TC (ppm/C)    Codes      Reversals
+=========  ==================  =========  =========
+tt         53.3 (sample 10)    3 to 4     0
+ss_cold    83.5 (sample 2)     0 to 2     0
+ff_hot     77.5 (sample 7)     6 to 7     0
+sf_hot     44.3 (sample 16)    5 to 6     0
+fs_cold    101.5 (sample 10)   2 to 4     0
+=========  ==================  =========  =========
+
+Every sample meets 120 ppm/C and no sample reverses. fs_cold keeps the least
+margin. The step from one code to the next is still about 60 ppm/C near the
+middle of the range (failure 5), and a sample whose zero-TC point falls
+half-way between two codes is left with half of it. ff_hot now reaches code
+7 in some samples, at 77.5 ppm/C or less.
+
+Without mismatch the same copy gave, from the trim_tc bench at each corner:
+
+=========  ====  =============  ======================
+Corner     Code  TC (ppm/C)     VCORE - VB, max (mV)
+=========  ====  =============  ======================
+tt         3     34.3           19.4
+ss_cold    0     75.3           50.0
+ff_hot     6     63.3           -5.1
+sf_hot     5     33.0           108.3
+fs_cold    2     37.1           -72.1
+=========  ====  =============  ======================
+
+tc_typical (34.3 ppm/C at tt), tc_corners and well_forward_bias (108.3 mV at
+sf_hot, limit 150 mV) stay met. line_sensitivity gives 306 ppm/V at fs_cold,
+70 C, and start-up 17.2 ms at fs_cold, 0 C (17.5 ms with the ramp to 1.95 V)
+and 13.4 ms at ss_cold, 0 C (line, startup and startup_top benches, same
+copy). The unit devices themselves are those of the binary trim, four in M8
+and seven switched, so VB carries the same gate area as before.
 
 Range crossings
 ---------------
