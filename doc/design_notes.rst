@@ -433,20 +433,22 @@ VB was probed again with the present core (M7 at 400 um, the seven trim
 units and the NAND decoder of failure 37) by the same AC probe, at 0 C and
 1.4 V at the code that each corner picks (scratch deck, schematic). M7's
 current is the device's own drain current at the operating point, and the
-start-up column is the startup bench on the same copy:
+start-up column is VB's own time to 1% from the startup bench on the same
+copy:
 
 =====  =====  ==========  ========  =======  ========  ========
 Node   Case   C (pF)      I (pA)    g        C/g       Start-up
 =====  =====  ==========  ========  =======  ========  ========
-VB     ss     0.93        4.5 (M7)  157 pS   5.9 ms    13.4 ms
-VB     fs     0.93        3.1 (M7)  108 pS   8.6 ms    17.2 ms
+VB     ss     0.93        4.5 (M7)  157 pS   5.9 ms    18.6 ms
+VB     fs     0.93        3.1 (M7)  108 pS   8.6 ms    26.3 ms
 =====  =====  ==========  ========  =======  ========  ========
 
 Doubling M7 doubled both VB's capacitance and its conductance, so C/g stays
 near the first table's. The trim adds no gate area on VB against the binary
 trim, because both have eleven 0.42/0.25 devices in the well, and the decoder
-sits on VDD. Start-up keeps 7.8 ms of margin at fs_cold against 25 ms
-(17.5 ms at 1.95 V).
+sits on VDD. VREF itself, which sees VB with a weight of about 0.24, is
+within 1% after 17.2 ms at fs_cold and 13.4 ms at ss_cold (17.5 ms at fs_cold
+with the ramp to 1.95 V), so start-up keeps 7.5 ms of margin against 25 ms.
 
 In the step traces (buffer on a quiet rail) VREG and x move together, and
 VREG falls to 1/e of its dip in 1.7 ms at ss and 2.9 ms at fs, about
