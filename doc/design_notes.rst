@@ -586,6 +586,36 @@ n-type stage with VREG forced, the p-type stage with VREG and VB forced at four
 VB points and every code, and the buffer with VCORE forced. A forced node is
 driven through a resistor that the run switches between 1 mOhm and 1e18 Ohm.
 
+The model decodes the three pins into the seven unit selections with the same
+smooth logic as its pins (unit 3, for example, is 1 - (1 - b2)(1 - b1 b0)),
+and each unit carries its own load, near one M8 unit, with an exponential
+drift against temperature. The loads come from load runs of their own: with
+VREG, VB and VCORE forced, the current into VCORE is read at every code at
+0, 35 and 70 C, and code c adds 4 (I(c) - I(0)) / I_M8 units, where I_M8 is
+M8's share of I(0). A second run with VB 60 mV higher scales the units'
+current alone, which separates M8 from M9's current and VCORE's junctions.
+Unit k's load is then what code k adds beyond code k - 1, and the trim slope
+and bend follow from the p-type runs by a linear fit with the loads held. The
+weights no longer trade a common scale against the slope, which set most of
+the old weight figure.
+
+The model bench at each corner (schematic, NAND decoder of failure 37, every
+code at 1.8 V, 0 to 70 C in 5 C steps) gave:
+
+=========  ===============  ====================  ==================
+Corner     Error, 8 codes   Error, 1.4, 1.95 V    Unit loads
+           (mV)             (mV)                  (M8 units)
+=========  ===============  ====================  ==================
+tt         0.076            0.075                 0.999
+ss_cold    0.086            0.076                 0.997
+ff_hot     0.073            0.078                 0.999
+sf_hot     0.123            0.104                 0.993
+fs_cold    0.189            0.186                 1.000
+=========  ===============  ====================  ==================
+
+The seven unit loads agree within 0.0001 of each other at every corner, so
+one figure stands for them. model_agreement (1.5 mV) is met at every corner.
+
 The datasheet run model (make datasheet, model against the extracted core and
 the schematic buffer, every code at 1.8 V, 0 to 70 C in 5 C steps) gave a
 largest error of 0.067 mV at tt, 0.086 at ss_cold, 0.078 at ff_hot, 0.109 at
@@ -606,7 +636,8 @@ Failures while fitting:
   a synthetic curve with a unit on the wrong bit it ended at 2.77 units
   against 3 after 30 passes, because it creeps along the direction that trades
   the weights' scale against the slope. A damped Gauss-Newton step on all nine
-  trim parameters now follows the alternating start.
+  trim parameters followed the alternating start until the load runs
+  replaced both.
 
 Trim population
 ---------------
@@ -625,14 +656,18 @@ samples at code 3, 71 at code 4 and 4 at code 5. make datasheet then took
 under 3 minutes with sign-off's values in place and wrote doc/datasheet.md
 and every plot exactly as committed.
 
-The trim_weights figure of the unpatched design in the same run is 3.0% at
-tt and 9.57% at ff_hot, close to its 10% limit. Most of it is a common scale
-of all three weights, which the fit trades against the trim slope, so the
-row is near its limit without any wrong unit. The figure is left as it is.
+With the binary trim the trim_weights figure was 3.0% at tt and 9.57% at
+ff_hot in the CI sign-off run, most of it a common scale of the three bit
+weights that the fit traded against the slope. It now prints the worst error
+of a unit's load against one M8 unit, or of a code's load against its units,
+and the seven loads. It reads 0.10% at tt, 0.22% at ss_cold, 0.05% at ff_hot,
+0.73% at sf_hot and 0.01% at fs_cold (trim_weights bench, schematic, NAND
+decoder of failure 37), in about 9 s a corner.
 
-The planted fault trim_weight wires one unit of bit 2 to bit 1's gate in both
-the netlist and the layout. LVS matched on a patched copy, and the trim_weights
-figure rose from 3.0% to 54.3% at tt (scratch runs).
+The planted fault trim_weight will wire unit 5's gate to gate4, so that code 4
+adds two units and code 5 none. On a scratch copy with that change the
+bench read unit 4 at 1.94 to 2.00 units and unit 5 at the floor of 0.001, a
+weight error of 99.9% at every corner.
 
 Output noise
 ------------
