@@ -201,7 +201,7 @@ def section(context):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m swaref.model")
-    parser.add_argument("--weights", action="store_true", help="fit the trim bit weights alone")
+    parser.add_argument("--weights", action="store_true", help="measure the trim unit weights alone")
     arguments = parser.parse_args(argv)
     root = Path.cwd()
 

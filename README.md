@@ -35,7 +35,7 @@ threshold while the supply moves.
 | vdd | supply | 1.4 to 1.95 V |
 | vss | supply | ground |
 | vref | output | buffered reference, about 205 mV at tt, into 5 pF |
-| trim0, trim1, trim2 | input | TC trim code, CMOS levels at vdd from the fuse register; a 1 adds 1, 2 or 4 load units |
+| trim0, trim1, trim2 | input | TC trim code, CMOS levels at vdd from the fuse register; code c selects c of seven equal load units |
 
 ## Results
 
@@ -43,7 +43,10 @@ Figures from the sign-off run of CI (`signoff run signoff/swaref.toml`). In
 that run the core is the extraction of its layout (Magic, capacitance) and the
 buffer is its schematic, which sign-off's table words as "met on the
 schematic" because the buffer is not drawn. Rows marked schematic read the
-hand-written netlists alone.
+hand-written netlists alone. The trim rows of the seven-unit trim come from
+`signoff sim` on the schematic with the all-NAND decoder of the design notes
+(failure 37), because the decoder as drawn loses its operating point at codes
+3, 6 and 7.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -51,7 +54,8 @@ hand-written netlists alone.
 | Buffer error (vref) | at most 5 mV | 0.36 mV | 1.37 mV at fs_cold |
 | Buffer error, 50 mismatch samples, 27 C (vref) | at most 5 mV in every sample | 4.07 mV | |
 | TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.3 ppm/C, code 3 | 65.4 ppm/C at ss_cold, code 0 |
-| TC after each sample's own trim, 20 samples (trim_mismatch) | at most 120 ppm/C | | 95.9 ppm/C at ff_hot |
+| TC after each sample's own trim, 20 samples, every corner (trim_mismatch, schematic) | at most 120 ppm/C | 53.3 ppm/C | 101.5 ppm/C at fs_cold |
+| Code steps that turn VREF or its slope back, 20 samples (trim_mismatch, schematic) | none | 0 | 0 at every corner |
 | Load forward bias (trim_tc) | at most 150 mV | 19.4 mV | 108.3 mV at sf_hot |
 | Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | | 313 ppm/V at fs_cold, 70 C |
 | VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0209 | |
@@ -65,7 +69,7 @@ hand-written netlists alone.
 | Stage current at ss, 0 C (stage_currents, core schematic) | at least 4 pA | | p-type 3.88 pA, not met |
 | Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
 | Model agreement, model against extracted core (model) | at most 1.5 mV | 0.067 mV | |
-| Model's fitted trim bit weights against 1, 2, 4 units (trim_weights) | at most 10% | 3.0% | 9.57% at ff_hot |
+| Trim unit loads against one M8 unit, and each code's load (trim_weights, schematic) | at most 10% | 0.10% | 0.73% at sf_hot |
 | TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 98.0 ppm/C | |
 
 The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
@@ -117,8 +121,9 @@ is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 | `make model` | build/model/swaref.osdi from model/swaref.va with OpenVAF |
 | `make mc-trim` | the trim population: 200 mismatch samples at tt, each trimmed by its own code on the model, with its samples' table in build/signoff/mc-trim |
 
-swaref has no logic of its own: the trim bits are pins driven from the chip's
-fuse register, so there is no logic bench, OpenROAD flow or logic fault.
+swaref has no clocked logic: the trim bits are pins driven from the chip's
+fuse register and decoded by static gates in the p-type stage, so there is no
+logic bench, OpenROAD flow or logic fault.
 
 ## Layout of the project
 
