@@ -656,6 +656,15 @@ samples at code 3, 71 at code 4 and 4 at code 5. make datasheet then took
 under 3 minutes with sign-off's values in place and wrote doc/datasheet.md
 and every plot exactly as committed.
 
+With the seven-unit trim each sample's terms also hold its seven unit loads,
+from the same load runs as the model's at 0, 35 and 70 C, so a sample's unit
+mismatch reaches its model directly. trim_population at tt (200 samples,
+schematic with the NAND decoder of failure 37, 3 workers) gave a worst TC
+after trim of 68.8 ppm/C (seed 84) against the stretch limit of 100, a mean
+of 40.7, a sigma of 10.1 and a 95th percentile of 58.6 ppm/C. 88 samples
+picked code 3, 105 code 4, 6 code 5 and 1 code 6. The run took 14 minutes
+and 39 minutes of CPU.
+
 With the binary trim the trim_weights figure was 3.0% at tt and 9.57% at
 ff_hot in the CI sign-off run, most of it a common scale of the three bit
 weights that the fit traded against the slope. It now prints the worst error

@@ -70,7 +70,7 @@ hand-written netlists alone. The trim rows of the seven-unit trim come from
 | Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
 | Model agreement, model against extracted core (model) | at most 1.5 mV | 0.067 mV | |
 | Trim unit loads against one M8 unit, and each code's load (trim_weights, schematic) | at most 10% | 0.10% | 0.73% at sf_hot |
-| TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 98.0 ppm/C | |
+| TC after each sample's own trim, 200 samples (trim_population, model, stretch, schematic) | at most 100 ppm/C | 68.8 ppm/C | |
 
 The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
 in KLayout and Magic, matches its schematic in LVS, covers 26461 um2 and gives
