@@ -41,9 +41,11 @@ IP draws 2.0, 6.9 and 38 nA at tt, 1.8 V and 0, 27 and 70 C, most of it in
 the tail (power bench at those temperatures, extracted core).
 
 A trim code c turns c extra load units on beside M8, so a higher code makes
-VCORE more CTAT. M8 is 4 units and the trim adds 1, 2 and 4 units, so the load
-runs from 4 to 11 units. At tt the search picks code 3, and the five corners
-pick codes 0 (ss_cold) to 6 (ff_hot) (trim_tc bench, CI sign-off run).
+VCORE more CTAT. M8 is 4 units, and a static CMOS decoder on VDD turns the
+three trim pins into a thermometer code over seven equal units, so the load
+runs from 4 to 11 units and each step of the code adds one unit in every part.
+At tt the search picks code 3, and the five corners pick codes 0 (ss_cold) to
+6 (ff_hot) (trim_tc bench, schematic with the NAND decoder of failure 37).
 
 The start-up kick is a fifth leaf cell, ``swaref_startup``. Its MOS capacitor
 couples the supply ramp onto the kick node, and three nfet_01v8 devices lift
@@ -98,7 +100,7 @@ Sizing
 its W, L, fingers and copies, then the gates that the tables give at those
 sizes. Most sizes were set by simulation, and ``swaref/sizes.toml`` holds them
 with the reason for each. The trim units follow from the load by equation
-(bit k switches in 2^k copies of M8's unit). A test compares the printout with
+(unit k is one copy of M8's unit, selected by codes k and up). A test compares the printout with
 the widths and lengths in ``netlist/`` and fails on any difference. CI keeps
 the output in build/size.txt. At this landing it showed, from the tables:
 
@@ -357,6 +359,37 @@ made while sizing, and were not kept as benches.
     than VCORE, so the VREF figure alone understated VCORE's excursion. The
     step benches now print VCORE's excursion and the change of VREF - VCORE
     beside the row's figure.
+37. **The decoder's pfet stacks lost the operating point.** With the
+    thermometer decoder as drawn, the trim search at tt picked code 2 at
+    93.5 ppm/C and counted 5 reversals (trim_tc bench, tt, schematic).
+    At codes 3, 6 and 7 every stepping method failed and ngspice fell back to
+    a pseudo-transient solution with VREG at 705 mV and VB at 405 mV at 0 C.
+    At exactly those codes a node between two series pfets of the decoder
+    (d1a and d5a at code 3, d1b and d2a at code 6, all five at code 7) sits
+    between two devices at VSG = 0. Such a node has about 1e-16 S to
+    anything by estimate, against 0.1 S on the supply's 10 ohm, so Newton cannot settle
+    it to reltol 1e-5. Nodes between two off nfets leak enough and converge
+    at codes 0, 1 and 4. Nodesets, ``.ic``, pivtol, either linear solver and
+    1000 iterations did not help. A 1e15 ohm resistor from d1a and d5a to VDD,
+    or reltol 1e-4, did (scratch decks, tt, 0 C, code 3). The cure belongs in
+    the netlist, not in the benches, because the extraction has the same
+    nodes under names that no bench can reach: a decoder of NAND gates only
+    (parallel pfets, series nfets, three input inverters) makes the same
+    seven selections. On a scratch copy with that decoder every code solved
+    its operating point at every corner, and the trim figures of this
+    landing come from that copy. The netlist keeps the drawn decoder until
+    the layout follows.
+38. **The first load runs read the units light.** With VREG forced to VCORE,
+    so that M9 carried nothing, the trim_weights bench read every unit at
+    0.95 of an M8 unit at tt and 0.83 at fs_cold (17.3%, limit 10%),
+    because an unselected unit's gate then sits at VSG = 0, where at fs and
+    0 C it still carries a few percent of a selected unit. The forcing
+    resistor of 1 mOhm also rounded the current by about 0.04 pA, 1% of the
+    load at ss, 0 C. Fix: VREG stays at its working value, a second run with
+    VB raised by 60 mV scales the loads alone and so removes M9's current
+    and VCORE's junctions, and VCORE is metered through 1 ohm. The figure
+    is now 0.01 to 0.73% (trim_weights bench, five corners, schematic, the
+    copy of failure 37).
 
 Settling of the core nodes
 --------------------------
@@ -396,6 +429,27 @@ because vg moves by only 1 to 4 mV in a step when cold (up to 12 mV at 70 C,
 where its source's DIBL shifts it) and is lifted past its final value at
 start-up.
 
+VB was probed again with the present core (M7 at 400 um, the seven trim
+units and the NAND decoder of failure 37) by the same AC probe, at 0 C and
+1.4 V at the code that each corner picks (scratch deck, schematic). M7's
+current is the device's own drain current at the operating point, and the
+start-up column is VB's own time to 1% from the startup bench on the same
+copy:
+
+=====  =====  ==========  ========  =======  ========  ========
+Node   Case   C (pF)      I (pA)    g        C/g       Start-up
+=====  =====  ==========  ========  =======  ========  ========
+VB     ss     0.93        4.5 (M7)  157 pS   5.9 ms    18.6 ms
+VB     fs     0.93        3.1 (M7)  108 pS   8.6 ms    26.3 ms
+=====  =====  ==========  ========  =======  ========  ========
+
+Doubling M7 doubled both VB's capacitance and its conductance, so C/g stays
+near the first table's. The trim adds no gate area on VB against the binary
+trim, because both have eleven 0.42/0.25 devices in the well, and the decoder
+sits on VDD. VREF itself, which sees VB with a weight of about 0.24, is
+within 1% after 17.2 ms at fs_cold and 13.4 ms at ss_cold (17.5 ms at fs_cold
+with the ramp to 1.95 V), so start-up keeps 7.5 ms of margin against 25 ms.
+
 In the step traces (buffer on a quiet rail) VREG and x move together, and
 VREG falls to 1/e of its dip in 1.7 ms at ss and 2.9 ms at fs, about
 (C_VREG + C_x)/g with a slow part from the cascode's DIBL. VB, the slowest
@@ -419,6 +473,61 @@ schematic the same rows give 0.51%. Without the deep n-well diode in
 0.71% (scratch copy of this landing without the diode line, extracted core,
 the same benches). PSRR at 100 Hz is 56.4 dB at ss_cold, its worst corner
 (stretch row, CI sign-off run).
+
+Trim under mismatch
+-------------------
+
+The binary trim of the first layout (bit k switched 2^k units) did not hold
+under mismatch. A unit's threshold offset moves its subthreshold current by
+tens of percent, so in a given part bit 2 could weigh less than bits 0 and 1
+together. Under 20 mismatch samples on the extracted core, fs_cold had 3
+samples whose VREF was not monotonic in the code and one sample that trimmed
+only to 144 ppm/C (limit 120), and sf_hot needed code 7, the end of the range.
+
+The thermometer code fixes the order. Code c selects units 1 to c, so each
+step adds exactly one more unit in every part, whatever the units' mismatch,
+and the slope and both ends of VREF move the same way at every step. The
+trim search prints the number of code steps at which VREF at 0 C, VREF at
+70 C or their difference turns against the step from code 0 to code 7, and
+the row trim_reversals holds it at zero in every sample.
+
+The trim_mismatch bench at every corner, 20 samples, 1.8 V, on the schematic
+with the NAND decoder of failure 37, gave:
+
+=========  ==================  =========  =========
+Corner     Worst TC (ppm/C)    Codes      Reversals
+=========  ==================  =========  =========
+tt         53.3 (sample 10)    3 to 4     0
+ss_cold    83.5 (sample 2)     0 to 2     0
+ff_hot     77.5 (sample 7)     6 to 7     0
+sf_hot     44.3 (sample 16)    5 to 6     0
+fs_cold    101.5 (sample 10)   2 to 4     0
+=========  ==================  =========  =========
+
+Every sample meets 120 ppm/C and no sample reverses. fs_cold keeps the least
+margin. The step from one code to the next is still about 60 ppm/C near the
+middle of the range (failure 5), and a sample whose zero-TC point falls
+half-way between two codes is left with half of it. ff_hot now reaches code
+7 in some samples, at 77.5 ppm/C or less.
+
+Without mismatch the same copy gave, from the trim_tc bench at each corner:
+
+=========  ====  =============  ======================
+Corner     Code  TC (ppm/C)     VCORE - VB, max (mV)
+=========  ====  =============  ======================
+tt         3     34.3           19.4
+ss_cold    0     75.3           50.0
+ff_hot     6     63.3           -5.1
+sf_hot     5     33.0           108.3
+fs_cold    2     37.1           -72.1
+=========  ====  =============  ======================
+
+tc_typical (34.3 ppm/C at tt), tc_corners and well_forward_bias (108.3 mV at
+sf_hot, limit 150 mV) stay met. line_sensitivity gives 306 ppm/V at fs_cold,
+70 C, and start-up 17.2 ms at fs_cold, 0 C (17.5 ms with the ramp to 1.95 V)
+and 13.4 ms at ss_cold, 0 C (line, startup and startup_top benches, same
+copy). The unit devices themselves are those of the binary trim, four in M8
+and seven switched, so VB carries the same gate area as before.
 
 Range crossings
 ---------------
@@ -612,6 +721,36 @@ n-type stage with VREG forced, the p-type stage with VREG and VB forced at four
 VB points and every code, and the buffer with VCORE forced. A forced node is
 driven through a resistor that the run switches between 1 mOhm and 1e18 Ohm.
 
+The model decodes the three pins into the seven unit selections with the same
+smooth logic as its pins (unit 3, for example, is 1 - (1 - b2)(1 - b1 b0)),
+and each unit carries its own load, near one M8 unit, with an exponential
+drift against temperature. The loads come from load runs of their own: with
+VREG, VB and VCORE forced, the current into VCORE is read at every code at
+0, 35 and 70 C, and code c adds 4 (I(c) - I(0)) / I_M8 units, where I_M8 is
+M8's share of I(0). A second run with VB 60 mV higher scales the units'
+current alone, which separates M8 from M9's current and VCORE's junctions.
+Unit k's load is then what code k adds beyond code k - 1, and the trim slope
+and bend follow from the p-type runs by a linear fit with the loads held. The
+weights no longer trade a common scale against the slope, which set most of
+the old weight figure.
+
+The model bench at each corner (schematic, NAND decoder of failure 37, every
+code at 1.8 V, 0 to 70 C in 5 C steps) gave:
+
+=========  ===============  ====================  ==================
+Corner     Error, 8 codes   Error, 1.4, 1.95 V    Unit loads
+           (mV)             (mV)                  (M8 units)
+=========  ===============  ====================  ==================
+tt         0.076            0.075                 0.999
+ss_cold    0.086            0.076                 0.997
+ff_hot     0.073            0.078                 0.999
+sf_hot     0.123            0.104                 0.993
+fs_cold    0.189            0.186                 1.000
+=========  ===============  ====================  ==================
+
+The seven unit loads agree within 0.0001 of each other at every corner, so
+one figure stands for them. model_agreement (1.5 mV) is met at every corner.
+
 The datasheet run model (make datasheet, model against the extracted core and
 the schematic buffer, every code at 1.8 V, 0 to 70 C in 5 C steps) gave a
 largest error of 0.067 mV at tt, 0.086 at ss_cold, 0.078 at ff_hot, 0.109 at
@@ -632,7 +771,8 @@ Failures while fitting:
   a synthetic curve with a unit on the wrong bit it ended at 2.77 units
   against 3 after 30 passes, because it creeps along the direction that trades
   the weights' scale against the slope. A damped Gauss-Newton step on all nine
-  trim parameters now follows the alternating start.
+  trim parameters followed the alternating start until the load runs
+  replaced both.
 
 Trim population
 ---------------
@@ -651,14 +791,27 @@ samples at code 3, 71 at code 4 and 4 at code 5. make datasheet then took
 under 3 minutes with sign-off's values in place and wrote doc/datasheet.md
 and every plot exactly as committed.
 
-The trim_weights figure of the unpatched design in the same run is 3.0% at
-tt and 9.57% at ff_hot, close to its 10% limit. Most of it is a common scale
-of all three weights, which the fit trades against the trim slope, so the
-row is near its limit without any wrong unit. The figure is left as it is.
+With the seven-unit trim each sample's terms also hold its seven unit loads,
+from the same load runs as the model's at 0, 35 and 70 C, so a sample's unit
+mismatch reaches its model directly. trim_population at tt (200 samples,
+schematic with the NAND decoder of failure 37, 3 workers) gave a worst TC
+after trim of 68.8 ppm/C (seed 84) against the stretch limit of 100, a mean
+of 40.7, a sigma of 10.1 and a 95th percentile of 58.6 ppm/C. 88 samples
+picked code 3, 105 code 4, 6 code 5 and 1 code 6. The run took 14 minutes
+and 39 minutes of CPU.
 
-The planted fault trim_weight wires one unit of bit 2 to bit 1's gate in both
-the netlist and the layout. LVS matched on a patched copy, and the trim_weights
-figure rose from 3.0% to 54.3% at tt (scratch runs).
+With the binary trim the trim_weights figure was 3.0% at tt and 9.57% at
+ff_hot in the CI sign-off run, most of it a common scale of the three bit
+weights that the fit traded against the slope. It now prints the worst error
+of a unit's load against one M8 unit, or of a code's load against its units,
+and the seven loads. It reads 0.10% at tt, 0.22% at ss_cold, 0.05% at ff_hot,
+0.73% at sf_hot and 0.01% at fs_cold (trim_weights bench, schematic, NAND
+decoder of failure 37), in about 9 s a corner.
+
+The planted fault trim_weight will wire unit 5's gate to gate4, so that code 4
+adds two units and code 5 none. On a scratch copy with that change the
+bench read unit 4 at 1.94 to 2.00 units and unit 5 at the floor of 0.001, a
+weight error of 99.9% at every corner.
 
 Output noise
 ------------

@@ -108,7 +108,8 @@ def levels_for(netlist):
 def weights_only(folder, header, netlist, root, levels=()):
     """The trim unit weights alone, from the load runs, for the short weight bench."""
     data = fit.run_blocks(folder, header, netlist, root, levels, temps=fit.WEIGHT_TEMPS, whole=False)
-    params = fit.fit_weights(data["load_temps"], {code: data[f"load_{code}"] for code in fit.CODES})
+    loads, raised = fit.load_data(data)
+    params = fit.fit_weights(data["load_temps"], loads, raised)
     return {"weight_error_pct": fit.weight_error_pct(params),
             **{f"weight_{unit}": params[f"weight_{unit}"] for unit in fit.UNITS}}
 
@@ -200,7 +201,7 @@ def section(context):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m swaref.model")
-    parser.add_argument("--weights", action="store_true", help="fit the trim bit weights alone")
+    parser.add_argument("--weights", action="store_true", help="measure the trim unit weights alone")
     arguments = parser.parse_args(argv)
     root = Path.cwd()
 
