@@ -361,7 +361,9 @@ made while sizing, and were not kept as benches.
     beside the row's figure.
 37. **The decoder's pfet stacks lost the operating point.** With the
     thermometer decoder as drawn, the trim search at tt picked code 2 at
-    93.5 ppm/C and counted 5 reversals (trim_tc bench, tt, schematic).
+    93.5 ppm/C and counted 5 reversals, every other corner counted 5 or 6,
+    and at tt every one of 20 mismatch samples counted 5 or 6 (trim_tc bench
+    at five corners and trim_mismatch at tt, schematic).
     At codes 3, 6 and 7 every stepping method failed and ngspice fell back to
     a pseudo-transient solution with VREG at 705 mV and VB at 405 mV at 0 C.
     At exactly those codes a node between two series pfets of the decoder
