@@ -558,6 +558,11 @@ Open cases
 
 These stand in ``signoff/pending`` with their figures.
 
+* The thermometer decoder as drawn loses its operating point at codes 3, 6
+  and 7, so tc_typical reads 93.5 ppm/C at tt and trim_reversals 5 or 6 in
+  every sample (failure 37). The all-NAND decoder that failure 37 describes
+  meets both on a scratch copy, and waits for the netlist and the layout.
+
 * At ss and 0 C the p-type stage carries 3.88 pA, under the review's floor of
   4 pA (stage_currents bench, core schematic, CI sign-off run). Three
   attempts are recorded. M7 and M6 doubled met the n-type stage's floor
