@@ -377,10 +377,10 @@ made while sizing, and were not kept as benches.
     the netlist, not in the benches, because the extraction has the same
     nodes under names that no bench can reach: a decoder of NAND gates only
     (parallel pfets, series nfets, three input inverters) makes the same
-    seven selections. On a scratch copy with that decoder every code solved
-    its operating point at every corner, and the trim figures of this
-    landing come from that copy. The netlist keeps the drawn decoder until
-    the layout follows.
+    seven selections, and it is the decoder now. With it every code solves
+    its operating point at every corner (trim_tc at five corners and
+    trim_gates at sf_hot, schematic), and tc_typical is 34.3 ppm/C at tt,
+    code 3.
 38. **The first load runs read the units light.** With VREG forced to VCORE,
     so that M9 carried nothing, the trim_weights bench read every unit at
     0.95 of an M8 unit at tt and 0.83 at fs_cold (17.3%, limit 10%),
@@ -391,7 +391,7 @@ made while sizing, and were not kept as benches.
     VB raised by 60 mV scales the loads alone and so removes M9's current
     and VCORE's junctions, and VCORE is metered through 1 ohm. The figure
     is now 0.01 to 0.73% (trim_weights bench, five corners, schematic, the
-    copy of failure 37).
+    NAND decoder).
 
 Settling of the core nodes
 --------------------------
