@@ -216,8 +216,9 @@ def opening(context):
         "which drives the n-well of the load of a p-type 2T stage, so the concave curve of one cancels the "
         "convex curve of the other through the load's body effect (Azimi, Habibi and Crovetto, \"A Two-Stage "
         "Sub-Threshold Voltage Reference Generator Using Body Bias Curvature Compensation\", Sections 3 and 5). "
-        "A 2T nMOS pre-regulator makes VREG for both stages, a 3-bit trim of parallel load devices sets the "
-        "TC, and a kick starts the core once per power-up. Only nfet_01v8, nfet_01v8_lvt and pfet_01v8 are used.",
+        "A 2T nMOS pre-regulator makes VREG for both stages, a 3-bit trim of seven equal load units, selected as a "
+        "thermometer code, sets the TC, a kick starts the core at power-up, and a monitor restores the "
+        "pre-regulator's cascode gate after a supply dip. Only nfet_01v8, nfet_01v8_lvt and pfet_01v8 are used.",
         "",
         block_diagram(context.root),
         "",
@@ -248,9 +249,9 @@ def pins(context):
         ["vref", "output", f"buffered reference into 5 pF, {typical['value']:.0f} mV at tt; DC load up to "
          f"{si_amps(least_source)} drawn or {si_amps(least_sink)} pushed in, for 1 mV",
          f"{vref['least']:.0f} to {vref['greatest']:.0f} mV over the corners"],
-        ["trim0", "input", "TC trim bit 0, adds 1 load unit", "0 or VDD"],
-        ["trim1", "input", "TC trim bit 1, adds 2 load units", "0 or VDD"],
-        ["trim2", "input", "TC trim bit 2, adds 4 load units", "0 or VDD"],
+        ["trim0", "input", "TC trim code, bit 0; code c selects c of seven equal load units", "0 or VDD"],
+        ["trim1", "input", "TC trim code, bit 1; code c selects c of seven equal load units", "0 or VDD"],
+        ["trim2", "input", "TC trim code, bit 2; code c selects c of seven equal load units", "0 or VDD"],
     ]
     load_rows = [[corner, entry["code"], curves.corner_conditions(corner), f"{entry['vref_mv']:.2f}",
                   si_amps(entry["source_a"]), si_amps(entry["sink_a"]),
@@ -260,8 +261,9 @@ def pins(context):
         "",
         curves.table(["Pin", "Direction", "Function", "Voltage range"], pin_rows),
         "",
-        "The trim bits are pins driven from the chip's fuse register at VDD levels, and swaref has no "
-        "logic of its own, so there is no logic bench, OpenROAD flow or logic fault.",
+        "The trim bits are pins driven from the chip's fuse register at VDD levels. Their only logic is the "
+        "static decoder of the trim code, a few NAND gates inside the p-type stage that the trim rows exercise "
+        "at every code, so there is no logic bench, OpenROAD flow or logic fault.",
         "",
         "VREF is specified into 5 pF with no DC load. The follower's output resistance is about 1/gm of its input pair, "
         "which runs on a share of a tail of a few nanoamps, so VREF takes a DC load of picoamps only. "
