@@ -377,34 +377,39 @@ def ptype():
 
     # Decoder gate of each unit as n strips, n gates, p strips and p gates, one
     # diffusion each. The p row starts with the unit's inverter pMOS, and None
-    # is an uncontacted strip between series devices.
+    # is an uncontacted strip between series devices. Units 1 to 3 decode on<k>
+    # and invert it to off<k>, units 4 to 7 the other way round.
     decoder = {
-        1: (["vss", "off1", "vss", "off1"], ["trim0", "trim1", "trim2"],
-            ["on1", "vdd", None, None, "off1"], ["off1", "trim0", "trim1", "trim2"]),
-        2: (["vss", "off2", "vss"], ["trim1", "trim2"],
-            ["on2", "vdd", None, "off2"], ["off2", "trim1", "trim2"]),
-        3: (["vss", "off3", None, "vss"], ["trim2", "trim1", "trim0"],
-            ["on3", "vdd", "d3a", "off3", "d3a"], ["off3", "trim2", "trim1", "trim0"]),
-        4: (["vss", "off4"], ["trim2"],
+        1: (["on1", None, None, "vss"], ["trimb0", "trimb1", "trimb2"],
+            ["off1", "vdd", "on1", "vdd", "on1"], ["on1", "trimb0", "trimb1", "trimb2"]),
+        2: (["on2", None, "vss"], ["trimb1", "trimb2"],
+            ["off2", "vdd", "on2", "vdd"], ["on2", "trimb1", "trimb2"]),
+        3: (["on3", None, "vss", None, "notboth3"], ["trimb2", "notboth3", "trim0", "trim1"],
+            ["off3", "vdd", "on3", "vdd", "notboth3", "vdd"],
+            ["on3", "trimb2", "notboth3", "trim1", "trim0"]),
+        4: (["off4", "vss"], ["trim2"],
             ["on4", "vdd", "off4"], ["off4", "trim2"]),
-        5: (["off5", "d5b", "vss", "d5b"], ["trim2", "trim1", "trim0"],
-            ["on5", "vdd", "off5", None, "vdd"], ["off5", "trim2", "trim1", "trim0"]),
+        5: (["off5", None, "vss", None, "either5"], ["trim2", "either5", "trimb0", "trimb1"],
+            ["on5", "vdd", "off5", "vdd", "either5", "vdd"],
+            ["off5", "trim2", "either5", "trimb1", "trimb0"]),
         6: (["off6", None, "vss"], ["trim2", "trim1"],
             ["on6", "vdd", "off6", "vdd"], ["off6", "trim2", "trim1"]),
         7: (["off7", None, None, "vss"], ["trim2", "trim1", "trim0"],
             ["on7", "vdd", "off7", "vdd", "off7"], ["off7", "trim2", "trim1", "trim0"]),
     }
+    inner = {3: "notboth3", 5: "either5"}
 
     block = Block("swaref_ptype")
 
     # Bands of the decoder: n strips, shared gates, p strips. Names without a
-    # digit are rows that each unit's slice uses for its own nets.
+    # digit are rows that each slice uses for its own nets.
     y = 0.0
     block.buses_for({"vss": y})
     nsd = block.band(("vss", "vreg", "gate", "on", "off", "d"), y + BUS_PITCH * 1.5)
     block.buses_for({net: nsd[net] for net in ("vss", "vreg")})
     n_y = max(nsd.values()) + 0.9
-    gates = block.band(("trim0", "trim1", "trim2", "off", "on"), n_y + logic_w + 1.0)
+    pins = ("trim0", "trim1", "trim2", "trimb0", "trimb1", "trimb2")
+    gates = block.band(pins + ("d", "off", "on"), n_y + logic_w + 1.0)
     block.buses_for({net: gates[net] for net in ("trim0", "trim1", "trim2")})
     p_y = max(gates.values()) + 1.0 + logic_w
     psd = block.band(("d", "off", "on", "vdd"), p_y + 0.9)
@@ -417,44 +422,83 @@ def ptype():
                          vdd_tap_y + 1.6)
     block.buses_for({"vss": routing["vss"]})
 
+    def slice_rows(names):
+        rename = lambda band: {names.get(key, key): row for key, row in band.items()}
+        return rename(nsd), rename(psd)
+
+    def straps(left, right, keys, extra):
+        """Local straps of one slice, each across its contacts and risers."""
+        for band, key in keys:
+            spots = block.contacts(band[key], left, right) + extra.get((band[key]), [])
+            if len(spots) > 1:
+                block.strap(band[key], spots)
+
+    # Pin inverters, trimb<j> on the slice rows on, off and d
+    x = block.start
+    pin_keys = {"trimb0": "on", "trimb1": "off", "trimb2": "d"}
+    n_rows, p_rows = slice_rows({key: net for net, key in pin_keys.items()})
+    end = block.mos(x, n_y, logic_w, logic_l, ["trimb0", "vss", "trimb1"], ["trim0", "trim1"],
+                    "n", n_rows, gates)
+    pin_x = {"trimb0": end + 0.5, "trimb1": end + 1.2}
+    end = block.mos(end + 1.7, n_y, logic_w, logic_l, ["vss", "trimb2"], ["trim2"], "n",
+                    n_rows, gates)
+    pin_x["trimb2"] = end + 0.5
+    end = block.mos(end + 1.0, p_y, logic_w, logic_l, ["trimb0", "vdd", "trimb1"],
+                    ["trim0", "trim1"], "p", p_rows, gates, flip=True)
+    end = block.mos(end + 1.0, p_y, logic_w, logic_l, ["vdd", "trimb2"], ["trim2"], "p",
+                    p_rows, gates, flip=True)
+    extra = {}
+    for net, key in pin_keys.items():
+        block.riser(pin_x[net], (nsd[key], gates[net], psd[key]))
+        extra.setdefault(nsd[key], []).append(pin_x[net])
+        extra.setdefault(psd[key], []).append(pin_x[net])
+    straps(x, end + 0.5, [(band, key) for band in (nsd, psd) for key in pin_keys.values()],
+           extra)
+    x = end + 1.0
+
     # One slice a unit: switches with the inverter's nMOS, the decoder's nMOS,
     # then the p row. Each local net rises in met2 in the gap after a diffusion.
-    x = block.start
     gate_risers = []
     for k, (n_strips, n_gates, p_strips, p_gates) in decoder.items():
-        names = {"gate": f"gate{k}", "on": f"on{k}", "off": f"off{k}"}
-        n_rows = {names.get(net, net): row for net, row in nsd.items()}
-        n_rows[f"d{k}b"] = nsd["d"]
-        gate_rows = {names.get(net, net): row for net, row in gates.items()}
-        p_rows = {names.get(net, net): row for net, row in psd.items()}
-        p_rows[f"d{k}a"] = psd["d"]
+        decoded, inverted = (f"on{k}", f"off{k}") if k <= 3 else (f"off{k}", f"on{k}")
+        names = {"gate": f"gate{k}", "on": f"on{k}", "off": f"off{k}", "d": inner.get(k, "d")}
+        n_rows, p_rows = slice_rows(names)
+        gate_rows = {names.get(key, key): row for key, row in gates.items()}
         left = x
 
-        end = block.mos(x, n_y, logic_w, logic_l, ["vreg", f"gate{k}", "vss", f"on{k}"],
-                        [f"off{k}", f"on{k}", f"off{k}"], "n", n_rows, gate_rows)
-        gate_x = end + 0.5
+        end = block.mos(x, n_y, logic_w, logic_l, ["vreg", f"gate{k}", "vss", inverted],
+                        [f"off{k}", f"on{k}", decoded], "n", n_rows, gate_rows)
+        riser_x = {"gate": end + 0.5}
         end = block.mos(end + 1.0, n_y, logic_w, logic_l, n_strips, n_gates, "n", n_rows,
                         gate_rows)
-        on_x = end + 0.5
+        riser_x["on"] = end + 0.5
+        if k in inner:
+            riser_x["d"] = end + 1.2
+            end += 0.7
         end = block.mos(end + 1.0, p_y, logic_w, logic_l, p_strips, p_gates, "p", p_rows,
                         gate_rows, flip=True)
-        off_x = end + 0.5
+        riser_x["off"] = end + 0.5
         x = end + 1.0
 
         # Local straps and risers
-        riser_x = {"gate": gate_x, "on": on_x, "off": off_x}
-        for band, keys in ((nsd, ("gate", "on", "off", "d")), (gates, ("off", "on")),
-                           (psd, ("d", "off", "on"))):
-            for key in keys:
-                spots = block.contacts(band[key], left, x)
-                spots += [riser_x[key]] if key in riser_x else []
-                if len(spots) > 1:
-                    block.strap(band[key], spots)
-        block.riser(gate_x, (nsd["gate"], routing[f"gate{k}"]))
-        block.riser(on_x, (nsd["on"], gates["on"], psd["on"]))
-        block.riser(off_x, (nsd["off"], gates["off"], psd["off"]))
-        gate_risers.append(gate_x)
+        extra = {}
+        for key, spot in riser_x.items():
+            bands = (nsd,) if key == "gate" else (nsd, gates, psd)
+            for band in bands:
+                extra.setdefault(band[key], []).append(spot)
+        keys = [(nsd, "gate")] + [(band, key) for band in (nsd, gates, psd)
+                                  for key in ("on", "off", "d") if key in riser_x]
+        straps(left, x, keys, extra)
+        block.riser(riser_x["gate"], (nsd["gate"], routing[f"gate{k}"]))
+        for key in ("on", "off", "d"):
+            if key in riser_x:
+                block.riser(riser_x[key], (nsd[key], gates[key], psd[key]))
+        gate_risers.append(riser_x["gate"])
     decoder_end = x - 1.0
+
+    # Inverted pins from their risers to the last gate on them
+    for net in ("trimb0", "trimb1", "trimb2"):
+        block.strap(gates[net], block.contacts(gates[net]) + [pin_x[net]])
 
     block.tap(block.start, decoder_end, y, "p")
     block.tap(block.start, decoder_end, vdd_tap_y, "n")
