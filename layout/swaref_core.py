@@ -423,13 +423,14 @@ def ptype():
     block.buses_for({"vss": routing["vss"]})
 
     def slice_rows(names):
-        rename = lambda band: {names.get(key, key): row for key, row in band.items()}
-        return rename(nsd), rename(psd)
+        """The strip bands with a slice's own nets in place of the row names."""
+        return tuple({names.get(key, key): row for key, row in band.items()}
+                     for band in (nsd, psd))
 
     def straps(left, right, keys, extra):
-        """Local straps of one slice, each across its contacts and risers."""
+        """Straps of one slice, each across its contacts and the risers in extra."""
         for band, key in keys:
-            spots = block.contacts(band[key], left, right) + extra.get((band[key]), [])
+            spots = block.contacts(band[key], left, right) + extra.get(band[key], [])
             if len(spots) > 1:
                 block.strap(band[key], spots)
 
