@@ -1,5 +1,5 @@
 * swaref pre-regulator: lvt VGS = 0 source over a stacked nfet_01v8 diode, behind a cascode
-.subckt swaref_prereg vdd vreg kick vg vss
+.subckt swaref_prereg vdd vreg kick vg x vss
 
 * M1 source, 1400 um of lvt at L = 0.5 in two devices
 * The p-well sits in a deep n-well tied to vreg, because with the body at vss
