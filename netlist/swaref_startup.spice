@@ -18,6 +18,8 @@ xleak kick vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218
 xhp hold kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn hold kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhc vss hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Latch clear in a deep dip
 * hold also discharges into a falling supply through an lvt diode, so that a
 * dip to a few hundred millivolts clears the latch and the kick fires on the
 * return. Otherwise hold stays a junction drop above vdd, the clamp holds
