@@ -597,11 +597,9 @@ These stand in ``signoff/pending`` with their figures.
   current is M7's own source junction, which grows with M7's width as its
   channel does, and the junction areas are held by the TC (failure 32). The
   TC rows that this rule protects are met.
-* Dips below the range are not yet survived. The first monitor of vg and its
-  benches are described under Dips below the range, with the figures that
-  still miss the dip_recovery rows. A ramp much slower than 10 us couples too
-  little onto kick, and vg and the buffer's tail then come up on their
-  sources alone. That case is not a bench yet.
+* A supply ramp much slower than 10 us couples too little onto kick, and vg
+  and the buffer's tail then come up on their sources alone. That case is
+  not a bench yet.
 
 Model
 -----
