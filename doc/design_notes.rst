@@ -447,61 +447,82 @@ Dips below the range
 
 A dip of the supply below vg discharges vg through its own source, whose gate
 and p-well sit at vg, so it conducts backwards once VDD is below vg. vg then
-recovers on its source's femtoamps, and VREG follows it down once the cascode
-runs out of headroom. The power-up kick does not help, because its latch
-clears only when the supply falls to about 0.25 V. The start-up block
-therefore watches vg, and vg is now a port of ``swaref_prereg`` and
-``swaref_startup`` and an inner net of ``swaref_core`` (``xcore.vg``), whose
-ports are unchanged.
+recovers on its source's femtoamps. x, the cascode's source, follows vg down
+on M1's current, and once x - VREG (M1's drain-source voltage) is used up,
+VREG follows as well. The start-up block therefore watches the cascode's
+headroom. x and vg are ports of ``swaref_prereg`` and ``swaref_startup`` and
+inner nets of ``swaref_core`` (``xcore.x``, ``xcore.vg``), whose ports are
+unchanged.
 
 =================  ==========================================
 Cell               Ports
 =================  ==========================================
-swaref_prereg      vdd vreg kick vg vss
-swaref_startup     vdd vreg vb vcore kick vg vss
+swaref_prereg      vdd vreg kick vg x vss
+swaref_startup     vdd vreg vb vcore kick vg x vss
 =================  ==========================================
 
-The monitor compares vg with a replica of vg's 2T: the same lvt VGS = 0
-source and long pfet diode from VREG, so the replica sits at vg's working
-level at every corner and temperature. An nMOS pair with eight 1/1 devices on
-vg against one on the replica, a VGS = 0 lvt tail and a VGS = 0 lvt load of
-half the tail on the replica side tips when vg has sagged n VT ln 8 (60 to
-80 mV) below the replica. sense then falls, a pfet raises trip, and an
-inverter pulls vg and the replica to VDD. With both at VDD the vg side wins
-the pair and the trip clears. Only gates of the pair and the drain of the
-re-lift pfet touch vg. The monitor re-lifts vg alone and leaves VREG, VB and
-VCORE to the power-up kick, because a scratch run that lifted vg by 0.37 V
-with everything else settled moved VREF by at most 7.5% and brought it back
-within 1% in about 3 ms (fs, 0 C, schematic), where a full kick takes as long
-as a start-up.
+In range x - VREG is 139 to 300 mV (fs at 70 C and sf at 0 C, operating
+point, schematic). The monitor is a 5T comparator with one 1/1 nMOS on x
+against twelve on VREG, a VGS = 0 lvt tail of 200 um (about 6 pA at the cold
+corners and 0.1 nA at tt, 27 C) and a pfet mirror from the x side onto
+sense. It tips when x - VREG falls to n VT ln 12, 80 to 100 mV. VREG holds
+through a dip while x follows vg, so no node of the comparator has to recover
+before the trip can fire, which was the flaw of the replica that the first
+monitor compared vg with (attempts 38 and 39). When sense falls, an inverter
+raises trip, and trip lets a VGS = 0 lvt reference of 80 um flow into a long
+pfet diode. The re-lift pfet on vg mirrors it at 40 times. The reference
+scales with temperature as the comparator's tail does, so vg rises about as
+fast as the comparator can follow and the trip clears before vg has run far
+past its working level. vg then settles from above through its diode, as
+after power-up. Only gates touch x and VREG, and only the re-lift pfet's
+drain touches vg.
 
-The monitor bench reads the monitor's supply current and its DC load on vg
-(the re-lift pfet's drain current and the pair's gate currents, either sign)
-from the schematic's device currents in the IP's operating point. A second
-monitor on sources set to that operating point was tried first, but with vg
-held by a source the tripped state is a DC solution too, and that operating
-point found it. The figures (monitor bench, schematic) are:
+For example, after a 100 us dip to 0.6 V at fs and 0 C, x - VREG is still
+160 mV at the return and falls on x's 0.8 pF over 7 ms to the trip level.
+The trip then lifts vg to 1.098 V (final 1.005 V), and VREF is back within 1%
+11.0 ms after the return (scratch run, schematic). No hysteresis is needed.
+Once vg is past the trip level nothing pulls it down again, because its own
+source only raises it, and the lift's overshoot leaves it above its working
+level.
+
+A dip to a few hundred millivolts also drains the buffer's bias node, which
+sits on 3.4 pF to VDD and runs on picoamps, and only the kick restores it.
+The latch used to clear only when the supply stayed near 0.25 V, because
+hold stays a junction drop above a falling supply and the clamp then holds
+kick down through the return. An lvt diode from hold into VDD now lets hold
+fall with the supply, so a dip below about 0.3 to 0.4 V clears the latch and
+the kick fires on the return as at power-up. In range hold sits at VDD and
+the diode is off.
+
+The monitor bench (``python3 -m swaref.monitor``) reads the monitor's supply
+current (every start-up device with a drain or source on VDD) and its DC
+load on vg (every drain, source, junction and gate current of the start-up
+block on vg) from the operating point of the IP. Device currents need the
+schematic's device names, so the bench builds the core from its block files,
+as the stage-current bench does, and takes only the buffer from the netlist
+that sign-off supplies. It therefore runs unchanged beside the extracted
+core. The figures (monitor bench, schematic) are:
 
 =========  ============  ============  ============  ==========
 Corner     load 0 C      load 70 C     current 27 C  trip at op
 =========  ============  ============  ============  ==========
-tt         0.0006 fA     1.48 fA       0.145 nA      13 mV
-ss_cold    0.0005 fA     1.18 fA       0.071 nA      0.9 mV
-ff_hot     0.0007 fA     1.89 fA       0.295 nA      15 mV
-sf_hot     0.0001 fA     0.25 fA       0.391 nA      0.1 mV
-fs_cold    0.0054 fA     8.55 fA       0.054 nA      183 mV
+tt         0.027 fA      75.4 fA       0.124 nA      8 nV
+ss_cold    0.021 fA      72.3 fA       0.061 nA      0.6 nV
+ff_hot     0.031 fA      79.8 fA       0.251 nA      13 nV
+sf_hot     0.018 fA      66.3 fA       0.334 nA      0.4 nV
+fs_cold    0.098 fA      143 fA        0.046 nA      20 nV
 =========  ============  ============  ============  ==========
 
-The last column is the trip node in the operating point at 0 C, under the
-inverter's threshold at every corner. The model has no gate tunnelling
-(igcmod = 0), so the load is the re-lift pfet's drain alone. The whole IP
-takes 71.4 nW at tt and 70 C with the monitor (68.3 nW before, power_hot
-row, schematic).
+The last column is the trip node in the operating point at 0 C, which sits
+at VSS at every corner. The model has no gate tunnelling (igcmod = 0), so the
+load is the re-lift pfet's channel leakage and drain junction. At 70 C it is
+over the 14 fA of the monitor_vg_load row at every corner (attempt 43).
 
-The in-range rows hold with the monitor in place, on the schematic at all
-five corners at 0 and 70 C: supply_step 0.570%, supply_rise 0.583% and
-supply_dip 0.570% at worst (all at fs_cold, 0 C), startup 17.2 ms and
-startup_top 17.5 ms (fs_cold, 0 C), psrr 76.5 dB at tt.
+The in-range rows hold with this monitor, on the schematic at all five
+corners at 0 and 70 C: supply_step 0.603%, supply_rise 0.561% and supply_dip
+0.603% at worst, startup 17.2 ms and startup_top 17.6 ms (all at fs_cold,
+0 C). At tt the IP takes 12.6 nW at 27 C and 71.0 nW at 70 C (power and
+power_hot rows), and psrr is 76.8 dB (schematic).
 
 Dip benches
 ~~~~~~~~~~~
@@ -518,42 +539,36 @@ the return and writes its own waveform (for example
 ``dip_100us_840mv.txt``). ``python3 -m swaref.dip`` reads them all. It fails
 when a run is missing, short or unreadable, and when VREF never settles, and
 it prints recover_ms (the worst run, including the bisection's), its depth,
-vg's sag at the return in that run, and the bisection result. A deck takes
-about 26 s of CPU at one corner and temperature.
+vg's sag at the return in that run, and the bisection result.
 
 The four decks at all five corners at 0, 27 and 70 C on the 0.2 V grid
 (signoff sim of the dip benches, schematic) gave the worst recovery in ms,
-with its depth, as below. "none" is a run that was still outside the band
-30 ms after the return, which the post script fails. Every point at 27 and
-70 C meets 25 ms, and 0 C fails at every corner in at least one hold. In
-the worst runs beside the trip, vg sat 77 to 98 mV below its final value at
-the return, so the trip level is where it was meant to be. The failures
-beside the trip are those of attempts 38 and 39, a late trip that then holds
-vg at VDD. Those at 0 to 0.4 V, where the power-up kick fires as well, have
-not been looked into. The decks took 1954 s of CPU for
-the 60 runs, about 33 s a run (10 ms hold the longest). ``make dips`` (the
-0.1 V grid at every corner and temperature) has not been run yet. Its
-grid alone was checked on dip_edges at tt and 27 C, which gave the same
-5.0 ms at 0.68 V over 24 runs (signoff sim with grid=0.1, schematic).
+with its depth, as below. Every point meets 25 ms. The slowest are the
+kick's own recoveries when cold (sf_hot at 0 C, 23.6 ms after 100 us at
+0.27 V, where the bisection finds the edge of the latch clear) and the
+monitor's trip at fs_cold and 0 C, where x needs about 7 ms to fall to the
+trip level. The decks took 2013 s of CPU for the 60 runs, 31 to 38 s a
+deck on average at one corner and temperature (10 ms hold the longest). ``make dips``
+(the 0.1 V grid at every corner and temperature) has not been run.
 
 ==============  ================  ================  ================  ================
-Point           edges             100 us            1 ms              10 ms           
+Point           edges             100 us            1 ms              10 ms
 ==============  ================  ================  ================  ================
-tt, 0 C         none (0.00 V)     28.2 (0.76 V)     28.4 (0.82 V)     23.2 (0.87 V)
-tt, 27 C        5.0 (0.68 V)      6.3 (0.84 V)      4.1 (0.90 V)      5.1 (0.97 V)
-tt, 70 C        0.6 (0.79 V)      0.7 (0.97 V)      0.6 (1.04 V)      0.4 (1.07 V)
-ss_cold, 0 C    none (0.20 V)     none (0.71 V)     none (0.77 V)     none (0.83 V)
-ss_cold, 27 C   9.8 (0.69 V)      8.5 (0.83 V)      10.4 (0.90 V)     7.6 (0.96 V)
-ss_cold, 70 C   0.9 (0.81 V)      0.9 (0.96 V)      1.0 (1.04 V)      1.1 (1.09 V)
-ff_hot, 0 C     18.2 (0.00 V)     14.9 (0.77 V)     12.8 (0.82 V)     11.6 (0.88 V)
-ff_hot, 27 C    3.9 (0.00 V)      3.6 (0.85 V)      2.5 (0.91 V)      2.3 (0.97 V)
-ff_hot, 70 C    0.4 (0.80 V)      0.3 (0.97 V)      0.2 (1.04 V)      0.3 (1.07 V)
-sf_hot, 0 C     none (0.00 V)     none (0.20 V)     8.5 (0.87 V)      7.8 (0.93 V)
-sf_hot, 27 C    13.0 (0.00 V)     10.5 (0.20 V)     2.4 (0.40 V)      1.3 (1.01 V)
-sf_hot, 70 C    1.6 (0.00 V)      0.3 (0.40 V)      0.4 (0.40 V)      0.4 (0.40 V)
-fs_cold, 0 C    none (0.40 V)     none (0.60 V)     none (0.60 V)     none (0.60 V)
-fs_cold, 27 C   17.3 (0.62 V)     14.6 (0.78 V)     16.7 (0.85 V)     12.5 (0.91 V)
-fs_cold, 70 C   1.5 (0.72 V)      1.5 (0.90 V)      1.2 (0.97 V)      1.1 (1.03 V)
+tt, 0 C         5.6 (0.08 V)      5.7 (0.60 V)      5.6 (0.20 V)      5.6 (0.20 V)
+tt, 27 C        0.8 (0.00 V)      0.8 (0.00 V)      0.8 (0.60 V)      0.9 (0.60 V)
+tt, 70 C        0.1 (0.69 V)      0.2 (0.39 V)      0.1 (0.48 V)      0.1 (0.48 V)
+ss_cold, 0 C    13.6 (0.08 V)     13.6 (0.20 V)     13.5 (0.20 V)     13.5 (0.20 V)
+ss_cold, 27 C   2.0 (0.00 V)      2.0 (0.00 V)      2.0 (0.00 V)      2.8 (0.45 V)
+ss_cold, 70 C   0.2 (0.00 V)      0.3 (0.40 V)      0.3 (0.48 V)      0.3 (0.48 V)
+ff_hot, 0 C     2.3 (0.20 V)      3.1 (0.60 V)      2.2 (0.00 V)      2.3 (0.60 V)
+ff_hot, 27 C    0.4 (0.32 V)      0.4 (0.39 V)      0.4 (0.60 V)      0.4 (0.60 V)
+ff_hot, 70 C    0.0 (0.16 V)      0.1 (0.38 V)      0.1 (0.48 V)      0.1 (0.48 V)
+sf_hot, 0 C     17.6 (0.14 V)     23.6 (0.27 V)     19.8 (0.34 V)     10.6 (0.42 V)
+sf_hot, 27 C    4.2 (0.14 V)      4.8 (0.29 V)      3.6 (0.37 V)      2.9 (0.41 V)
+sf_hot, 70 C    0.7 (0.14 V)      0.6 (0.32 V)      0.5 (0.37 V)      0.6 (0.37 V)
+fs_cold, 0 C    18.4 (0.48 V)     17.8 (0.20 V)     17.8 (0.20 V)     17.7 (0.20 V)
+fs_cold, 27 C   4.0 (0.58 V)      5.4 (0.75 V)      2.6 (0.20 V)      2.7 (0.20 V)
+fs_cold, 70 C   0.3 (0.74 V)      0.3 (0.00 V)      0.4 (0.40 V)      0.4 (0.40 V)
 ==============  ================  ================  ================  ================
 
 Monitor attempts
@@ -579,6 +594,34 @@ Monitor attempts
     replica's recovery and the pulse length of the re-lift are the open
     parts: the re-lift must end within about a millisecond, well before the
     comparator's own response at the cold corners.
+40. **The headroom monitor left deep dips to the kick, which did not fire.**
+    Sensing x against VREG with the mirrored re-lift met 25 ms at 0 C at
+    every corner and hold except dips to 0 to 0.3 V at tt, ss_cold and
+    sf_hot, which never settled (edges to 0 V at tt and sf_hot, 30 mV at
+    ss_cold, 100 us at 0.1 V and 1 ms at 0.28 V at sf_hot; dip benches, 0 C,
+    schematic). In those runs vg, VREG and VCORE were back within 8 ms, but
+    VREF stayed 1 to 6% low, because the buffer's bias had lost its charge
+    and the latch had not cleared (tt and sf_hot, 0 C, edges to 0 V, scratch
+    runs, schematic).
+41. **A kick on every trip moved the operating point.** A pfet (2/0.5) from
+    VDD onto kick, driven from trip through an inverter, was meant to fire
+    the kick whenever the monitor trips. The operating point then no longer
+    landed at the working point (VREF 0.242 V against 0.206 V at tt and
+    0.387 V against 0.114 V at fs_cold, 0 C), and at sf_hot, 0 C the trip
+    was too short to flip the latch (scratch runs, schematic). It was taken
+    out.
+42. **The latch now clears in a short deep dip.** The lvt diode from hold
+    into VDD lets hold fall with the supply. At 0 C every hold then met
+    25 ms at every corner, the worst 23.6 ms at sf_hot after 100 us at
+    0.27 V (dip benches, schematic), and 27 and 70 C stayed under 5.4 ms.
+43. **The vg load row cannot be met with a diffusion on vg at 70 C.** The
+    re-lift pfet (0.42/0.5) carries 78 fA of channel leakage and 66 fA of
+    drain junction at fs_cold and 70 C, 143 fA in all, while at 0 C the load
+    is under 0.1 fA at every corner (monitor bench, schematic). The first
+    monitor's bench summed the channel current alone, so its figures of 1.5
+    to 8.6 fA left the junction out. A minimum drain diffusion's junction is
+    over the 14 fA budget by itself at 70 C, where vg's source gives 15 pA
+    at fs_cold, so the row stays open.
 
 Open cases
 ----------
@@ -597,6 +640,9 @@ These stand in ``signoff/pending`` with their figures.
   current is M7's own source junction, which grows with M7's width as its
   channel does, and the junction areas are held by the TC (failure 32). The
   TC rows that this rule protects are met.
+* At 70 C the monitor's DC load on vg is 66 to 143 fA (monitor bench,
+  schematic) against 14 fA, most of it the re-lift pfet's drain junction
+  (attempt 43). At 0 C, where vg's source is weakest, it is under 0.1 fA.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg
   and the buffer's tail then come up on their sources alone. That case is
   not a bench yet.
