@@ -501,7 +501,8 @@ block on vg) from the operating point of the IP. Device currents need the
 schematic's device names, so the bench builds the core from its block files,
 as the stage-current bench does, and takes only the buffer from the netlist
 that sign-off supplies. It therefore runs unchanged beside the extracted
-core. The figures (monitor bench, schematic) are:
+core, and plain ``signoff sim`` at tt, with the drawn core's layout in
+place, gave the same figures as the schematic run. The figures (monitor bench, schematic) are:
 
 =========  ============  ============  ============  ==========
 Corner     load 0 C      load 70 C     current 27 C  trip at op
@@ -549,7 +550,10 @@ kick's own recoveries when cold (sf_hot at 0 C, 23.6 ms after 100 us at
 monitor's trip at fs_cold and 0 C, where x needs about 7 ms to fall to the
 trip level. The decks took 2013 s of CPU for the 60 runs, 31 to 38 s a
 deck on average at one corner and temperature (10 ms hold the longest). ``make dips``
-(the 0.1 V grid at every corner and temperature) has not been run.
+(the 0.1 V grid at every corner and temperature) has not been run. Its
+grid was checked at sf_hot and 0 C on dip_edges, dip_100us and dip_1ms,
+which gave the same figures over 24 runs each (signoff sim with
+grid=0.1, schematic).
 
 ==============  ================  ================  ================  ================
 Point           edges             100 us            1 ms              10 ms
