@@ -16,8 +16,8 @@ threshold while the supply moves.
 ```
  vdd ──┬────────────────────┬─────────────────────────┬─────────────┐
        │ swaref_prereg      │ swaref_startup          │             │
-       │ cascode on vg      │ kick latch, fires once  │             │
-       │ M1 lvt VGS=0       │ per power-up, lifts     │             │
+       │ cascode on vg      │ kick latch, monitor of  │             │
+       │ M1 lvt VGS=0       │ x - vreg; lifts vg,     │             │
        │ M2 diode stack     │ vreg, vb, vcore ─ kick ─┼──► tail start
        └──── vreg ──────────┼─────────────┬───────────┤             │
                             │ swaref_ntype│ swaref_ptype          swaref_buffer
