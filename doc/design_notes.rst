@@ -45,7 +45,7 @@ VCORE more CTAT. M8 is 4 units, and a static CMOS decoder on VDD turns the
 three trim pins into a thermometer code over seven equal units, so the load
 runs from 4 to 11 units and each step of the code adds one unit in every part.
 At tt the search picks code 3, and the five corners pick codes 0 (ss_cold) to
-6 (ff_hot) (trim_tc bench, schematic with the NAND decoder of failure 37).
+6 (ff_hot) (trim_tc bench, schematic).
 
 The start-up kick is a fifth leaf cell, ``swaref_startup``. Its MOS capacitor
 couples the supply ramp onto the kick node, and three nfet_01v8 devices lift
@@ -432,7 +432,7 @@ where its source's DIBL shifts it) and is lifted past its final value at
 start-up.
 
 VB was probed again with the present core (M7 at 400 um, the seven trim
-units and the NAND decoder of failure 37) by the same AC probe, at 0 C and
+units and their decoder) by the same AC probe, at 0 C and
 1.4 V at the code that each corner picks (scratch deck, schematic). M7's
 current is the device's own drain current at the operating point, and the
 start-up column is VB's own time to 1% from the startup bench on the same
@@ -493,8 +493,7 @@ trim search prints the number of code steps at which VREF at 0 C, VREF at
 70 C or their difference turns against the step from code 0 to code 7, and
 the row trim_reversals holds it at zero in every sample.
 
-The trim_mismatch bench at every corner, 20 samples, 1.8 V, on the schematic
-with the NAND decoder of failure 37, gave:
+The trim_mismatch bench at every corner, 20 samples, 1.8 V, on the schematic, gave:
 
 =========  ==================  =========  =========
 Corner     Worst TC (ppm/C)    Codes      Reversals
@@ -512,7 +511,7 @@ middle of the range (failure 5), and a sample whose zero-TC point falls
 half-way between two codes is left with half of it. ff_hot now reaches code
 7 in some samples, at 77.5 ppm/C or less.
 
-Without mismatch the same copy gave, from the trim_tc bench at each corner:
+Without mismatch the same netlist gave, from the trim_tc bench at each corner:
 
 =========  ====  =============  ======================
 Corner     Code  TC (ppm/C)     VCORE - VB, max (mV)
@@ -527,8 +526,8 @@ fs_cold    2     37.1           -72.1
 tc_typical (34.3 ppm/C at tt), tc_corners and well_forward_bias (108.3 mV at
 sf_hot, limit 150 mV) stay met. line_sensitivity gives 306 ppm/V at fs_cold,
 70 C, and start-up 17.2 ms at fs_cold, 0 C (17.5 ms with the ramp to 1.95 V)
-and 13.4 ms at ss_cold, 0 C (line, startup and startup_top benches, same
-copy). The unit devices themselves are those of the binary trim, four in M8
+and 13.4 ms at ss_cold, 0 C (line, startup and startup_top benches,
+schematic). The unit devices themselves are those of the binary trim, four in M8
 and seven switched, so VB carries the same gate area as before.
 
 Range crossings
@@ -579,7 +578,7 @@ corners and 0.1 nA at tt, 27 C) and a pfet mirror from the x side onto
 sense. It tips when x - VREG falls to n VT ln 12, 80 to 100 mV. VREG holds
 through a dip while x follows vg, so no node of the comparator has to recover
 before the trip can fire, which was the flaw of the replica that the first
-monitor compared vg with (attempts 38 and 39). When sense falls, an inverter
+monitor compared vg with (attempts 40 and 41). When sense falls, an inverter
 raises trip, and trip lets a VGS = 0 lvt reference of 80 um flow into a long
 pfet diode. The re-lift pfet on vg mirrors it at 40 times. The reference
 scales with temperature as the comparator's tail does, so vg rises about as
@@ -628,7 +627,7 @@ fs_cold    0.098 fA      143 fA        0.046 nA      20 nV
 The last column is the trip node in the operating point at 0 C, which sits
 at VSS at every corner. The model has no gate tunnelling (igcmod = 0), so the
 load is the re-lift pfet's channel leakage and drain junction. At 70 C it is
-over the 14 fA of the monitor_vg_load row at every corner (attempt 43).
+over the 14 fA of the monitor_vg_load row at every corner (attempt 45).
 
 The in-range rows hold with this monitor, on the schematic at all five
 corners at 0 and 70 C: supply_step 0.603%, supply_rise 0.561% and supply_dip
@@ -689,13 +688,13 @@ fs_cold, 70 C   0.3 (0.74 V)      0.3 (0.00 V)      0.4 (0.40 V)      0.4 (0.40 
 Monitor attempts
 ~~~~~~~~~~~~~~~~
 
-37. **The pair's mirror had no headroom at 1.4 V.** With a pMOS mirror on the
+39. **The pair's mirror had no headroom at 1.4 V.** With a pMOS mirror on the
     pair, the pair's common node sits one VGS below vg (about 0.7 V) and the
     mirror's diode needs 0.7 to 0.8 V at ss and 0 C, so at 1.4 V both drains
     collapsed. The operating point at ss_cold landed with the monitor holding
     vg at 1.26 V (scratch run, schematic). Fix: a VGS = 0 lvt load on the
     replica side in place of the mirror, with the vg side's drains on VDD.
-38. **The trip came late and held vg at VDD.** With the load, a 100 us dip
+40. **The trip came late and held vg at VDD.** With the load, a 100 us dip
     tripped the monitor 10 to 25 ms after the return at ss_cold and fs_cold,
     0 C, because the replica recovers on its source's 0.14 pA (its
     capacitance cannot shrink without letting a 0.55 V supply rise couple it
@@ -703,13 +702,13 @@ Monitor attempts
     VDD for the rest of the run, its diode pushed VREG to 0.88 V and VREF
     stayed 11% high (fs_cold, 0 C, 0.5 V dip, scratch run, schematic). At
     tt, 27 C the 0.6 V dip never settled (dip_100us bench, schematic).
-39. **A faster clear was not enough.** A 10 um sink and no capacitor on trip
+41. **A faster clear was not enough.** A 10 um sink and no capacitor on trip
     gave 28.2 ms at 0.76 V at tt and 0 C, and at fs_cold and ss_cold, 0 C the
     0.6 and 0.71 V dips still never settled (dip_100us bench, schematic). The
     replica's recovery and the pulse length of the re-lift are the open
     parts: the re-lift must end within about a millisecond, well before the
     comparator's own response at the cold corners.
-40. **The headroom monitor left deep dips to the kick, which did not fire.**
+42. **The headroom monitor left deep dips to the kick, which did not fire.**
     Sensing x against VREG with the mirrored re-lift met 25 ms at 0 C at
     every corner and hold except dips to 0 to 0.3 V at tt, ss_cold and
     sf_hot, which never settled (edges to 0 V at tt and sf_hot, 30 mV at
@@ -718,18 +717,18 @@ Monitor attempts
     VREF stayed 1 to 6% low, because the buffer's bias had lost its charge
     and the latch had not cleared (tt and sf_hot, 0 C, edges to 0 V, scratch
     runs, schematic).
-41. **A kick on every trip moved the operating point.** A pfet (2/0.5) from
+43. **A kick on every trip moved the operating point.** A pfet (2/0.5) from
     VDD onto kick, driven from trip through an inverter, was meant to fire
     the kick whenever the monitor trips. The operating point then no longer
     landed at the working point (VREF 0.242 V against 0.206 V at tt and
     0.387 V against 0.114 V at fs_cold, 0 C), and at sf_hot, 0 C the trip
     was too short to flip the latch (scratch runs, schematic). It was taken
     out.
-42. **The latch now clears in a short deep dip.** The lvt diode from hold
+44. **The latch now clears in a short deep dip.** The lvt diode from hold
     into VDD lets hold fall with the supply. At 0 C every hold then met
     25 ms at every corner, the worst 23.6 ms at sf_hot after 100 us at
     0.27 V (dip benches, schematic), and 27 and 70 C stayed under 5.4 ms.
-43. **The vg load row cannot be met with a diffusion on vg at 70 C.** The
+45. **The vg load row cannot be met with a diffusion on vg at 70 C.** The
     re-lift pfet (0.42/0.5) carries 78 fA of channel leakage and 66 fA of
     drain junction at fs_cold and 70 C, 143 fA in all, while at 0 C the load
     is under 0.1 fA at every corner (monitor bench, schematic). The first
@@ -742,11 +741,6 @@ Open cases
 ----------
 
 These stand in ``signoff/pending`` with their figures.
-
-* The thermometer decoder as drawn loses its operating point at codes 3, 6
-  and 7, so tc_typical reads 93.5 ppm/C at tt and trim_reversals 5 or 6 in
-  every sample (failure 37). The all-NAND decoder that failure 37 describes
-  meets both on a scratch copy, and waits for the netlist and the layout.
 
 * At ss and 0 C the p-type stage carries 3.88 pA, under the review's floor of
   4 pA (stage_currents bench, core schematic, CI sign-off run). Three
@@ -762,7 +756,7 @@ These stand in ``signoff/pending`` with their figures.
   TC rows that this rule protects are met.
 * At 70 C the monitor's DC load on vg is 66 to 143 fA (monitor bench,
   schematic) against 14 fA, most of it the re-lift pfet's drain junction
-  (attempt 43). At 0 C, where vg's source is weakest, it is under 0.1 fA.
+  (attempt 45). At 0 C, where vg's source is weakest, it is under 0.1 fA.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg
   and the buffer's tail then come up on their sources alone. That case is
   not a bench yet.
@@ -789,7 +783,7 @@ and bend follow from the p-type runs by a linear fit with the loads held. The
 weights no longer trade a common scale against the slope, which set most of
 the old weight figure.
 
-The model bench at each corner (schematic, NAND decoder of failure 37, every
+The model bench at each corner (schematic, every
 code at 1.8 V, 0 to 70 C in 5 C steps) gave:
 
 =========  ===============  ====================  ==================
@@ -849,7 +843,7 @@ and every plot exactly as committed.
 With the seven-unit trim each sample's terms also hold its seven unit loads,
 from the same load runs as the model's at 0, 35 and 70 C, so a sample's unit
 mismatch reaches its model directly. trim_population at tt (200 samples,
-schematic with the NAND decoder of failure 37, 3 workers) gave a worst TC
+schematic, 3 workers) gave a worst TC
 after trim of 68.8 ppm/C (seed 84) against the stretch limit of 100, a mean
 of 40.7, a sigma of 10.1 and a 95th percentile of 58.6 ppm/C. 88 samples
 picked code 3, 105 code 4, 6 code 5 and 1 code 6. The run took 14 minutes
@@ -861,9 +855,9 @@ weights that the fit traded against the slope. It now prints the worst error
 of a unit's load against one M8 unit, or of a code's load against its units,
 and the seven loads. It reads 0.10% at tt, 0.22% at ss_cold, 0.05% at ff_hot,
 0.73% at sf_hot and 0.01% at fs_cold (trim_weights bench, schematic, NAND
-decoder of failure 37), in about 9 s a corner.
+decoder), in about 9 s a corner.
 
-The planted fault trim_weight will wire unit 5's gate to gate4, so that code 4
+The planted fault trim_weight wires unit 5's gate to gate4, so that code 4
 adds two units and code 5 none. On a scratch copy with that change the
 bench read unit 4 at 1.94 to 2.00 units and unit 5 at the floor of 0.001, a
 weight error of 99.9% at every corner.
