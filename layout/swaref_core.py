@@ -78,6 +78,7 @@ class Block:
         self.start = 0.8 + TRUNK_PITCH * len(local) + 1.0
         self.right = self.start
         self.deep_wells = []
+        self.marks = []
 
     def band(self, nets, y):
         """Bus rows for nets, from y upwards; None leaves a row empty."""
@@ -293,36 +294,60 @@ class Block:
             cut(self.cell, VIA, x, y, 0.15)
         rect(self.cell, MET2, x - TRUNK / 2, min(rows) - 0.25, x + TRUNK / 2, max(rows) + 0.25)
 
-    def buses_for(self, rows):
-        """Remember the bus rows of a band so that finish() draws them."""
+    def buses_for(self, rows, start=None):
+        """Remember the bus rows of a band so that finish() draws them.
+
+        With start the bus begins at that x, on a riser, instead of at its trunk
+        or column, so that it shares its row with other nets further left.
+        """
         for net, y in rows.items():
-            self.buses.append((net, y))
+            self.buses.append((net, y, start))
+
+    def joint(self, x, rows):
+        """A riser at x whose buses must reach it even with no contact there."""
+        self.riser(x, rows)
+        for y in rows:
+            self.marks.append((round(y / 0.005), x))
+
+    def origin(self, net, start):
+        return start if start is not None else TRUNK_X.get(net, self.local_x.get(net))
 
     def finish(self):
-        """Draw every bus from its trunk to its last contact.
+        """Draw every bus from its trunk, column or riser to its last contact.
 
         Buses stop at their last contact rather than at the block's right end,
         because full-width buses gave VREG 14 fF of wiring to vdd, and VREG's
-        pA currents hold such a coupled step for the whole step window.
+        pA currents hold such a coupled step for the whole step window. A bus
+        ends before the next bus that starts further right on its row.
         """
         cell = self.cell
-        last = {}
+        contacts = {}
         for polygon in cell.polygons:
             if (polygon.layer, polygon.datatype) == MCON:
-                (_, low), (high, top) = polygon.bounding_box()
+                (left, low), (right, top) = polygon.bounding_box()
                 row = round((low + top) / 2 / 0.005)
-                last[row] = max(last.get(row, -math.inf), high)
+                contacts.setdefault(row, []).append(((left + right) / 2, right))
+        for row, x in self.marks:
+            contacts.setdefault(row, []).append((x, x + 0.075))
+        starts = {}
+        for net, y, start in self.buses:
+            starts.setdefault(round(y / 0.005), set()).add(self.origin(net, start))
+
         self.spans = {}
-        for net, y in self.buses:
+        for net, y, start in self.buses:
             low, high = self.spans.get(net, (y, y))
             self.spans[net] = (min(low, y), max(high, y))
-            x = TRUNK_X.get(net, self.local_x.get(net))
-            end = last.get(round(y / 0.005), self.right)
+            row = round(y / 0.005)
+            x = self.origin(net, start)
+            stop = min((s for s in starts[row] if s > x + 0.001), default=math.inf)
+            ends = [right for centre, right in contacts.get(row, []) if x - 0.001 <= centre < stop]
+            end = max(ends, default=self.right)
             rect(cell, MET1, x - 0.16, y - BUS / 2, end + 0.3, y + BUS / 2)
-            cut(cell, VIA, x, y, 0.15)
-            rect(cell, MET2, x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
+            if start is None:
+                cut(cell, VIA, x, y, 0.15)
+                rect(cell, MET2, x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
         for net, x in self.local_x.items():
-            ys = [y for name, y in self.buses if name == net]
+            ys = [y for name, y, start in self.buses if name == net and start is None]
             rect(cell, MET2, x - TRUNK / 2, min(ys) - 0.25, x + TRUNK / 2, max(ys) + 0.25)
         return self
 
