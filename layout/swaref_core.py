@@ -609,6 +609,9 @@ def startup():
     hold_w, hold_l = 2, 2
     kick_w, kick_l = 1, 0.5
     lift_w, lift_l = 2, 0.5
+    pair_w, pair_l, branch = 1, 1, 12
+    tail_w, tail_l = 20, 0.5
+    mirror_l, inverter_l, diode_l, switch_l = 2, 1, 20, 0.5
 
     block = Block("swaref_startup", local=("hold",))
     y = 0.0
@@ -620,17 +623,19 @@ def startup():
     above = block.band(("vb", "kick", "hold"), row_y + max(hold_w, lift_w) + 1.0)
     block.buses_for(above)
 
-    # Leaker, latch nMOS, hold capacitor and the kick devices
+    # Leaker, latch nMOS, hold capacitor, latch clear and the kick devices
     x = block.start
     x = block.mos(x, row_y, small_w, 2, ["kick", "vss"], ["vb"], "n", below, above,
                   lvt=True) + 1.0
     x = block.mos(x, row_y, small_w, 1, ["hold", "vss"], ["kick"], "n", below, above) + 1.0
     x = block.mos(x, row_y, small_w, 0.5, ["kick", "vss"], ["hold"], "n", below, above) + 1.0
     x = block.mos(x, row_y, hold_w, hold_l, ["vss", "vss"], ["hold"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, small_w, 0.5, ["hold", "vdd"], ["hold"], "n", below, above,
+                  lvt=True, tie=True) + 1.0
     x = block.mos(x, row_y, kick_w, kick_l, ["vdd", "vreg"], ["kick"], "n", below, above) + 1.0
-    x = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"], "n",
-                  below, above)
-    block.tap(block.start, x, y, "p")
+    kick_end = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"],
+                         "n", below, above)
+    block.tap(block.start, kick_end, y, "p")
 
     # Kick capacitor and the latch pull-up in a well at vdd, gates down to the band
     cap_y = max(above.values()) + 1.0 + cap_w
@@ -646,6 +651,83 @@ def startup():
     block.buses_for({"vdd": ntap_y})
     block.tap(left, end, ntap_y, "n")
     well(block.cell, NWELL, left, cap_y - cap_w, end, ntap_y + 0.145, 0.2)
+
+    # Monitor to the right of the kick devices, on columns of its own. Its rows
+    # reuse the kick devices' band heights as separate buses, and the swinging
+    # nets take the heights that vreg, kick, hold and vdd use on the left, so
+    # that none of them lines up with the end of vb's or vcore's bus.
+    vss_riser = kick_end + 3.5
+    vreg_riser = vss_riser + TRUNK_PITCH
+    monitor_nets = ("mirror", "common", "refmid", "sense", "trip", "bias")
+    for k, net in enumerate(monitor_nets, start=2):
+        block.local_x[net] = vss_riser + TRUNK_PITCH * k
+    monitor = vss_riser + TRUNK_PITCH * (len(monitor_nets) + 2) + 0.8
+
+    sd = {"common": below["vb"], "refmid": below["vcore"], "mirror": below["kick"],
+          "sense": below["hold"], "trip": below["vdd"]}
+    block.buses_for(sd)
+    gate = block.band(("vreg", "vss", "x", "sense", "trip", "mirror", "bias"), above["vb"])
+    block.buses_for({net: gate[net] for net in ("sense", "trip", "mirror", "bias")})
+    block.buses_for({"vreg": gate["vreg"]}, start=vreg_riser)
+    block.buses_for({"vss": gate["vss"]}, start=vss_riser)
+    block.joint(vreg_riser, [below["vreg"], gate["vreg"]])
+    block.joint(vss_riser, [below["vss"], gate["vss"]])
+    sd_all = dict(sd, vss=below["vss"])
+
+    # Comparator pair, the x device central among the twelve on vreg, and the
+    # trip inverter's nMOS
+    pair = [("common", "sense", "vreg")] * (branch // 2)
+    fingers = pair + [("common", "mirror", "x")] + pair
+    x = block.islands(monitor, row_y, pair_w, pair_l, fingers, "n", sd_all, gate,
+                      dummies="vss") + 1.0
+    # x leaves between the kick devices and the monitor's columns, where it can
+    # run straight up to the pre-regulator's x bus
+    block.local_x["x"] = kick_end + 1.5
+    block.buses_for({"x": gate["x"]})
+    x = block.mos(x, row_y, small_w, inverter_l, ["trip", "vss"], ["sense"], "n", sd_all,
+                  gate) + 1.0
+    block.tap(monitor, x - 1.0, y, "p")
+
+    # pMOS of the monitor in a well at vdd, flipped, strips up to their band
+    p_y = cap_below["vdd"] - 0.9 - BUS_PITCH * 6
+    p_sd = block.band(("mirror", "sense", "trip", "bias", "refmid", "vg"), p_y + 0.9)
+    block.buses_for({net: p_sd[net] for net in ("mirror", "sense", "trip", "bias", "refmid")})
+    p_sd.update(vdd=cap_below["vdd"])
+    block.local_x["vg"] = monitor
+    block.buses_for({"vg": p_sd["vg"]})
+    left = monitor + 0.6
+    x = block.mos(left, p_y, small_w, switch_l, ["vg", "vdd"], ["bias"], "p", p_sd, gate,
+                  flip=True) + 1.0
+    x = block.mos(x, p_y, small_w, switch_l, ["vdd", "bias"], ["trip"], "p", p_sd, gate,
+                  flip=True) + 1.0
+    x = block.mos(x, p_y, small_w, diode_l, ["bias", "vdd"], ["bias"], "p", p_sd, gate,
+                  flip=True, tie=True) + 1.0
+    x = block.mos(x, p_y, small_w, inverter_l, ["trip", "vdd"], ["sense"], "p", p_sd, gate,
+                  flip=True) + 1.0
+    end = block.mos(x, p_y, small_w, mirror_l, ["mirror", "vdd", "sense"], ["mirror", "mirror"],
+                    "p", p_sd, gate, flip=True, tie=True)
+    block.tap(left, end, ntap_y, "n")
+    well(block.cell, NWELL, left, p_y - small_w, end, ntap_y + 0.145, 0.2)
+
+    # Re-lift switch nMOS beside the well, next to the tail row's tap column
+    x = block.mos(end + 1.5, p_y, small_w, switch_l, ["refmid", "bias"], ["trip"], "n", p_sd,
+                  gate, flip=True) + 0.8
+
+    # Tail and reference in one lvt row, the reference central, with dummies and
+    # a p tap column at each end. Every gate is tied to a vss strip beside it.
+    tails = ["common", "vss"] * 2 + ["common"]
+    strips = tails + ["vss", "refmid", "vss", "refmid", "vss"] + tails[::-1]
+    top = {"vss": row_y + tail_w + 1.5}
+    x = block.column(x, row_y, tail_w, below["vss"]) + 0.3 + 0.08 + tail_l
+    end = block.mos(x, row_y, tail_w, tail_l, strips, ["vss"] * (len(strips) - 1), "n", sd_all,
+                    top, lvt=True, dummies="vss", tie=True)
+    right = block.column(end + 0.08 + tail_l + 0.3, row_y, tail_w, below["vss"])
+    riser = right + 0.8
+    block.strap(top["vss"], block.contacts(top["vss"]) + [riser])
+    block.joint(riser, [below["vss"], top["vss"]])
+    block.tap(x - 0.08 - tail_l - 0.3, right, y, "p")
+
+    block.jumpers = {"x": (block.local_x["x"], gate["x"]), "vg": (monitor, p_sd["vg"])}
     return block.finish()
 
 
@@ -669,6 +751,7 @@ def prereg():
     row_y = max(below.values()) + 0.9
     above = block.band(("vg", "vreg", "kick", None, "lift"), row_y + cap_w + 1.0)
     block.buses_for(above)
+    vg_row = above["vg"]
     strips = ["vreg"] + [None] * (stack - 1) + ["vss"]
     x = block.start
     x = block.mos(x, row_y, stack_w, stack_l, strips, ["vreg"] * stack, "n", below, above,
@@ -719,6 +802,7 @@ def prereg():
     row_y = max(below.values()) + 0.9
     gate = block.band(("vreg", "vg"), row_y + finger_w + 1.0)
     block.buses_for(gate)
+    block.landings = {"x": below["x"], "vg": vg_row}
     # The cascode sits first, so that vdd's bus crosses as little of the p-well
     # at vreg as it can
     x = block.start + ring + 1.0
@@ -758,7 +842,7 @@ def core():
 
     # Blocks stacked from the trim inputs up to the pre-regulator
     y = 0.0
-    spans = {}
+    spans, blocks = {}, {}
     for build in (ptype, sources, ntype, startup, prereg):
         block = build()
         for net, width, height in block.deep_wells:
@@ -767,6 +851,7 @@ def core():
         library.add(block.cell)
         (_, low), (_, high) = block.cell.bounding_box()
         top.add(gdstk.Reference(block.cell, (0, y - low)))
+        blocks[build.__name__] = (block, y - low)
         for net, (first, last) in block.spans.items():
             if net in TRUNK_X:
                 bottom, upper = spans.get(net, (math.inf, -math.inf))
@@ -778,6 +863,23 @@ def core():
         x = TRUNK_X[net]
         rect(top, MET2, x - TRUNK / 2, bottom - 0.25, x + TRUNK / 2, upper + 0.25)
         top.add(gdstk.Label(net, (x, bottom), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+
+    # vg and x straight up from the monitor to the pre-regulator's buses. They
+    # are drawn and labelled in the top cell, so that the extraction names them
+    # as nets of swaref_core itself.
+    monitor, monitor_y = blocks["startup"]
+    regulator, regulator_y = blocks["prereg"]
+    for net, (x, row) in monitor.jumpers.items():
+        low = row + monitor_y
+        high = regulator.landings[net] + regulator_y
+        reach = [polygon.bounding_box() for polygon in regulator.cell.polygons
+                 if (polygon.layer, polygon.datatype) == MET1
+                 and abs(sum(polygon.bounding_box()[k][1] for k in (0, 1)) / 2
+                         - regulator.landings[net]) < 0.003]
+        assert any(left + 0.2 <= x <= right - 0.2 for (left, _), (right, _) in reach), net
+        rect(top, MET2, x - TRUNK / 2, low - 0.25, x + TRUNK / 2, high + 0.25)
+        cut(top, VIA, x, high, 0.15)
+        top.add(gdstk.Label(net, (x, low), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
     return library
 
 
