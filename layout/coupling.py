@@ -11,6 +11,8 @@ SLICE_NETS = [f"xptype_{kind}{k}" for kind in ("off", "on", "gate") for k in ran
 DECODER_NETS = [f"xptype_{net}" for net in (
     "trimb0", "trimb1", "trimb2", "notboth3", "either5", "d1s0", "d1s1", "d2s0", "e3s0",
     "d3s0", "e5s0", "d5s0", "d6s0", "d7s0", "d7s1")]
+# Start-up latch and the monitor's trip path
+STARTUP_NETS = ["kick"] + [f"xstartup_{net}" for net in ("hold", "sense", "trip", "bias")]
 LIMIT_FF = 0.2
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -74,7 +76,7 @@ def main():
         return 1
 
     # Every net must be there, or the names changed and the zeros would mean nothing
-    aggressors = list(PINS) + SLICE_NETS + DECODER_NETS
+    aggressors = list(PINS) + SLICE_NETS + DECODER_NETS + STARTUP_NETS
     missing = [net for net in list(VICTIMS) + aggressors if net not in nets]
     if missing:
         print(f"coupling: {path} lacks nets {', '.join(missing)}", file=sys.stderr)

@@ -616,17 +616,22 @@ def startup():
     block = Block("swaref_startup", local=("hold",))
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "vreg", "vb", "vcore", "kick", "hold", "vdd"),
+    # vb and vcore sit below vss and vreg, which shield them from kick's bus
+    below = block.band(("vb", "vcore", "vss", "vreg", "kick", "hold", "vdd"),
                        y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = block.band(("vb", "kick", "hold"), row_y + max(hold_w, lift_w) + 1.0)
+    above = block.band(("vb", "vss", "kick", "hold"), row_y + max(hold_w, lift_w) + 1.0)
     block.buses_for(above)
 
     # Leaker, latch nMOS, hold capacitor, latch clear and the kick devices
     x = block.start
     x = block.mos(x, row_y, small_w, 2, ["kick", "vss"], ["vb"], "n", below, above,
                   lvt=True) + 1.0
+
+    # A vss bus between vb's and kick's, as far as vb's, because kick next to vb
+    # put 0.68 fF onto VB
+    block.marks.append((round(above["vss"] / 0.005), x - 0.5))
     x = block.mos(x, row_y, small_w, 1, ["hold", "vss"], ["kick"], "n", below, above) + 1.0
     x = block.mos(x, row_y, small_w, 0.5, ["kick", "vss"], ["hold"], "n", below, above) + 1.0
     x = block.mos(x, row_y, hold_w, hold_l, ["vss", "vss"], ["hold"], "n", below, above) + 1.0
