@@ -78,6 +78,7 @@ class Block:
         self.start = 0.8 + TRUNK_PITCH * len(local) + 1.0
         self.right = self.start
         self.deep_wells = []
+        self.marks = []
 
     def band(self, nets, y):
         """Bus rows for nets, from y upwards; None leaves a row empty."""
@@ -293,36 +294,60 @@ class Block:
             cut(self.cell, VIA, x, y, 0.15)
         rect(self.cell, MET2, x - TRUNK / 2, min(rows) - 0.25, x + TRUNK / 2, max(rows) + 0.25)
 
-    def buses_for(self, rows):
-        """Remember the bus rows of a band so that finish() draws them."""
+    def buses_for(self, rows, start=None):
+        """Remember the bus rows of a band so that finish() draws them.
+
+        With start the bus begins at that x, on a riser, instead of at its trunk
+        or column, so that it shares its row with other nets further left.
+        """
         for net, y in rows.items():
-            self.buses.append((net, y))
+            self.buses.append((net, y, start))
+
+    def joint(self, x, rows):
+        """A riser at x whose buses must reach it even with no contact there."""
+        self.riser(x, rows)
+        for y in rows:
+            self.marks.append((round(y / 0.005), x))
+
+    def origin(self, net, start):
+        return start if start is not None else TRUNK_X.get(net, self.local_x.get(net))
 
     def finish(self):
-        """Draw every bus from its trunk to its last contact.
+        """Draw every bus from its trunk, column or riser to its last contact.
 
         Buses stop at their last contact rather than at the block's right end,
         because full-width buses gave VREG 14 fF of wiring to vdd, and VREG's
-        pA currents hold such a coupled step for the whole step window.
+        pA currents hold such a coupled step for the whole step window. A bus
+        ends before the next bus that starts further right on its row.
         """
         cell = self.cell
-        last = {}
+        contacts = {}
         for polygon in cell.polygons:
             if (polygon.layer, polygon.datatype) == MCON:
-                (_, low), (high, top) = polygon.bounding_box()
+                (left, low), (right, top) = polygon.bounding_box()
                 row = round((low + top) / 2 / 0.005)
-                last[row] = max(last.get(row, -math.inf), high)
+                contacts.setdefault(row, []).append(((left + right) / 2, right))
+        for row, x in self.marks:
+            contacts.setdefault(row, []).append((x, x + 0.075))
+        starts = {}
+        for net, y, start in self.buses:
+            starts.setdefault(round(y / 0.005), set()).add(self.origin(net, start))
+
         self.spans = {}
-        for net, y in self.buses:
+        for net, y, start in self.buses:
             low, high = self.spans.get(net, (y, y))
             self.spans[net] = (min(low, y), max(high, y))
-            x = TRUNK_X.get(net, self.local_x.get(net))
-            end = last.get(round(y / 0.005), self.right)
+            row = round(y / 0.005)
+            x = self.origin(net, start)
+            stop = min((s for s in starts[row] if s > x + 0.001), default=math.inf)
+            ends = [right for centre, right in contacts.get(row, []) if x - 0.001 <= centre < stop]
+            end = max(ends, default=self.right)
             rect(cell, MET1, x - 0.16, y - BUS / 2, end + 0.3, y + BUS / 2)
-            cut(cell, VIA, x, y, 0.15)
-            rect(cell, MET2, x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
+            if start is None:
+                cut(cell, VIA, x, y, 0.15)
+                rect(cell, MET2, x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
         for net, x in self.local_x.items():
-            ys = [y for name, y in self.buses if name == net]
+            ys = [y for name, y, start in self.buses if name == net and start is None]
             rect(cell, MET2, x - TRUNK / 2, min(ys) - 0.25, x + TRUNK / 2, max(ys) + 0.25)
         return self
 
@@ -584,28 +609,38 @@ def startup():
     hold_w, hold_l = 2, 2
     kick_w, kick_l = 1, 0.5
     lift_w, lift_l = 2, 0.5
+    pair_w, pair_l, branch = 1, 1, 12
+    tail_w, tail_l = 20, 0.5
+    mirror_l, inverter_l, diode_l, switch_l = 2, 1, 20, 0.5
 
     block = Block("swaref_startup", local=("hold",))
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "vreg", "vb", "vcore", "kick", "hold", "vdd"),
+    # vb and vcore sit below vss and vreg, which shield them from kick's bus
+    below = block.band(("vb", "vcore", "vss", "vreg", "kick", "hold", "vdd"),
                        y + BUS_PITCH * 1.5)
     block.buses_for(below)
     row_y = max(below.values()) + 0.9
-    above = block.band(("vb", "kick", "hold"), row_y + max(hold_w, lift_w) + 1.0)
+    above = block.band(("vb", "vss", "kick", "hold"), row_y + max(hold_w, lift_w) + 1.0)
     block.buses_for(above)
 
-    # Leaker, latch nMOS, hold capacitor and the kick devices
+    # Leaker, latch nMOS, hold capacitor, latch clear and the kick devices
     x = block.start
     x = block.mos(x, row_y, small_w, 2, ["kick", "vss"], ["vb"], "n", below, above,
                   lvt=True) + 1.0
+
+    # A vss bus between vb's and kick's, as far as vb's, because kick next to vb
+    # put 0.68 fF onto VB
+    block.marks.append((round(above["vss"] / 0.005), x - 0.5))
     x = block.mos(x, row_y, small_w, 1, ["hold", "vss"], ["kick"], "n", below, above) + 1.0
     x = block.mos(x, row_y, small_w, 0.5, ["kick", "vss"], ["hold"], "n", below, above) + 1.0
     x = block.mos(x, row_y, hold_w, hold_l, ["vss", "vss"], ["hold"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, small_w, 0.5, ["hold", "vdd"], ["hold"], "n", below, above,
+                  lvt=True, tie=True) + 1.0
     x = block.mos(x, row_y, kick_w, kick_l, ["vdd", "vreg"], ["kick"], "n", below, above) + 1.0
-    x = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"], "n",
-                  below, above)
-    block.tap(block.start, x, y, "p")
+    kick_end = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"],
+                         "n", below, above)
+    block.tap(block.start, kick_end, y, "p")
 
     # Kick capacitor and the latch pull-up in a well at vdd, gates down to the band
     cap_y = max(above.values()) + 1.0 + cap_w
@@ -621,6 +656,83 @@ def startup():
     block.buses_for({"vdd": ntap_y})
     block.tap(left, end, ntap_y, "n")
     well(block.cell, NWELL, left, cap_y - cap_w, end, ntap_y + 0.145, 0.2)
+
+    # Monitor to the right of the kick devices, on columns of its own. Its rows
+    # reuse the kick devices' band heights as separate buses, and the swinging
+    # nets take the heights that vreg, kick, hold and vdd use on the left, so
+    # that none of them lines up with the end of vb's or vcore's bus.
+    vss_riser = kick_end + 3.5
+    vreg_riser = vss_riser + TRUNK_PITCH
+    monitor_nets = ("mirror", "common", "refmid", "sense", "trip", "bias")
+    for k, net in enumerate(monitor_nets, start=2):
+        block.local_x[net] = vss_riser + TRUNK_PITCH * k
+    monitor = vss_riser + TRUNK_PITCH * (len(monitor_nets) + 2) + 0.8
+
+    sd = {"common": below["vb"], "refmid": below["vcore"], "mirror": below["kick"],
+          "sense": below["hold"], "trip": below["vdd"]}
+    block.buses_for(sd)
+    gate = block.band(("vreg", "vss", "x", "sense", "trip", "mirror", "bias"), above["vb"])
+    block.buses_for({net: gate[net] for net in ("sense", "trip", "mirror", "bias")})
+    block.buses_for({"vreg": gate["vreg"]}, start=vreg_riser)
+    block.buses_for({"vss": gate["vss"]}, start=vss_riser)
+    block.joint(vreg_riser, [below["vreg"], gate["vreg"]])
+    block.joint(vss_riser, [below["vss"], gate["vss"]])
+    sd_all = dict(sd, vss=below["vss"])
+
+    # Comparator pair, the x device central among the twelve on vreg, and the
+    # trip inverter's nMOS
+    pair = [("common", "sense", "vreg")] * (branch // 2)
+    fingers = pair + [("common", "mirror", "x")] + pair
+    x = block.islands(monitor, row_y, pair_w, pair_l, fingers, "n", sd_all, gate,
+                      dummies="vss") + 1.0
+    # x leaves between the kick devices and the monitor's columns, where it can
+    # run straight up to the pre-regulator's x bus
+    block.local_x["x"] = kick_end + 1.5
+    block.buses_for({"x": gate["x"]})
+    x = block.mos(x, row_y, small_w, inverter_l, ["trip", "vss"], ["sense"], "n", sd_all,
+                  gate) + 1.0
+    block.tap(monitor, x - 1.0, y, "p")
+
+    # pMOS of the monitor in a well at vdd, flipped, strips up to their band
+    p_y = cap_below["vdd"] - 0.9 - BUS_PITCH * 6
+    p_sd = block.band(("mirror", "sense", "trip", "bias", "refmid", "vg"), p_y + 0.9)
+    block.buses_for({net: p_sd[net] for net in ("mirror", "sense", "trip", "bias", "refmid")})
+    p_sd.update(vdd=cap_below["vdd"])
+    block.local_x["vg"] = monitor
+    block.buses_for({"vg": p_sd["vg"]})
+    left = monitor + 0.6
+    x = block.mos(left, p_y, small_w, switch_l, ["vg", "vdd"], ["bias"], "p", p_sd, gate,
+                  flip=True) + 1.0
+    x = block.mos(x, p_y, small_w, switch_l, ["vdd", "bias"], ["trip"], "p", p_sd, gate,
+                  flip=True) + 1.0
+    x = block.mos(x, p_y, small_w, diode_l, ["bias", "vdd"], ["bias"], "p", p_sd, gate,
+                  flip=True, tie=True) + 1.0
+    x = block.mos(x, p_y, small_w, inverter_l, ["trip", "vdd"], ["sense"], "p", p_sd, gate,
+                  flip=True) + 1.0
+    end = block.mos(x, p_y, small_w, mirror_l, ["mirror", "vdd", "sense"], ["mirror", "mirror"],
+                    "p", p_sd, gate, flip=True, tie=True)
+    block.tap(left, end, ntap_y, "n")
+    well(block.cell, NWELL, left, p_y - small_w, end, ntap_y + 0.145, 0.2)
+
+    # Re-lift switch nMOS beside the well, next to the tail row's tap column
+    x = block.mos(end + 1.5, p_y, small_w, switch_l, ["refmid", "bias"], ["trip"], "n", p_sd,
+                  gate, flip=True) + 0.8
+
+    # Tail and reference in one lvt row, the reference central, with dummies and
+    # a p tap column at each end. Every gate is tied to a vss strip beside it.
+    tails = ["common", "vss"] * 2 + ["common"]
+    strips = tails + ["vss", "refmid", "vss", "refmid", "vss"] + tails[::-1]
+    top = {"vss": row_y + tail_w + 1.5}
+    x = block.column(x, row_y, tail_w, below["vss"]) + 0.3 + 0.08 + tail_l
+    end = block.mos(x, row_y, tail_w, tail_l, strips, ["vss"] * (len(strips) - 1), "n", sd_all,
+                    top, lvt=True, dummies="vss", tie=True)
+    right = block.column(end + 0.08 + tail_l + 0.3, row_y, tail_w, below["vss"])
+    riser = right + 0.8
+    block.strap(top["vss"], block.contacts(top["vss"]) + [riser])
+    block.joint(riser, [below["vss"], top["vss"]])
+    block.tap(x - 0.08 - tail_l - 0.3, right, y, "p")
+
+    block.jumpers = {"x": (block.local_x["x"], gate["x"]), "vg": (monitor, p_sd["vg"])}
     return block.finish()
 
 
@@ -644,6 +756,7 @@ def prereg():
     row_y = max(below.values()) + 0.9
     above = block.band(("vg", "vreg", "kick", None, "lift"), row_y + cap_w + 1.0)
     block.buses_for(above)
+    vg_row = above["vg"]
     strips = ["vreg"] + [None] * (stack - 1) + ["vss"]
     x = block.start
     x = block.mos(x, row_y, stack_w, stack_l, strips, ["vreg"] * stack, "n", below, above,
@@ -694,6 +807,7 @@ def prereg():
     row_y = max(below.values()) + 0.9
     gate = block.band(("vreg", "vg"), row_y + finger_w + 1.0)
     block.buses_for(gate)
+    block.landings = {"x": below["x"], "vg": vg_row}
     # The cascode sits first, so that vdd's bus crosses as little of the p-well
     # at vreg as it can
     x = block.start + ring + 1.0
@@ -733,7 +847,7 @@ def core():
 
     # Blocks stacked from the trim inputs up to the pre-regulator
     y = 0.0
-    spans = {}
+    spans, blocks = {}, {}
     for build in (ptype, sources, ntype, startup, prereg):
         block = build()
         for net, width, height in block.deep_wells:
@@ -742,6 +856,7 @@ def core():
         library.add(block.cell)
         (_, low), (_, high) = block.cell.bounding_box()
         top.add(gdstk.Reference(block.cell, (0, y - low)))
+        blocks[build.__name__] = (block, y - low)
         for net, (first, last) in block.spans.items():
             if net in TRUNK_X:
                 bottom, upper = spans.get(net, (math.inf, -math.inf))
@@ -753,6 +868,23 @@ def core():
         x = TRUNK_X[net]
         rect(top, MET2, x - TRUNK / 2, bottom - 0.25, x + TRUNK / 2, upper + 0.25)
         top.add(gdstk.Label(net, (x, bottom), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+
+    # vg and x straight up from the monitor to the pre-regulator's buses. They
+    # are drawn and labelled in the top cell, so that the extraction names them
+    # as nets of swaref_core itself.
+    monitor, monitor_y = blocks["startup"]
+    regulator, regulator_y = blocks["prereg"]
+    for net, (x, row) in monitor.jumpers.items():
+        low = row + monitor_y
+        high = regulator.landings[net] + regulator_y
+        reach = [polygon.bounding_box() for polygon in regulator.cell.polygons
+                 if (polygon.layer, polygon.datatype) == MET1
+                 and abs(sum(polygon.bounding_box()[k][1] for k in (0, 1)) / 2
+                         - regulator.landings[net]) < 0.003]
+        assert any(left + 0.2 <= x <= right - 0.2 for (left, _), (right, _) in reach), net
+        rect(top, MET2, x - TRUNK / 2, low - 0.25, x + TRUNK / 2, high + 0.25)
+        cut(top, VIA, x, high, 0.15)
+        top.add(gdstk.Label(net, (x, low), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
     return library
 
 
