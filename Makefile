@@ -50,8 +50,8 @@ crossings: layout
 # three runs at a time
 DIP_BENCHES := dip_edges dip_100us dip_1ms dip_10ms
 DIP_CORNERS := tt ss_cold ff_hot sf_hot fs_cold
-# The core's layout lags its netlists, so the dips run on the schematic
-DIP_FLAGS ?= --schematic
+# DIP_FLAGS=--schematic runs them on the block netlists instead of the drawn core
+DIP_FLAGS ?=
 
 dips: layout
 	@for corner in $(DIP_CORNERS); do \
