@@ -141,10 +141,9 @@ Layout
 with gdstk into build/gds/swaref_core.gds, and ``layout/png.py`` writes
 doc/layout.png from it. The four blocks are sub-cells, and a fifth,
 ``swaref_sources``, holds the row of M7 and M9 fingers, which belongs to two
-blocks. The drawn core is 26461 um2 with 851 fF of extracted wiring
+blocks. The drawn core is 27399 um2, 106.1 um by 258.2 um
 (``signoff run signoff/swaref_core.toml``, which passes DRC in KLayout and
-Magic, LVS and the core row at 207, 215 and 203 mV at tt, ss_cold and
-ff_hot).
+Magic, LVS and the core row).
 
 The junctions on VB and VCORE set part of the curvature that the trim
 corrects, so every M7, M9, M6 and load finger sits on a diffusion island of
@@ -153,7 +152,12 @@ its own and the extraction carries the junction areas that the netlists plan
 longer, because each 100 um device is drawn as eight fingers of 12.5 um. M1
 shares its strips, so node x has 233 um2 of drain against 407 um2 planned;
 no row depends on that junction. M8 and the seven trim units are interleaved
-in one n-well at VB with a dummy at each end, and M7's 32 fingers sit beside
+in one n-well at VB with a dummy at each end, in the order m m 6 4 2 1 3 5 7
+m m: unit 1 takes the centre and each later unit the nearest free place on
+alternating sides, so the selected units' centroid stays within half a pitch
+of the row's centre. The decoder sits below the load row, one slice a unit,
+behind a VSS shield row, so that the trim pins and the select lines never run
+beside VB or VCORE, and M7's 32 fingers sit beside
 M9's 36 with dummies. M1's 14 fingers of 100 um and the cascode share one
 deep n-well at VREG with its ring, and vg's source has a second deep n-well
 whose ring is tied to vg, so its junction to the p-well has no bias.
@@ -163,6 +167,15 @@ femtofarads of wiring to VDD undo the cascode. Buses stop at their last
 contact, VDD, lift and hold are routed away from VREG, vg and x, and VDD's
 trunk runs 4 um further out than Magic's coupling reach from the VREG
 trunk. The wiring from VDD to VREG and to vg is 1.7 fF each.
+
+Every net that swings (VDD, kick, hold, the trim pins, the decoder's nets,
+the unit gates and the monitor's sense, trip and bias) couples at most
+0.2 fF onto VCORE and onto VB, as ``python3 layout/coupling.py`` prints from
+the core's extraction. The largest are VDD onto VB (0.185 fF) and kick onto
+VB (0.186 fF). When the monitor was first drawn, kick's bus ran beside
+those of VCORE and VB and gave 0.89 fF onto VCORE and 0.68 fF onto VB. VB and
+VCORE now sit under VSS and VREG in the bottom band of the start-up block,
+and a short VSS bus runs between VB's and kick's gate buses.
 
 Design failures
 ---------------
