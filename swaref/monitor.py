@@ -1,15 +1,12 @@
 """The vg monitor's supply current and its DC load on vg, from the core's schematic."""
 
-import os
 import sys
-from pathlib import Path
 
-from swaref import kit
-from swaref.ngspice import SimulationError, run
-from swaref.stage import CORE_BLOCKS, core_devices, probe, total
+from swaref.stage import core_devices, probe, run_schematic_bench, schematic_deck, total
 
 MONITOR = "xstartup."
 GATE_CURRENTS = ("igs", "igd", "igb")
+FIGURES = ("monitor_na", "vg_load_fa", "trip_v")
 
 
 def monitor_devices(devices):
@@ -47,48 +44,16 @@ def load_terms(devices, node="vg"):
 
 
 def deck(header, netlist, root):
-    """The monitor deck on the core's schematic.
-
-    Device currents need the schematic's device names, which an extraction
-    renumbers, so the core's blocks come from netlist/ and only the buffer
-    from the netlist that sign-off supplies.
-    """
     devices = core_devices(root)
-    lines = ["* swaref vg monitor, core from its schematic", f".include {header}", f".include {netlist}"]
-    lines += [f".include {Path(root) / 'netlist' / cell}.spice" for cell in CORE_BLOCKS + ("swaref",)]
-    lines += [".param bit0=0 bit1=0 bit2=1", f".include {Path(root) / 'bench' / 'trim_fixture.sp'}",
-              ".control", "set num_threads=1", "op"]
-    lines += [f"let monitor_na = ({total(supply_terms(devices))}) * 1e9",
-              f"let vg_load_fa = ({total(load_terms(devices))}) * 1e15",
-              "let trip_v = v(xdut.xcore.xstartup.trip)"]
-    lines += [f'echo "{name} = $&{name}"' for name in ("monitor_na", "vg_load_fa", "trip_v")]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    measures = [f"let monitor_na = ({total(supply_terms(devices))}) * 1e9",
+                f"let vg_load_fa = ({total(load_terms(devices))}) * 1e15",
+                "let trip_v = v(xdut.xcore.xstartup.trip)"]
+    measures += [f'echo "{name} = $&{name}"' for name in FIGURES]
+    return schematic_deck("swaref vg monitor", header, netlist, root, measures)
 
 
 def main():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    unset = [name for name in names if not os.environ.get(name)]
-    if unset:
-        print(f"swaref.monitor: {', '.join(unset)} not set", file=sys.stderr)
-        return 1
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        supplied = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        others = folder / "others.spice"
-        others.write_text(kit.without_subcircuits(supplied, CORE_BLOCKS))
-        text = deck(Path(os.environ["SIGNOFF_HEADER"]).resolve(), others.resolve(), root)
-        figures = run(text, folder, "monitor")
-    except (OSError, ValueError, SimulationError) as exc:
-        print(f"swaref.monitor: {exc}", file=sys.stderr)
-        return 1
-    for name in ("monitor_na", "vg_load_fa", "trip_v"):
-        if name not in figures:
-            print(f"swaref.monitor: the run printed no {name}", file=sys.stderr)
-            return 1
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+    return run_schematic_bench("swaref.monitor", "monitor", deck, FIGURES)
 
 
 if __name__ == "__main__":

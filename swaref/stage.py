@@ -90,28 +90,28 @@ def stage_lines(devices, node, name):
             f'echo "{name}_pa = $&{name}_pa"', f'echo "{name}_over_leak = $&{name}_over_leak"']
 
 
-def deck(header, netlist, root):
-    """The stage-current deck on the core's schematic.
+def schematic_deck(title, header, netlist, root, measures):
+    """A deck of operating-point measures on the core's schematic.
 
     Device currents need the schematic's device names, which an extraction
     renumbers, so the core's blocks come from netlist/ and only the rest
     (the buffer) from the netlist that sign-off supplies.
     """
-    devices = core_devices(root)
-    lines = ["* swaref stage currents, core from its schematic", f".include {header}", f".include {netlist}"]
+    lines = [f"* {title}, core from its schematic", f".include {header}", f".include {netlist}"]
     lines += [f".include {Path(root) / 'netlist' / cell}.spice" for cell in CORE_BLOCKS + ("swaref",)]
     lines += [".param bit0=0 bit1=0 bit2=1", f".include {Path(root) / 'bench' / 'trim_fixture.sp'}",
               ".control", "set num_threads=1", "op"]
-    lines += stage_lines(devices, "vcore", "ptype") + stage_lines(devices, "vb", "ntype")
+    lines += measures
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def main():
+def run_schematic_bench(program, name, deck_of, figure_names):
+    """Run a schematic deck in sign-off's folder and print its figures; the exit status."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    unset = [name for name in names if not os.environ.get(name)]
+    unset = [variable for variable in names if not os.environ.get(variable)]
     if unset:
-        print(f"swaref.stage: {', '.join(unset)} not set", file=sys.stderr)
+        print(f"{program}: {', '.join(unset)} not set", file=sys.stderr)
         return 1
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -119,17 +119,28 @@ def main():
         supplied = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         others = folder / "others.spice"
         others.write_text(kit.without_subcircuits(supplied, CORE_BLOCKS))
-        text = deck(Path(os.environ["SIGNOFF_HEADER"]).resolve(), others.resolve(), root)
-        figures = run(text, folder, "stage")
+        text = deck_of(Path(os.environ["SIGNOFF_HEADER"]).resolve(), others.resolve(), root)
+        figures = run(text, folder, name)
     except (OSError, ValueError, SimulationError) as exc:
-        print(f"swaref.stage: {exc}", file=sys.stderr)
+        print(f"{program}: {exc}", file=sys.stderr)
         return 1
-    for name in ("ptype_pa", "ptype_over_leak", "ntype_pa", "ntype_over_leak"):
-        if name not in figures:
-            print(f"swaref.stage: the run printed no {name}", file=sys.stderr)
+    for figure in figure_names:
+        if figure not in figures:
+            print(f"{program}: the run printed no {figure}", file=sys.stderr)
             return 1
-        print(f"{name} = {figures[name]:.6g}")
+        print(f"{figure} = {figures[figure]:.6g}")
     return 0
+
+
+def deck(header, netlist, root):
+    devices = core_devices(root)
+    measures = stage_lines(devices, "vcore", "ptype") + stage_lines(devices, "vb", "ntype")
+    return schematic_deck("swaref stage currents", header, netlist, root, measures)
+
+
+def main():
+    return run_schematic_bench("swaref.stage", "stage", deck,
+                               ("ptype_pa", "ptype_over_leak", "ntype_pa", "ntype_over_leak"))
 
 
 if __name__ == "__main__":
