@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan at the worst corner and reported
-only faults they could show. A second reading of the plan added the cases at
-the end of the table. The plan was fixed for each fault and no limit was
+only faults they could show. Later readings of the plan added the cases at
+the end of the table, the last of them (cases 15 to 19) after the model and
+the datasheet, on dips below the supply range, the trim under mismatch and
+the whole IP drawn. The plan was fixed for each fault and no limit was
 eased. Figures below come from the schematic, from the runs named in the
 last column.
 
@@ -147,3 +149,56 @@ schematic unless marked schematic.
        0.5 V, and startup_top repeats the start-up row at 1.95 V.
      - supply_step_applied, supply_rise_applied and supply_dip_applied rows
        (0.55 V in every run); startup_top row (20.1 ms at fs_cold, 0 C).
+   * - 15
+     - Wider trim units, with M8 and M9 scaled to match, were the first cure
+       for unit mismatch. pfet_01v8 has a strong inverse narrow-width effect
+       and other model bins above 1.68 um, so a 2.5 um unit has an onset
+       about 0.1 V higher. VCORE - VB would pass the 150 mV limit at sf_hot,
+       a six times wider M9 would starve M2 at fs and 0 C, and the gate area
+       would add about 0.1 pF on VB.
+     - blocks well_forward_bias, the TC rows and line; costs start-up margin
+     - The unit stays 0.42/0.25. The pins are decoded into seven equal units
+       switched as a thermometer code by static NAND gates on VDD, so each
+       code step adds one unit in every part. VB's capacitance is in the
+       settling table of the design notes.
+     - trim_mismatch at five corners, 20 samples each (worst @TRIM_MISMATCH@),
+       and trim_reversals (@REVERSALS@); well_forward_bias (@WELL@);
+       startup (@STARTUP@).
+   * - 16
+     - A monitor that watches VB or VREG trips tens of milliseconds late,
+       because only vg loses its state during a dip.
+     - blocks dip_recovery
+     - @MONITOR_FIX@
+     - dip_recovery rows (@DIP@); monitor_vg_load and monitor_current rows
+       (@MONITOR@).
+   * - 17
+     - One VGS = 0 delay cannot time the ready output over temperature, and a
+       dip can droop VREF through the buffer's tail while ready stays high.
+     - blocks ready_early or ready_late
+     - ready is timed by replicas of the settling mechanisms and cleared
+       when the tail node falls.
+     - Not built yet: ready follows the drawing of the whole IP.
+   * - 18
+     - With swaref drawn, its LVS schematic would hold the deep n-well diode
+       that the extraction lacks, and listing only the leaves would leave the
+       top's wiring out of every row.
+     - blocks LVS of swaref_ip; hides step-row failures
+     - Once drawn, swaref is the one cell that swaref.toml lists; the deep
+       n-well diodes move into the benches' fixtures; each swinging route
+       couples at most about 0.2 fF onto VCORE and VB.
+     - Not built yet: the buffer and the top cell are not drawn. The core's
+       own swinging nets couple at most @COUPLING@ onto VCORE and VB
+       (``python3 layout/coupling.py`` on the core's extraction).
+   * - 19
+     - A dip bench on a fixed 0.1 V grid can step over the failure, which sits
+       in a narrow band of depth just short of the monitor's trip, and a
+       failed meas carries its old value from one depth to the next.
+     - hides dip_recovery failures; risks CI's time
+     - One deck a hold (edges alone, 100 us, 1 ms, 10 ms) finds by bisection,
+       to 10 mV, the deepest dip that does not trip the monitor, runs full
+       recoveries there and 10 and 20 mV deeper and on a grid of 0.2 V from
+       0 to 1.3 V, starts and returns at {vdd} and prints vg's sag. The
+       figures come from the waveforms in ``swaref.dip``, which fails when a
+       run is missing. ``make dips`` runs the 0.1 V grid.
+     - dip_recovery rows; tests of ``swaref.dip``; ``make dips`` in the
+       design notes (@MAKEDIPS@).

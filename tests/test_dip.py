@@ -28,15 +28,11 @@ def test_worst_recovery_and_its_depth(runs):
     assert figures["hold_ms"] == pytest.approx(0.1)
 
 
-def test_a_missing_grid_run_fails(runs):
-    (runs / "dip_100us_400mv.txt").unlink()
-    with pytest.raises(ValueError, match="400 mV"):
-        dip_figures(runs)
-
-
-def test_a_missing_run_beside_the_trip_fails(runs):
-    (runs / "dip_100us_830mv.txt").unlink()
-    with pytest.raises(ValueError, match="830 mV"):
+# one grid run and one run beside the trip
+@pytest.mark.parametrize("depth_mv", [400, 830])
+def test_a_missing_run_fails(runs, depth_mv):
+    (runs / f"dip_100us_{depth_mv}mv.txt").unlink()
+    with pytest.raises(ValueError, match=f"{depth_mv} mV"):
         dip_figures(runs)
 
 
@@ -47,15 +43,11 @@ def test_no_bisection_fails(runs):
         dip_figures(runs)
 
 
-def test_a_short_run_fails(runs):
-    shutil.copy(CASES / "short_run.txt", runs / "dip_100us_600mv.txt")
-    with pytest.raises(ValueError, match="27 ms needed"):
-        dip_figures(runs)
-
-
-def test_a_run_that_never_settles_fails_with_the_window(runs):
-    shutil.copy(CASES / "unsettled_run.txt", runs / "dip_100us_600mv.txt")
-    with pytest.raises(ValueError, match="never settles, recover_ms = 30"):
+@pytest.mark.parametrize("case, message", [("short_run.txt", "27 ms needed"),
+                                           ("unsettled_run.txt", "never settles, recover_ms = 30")])
+def test_a_bad_run_fails(runs, case, message):
+    shutil.copy(CASES / case, runs / "dip_100us_600mv.txt")
+    with pytest.raises(ValueError, match=message):
         dip_figures(runs)
 
 
