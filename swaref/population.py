@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +17,9 @@ from swaref.trim import pick_code
 
 SAMPLES = 200
 FIRST_SEED = 1
-WORKERS = 4
+# Every core this process may use, because the population is the longest bench
+# of a sign-off run and each sample is its own seed, whatever the order
+WORKERS = len(os.sched_getaffinity(0))
 TABLE = "population.csv"
 LIMIT = 100.0
 
