@@ -31,6 +31,8 @@ echo "plan holdus $holdus gridmv $gridmv" > plan.txt
 setplot const
 
 * Bisection
+* Steps of at most 100 us read the recovery as 20 us steps did, in 60% of
+* the time (fs_cold, 0 C, extracted core).
 * A dip trips when vg rises 0.1 V above its final value after the supply
 * is back (at back), lifted by the monitor or by the power-up kick. Depths
 * are in mV; lo trips and hi does not. Each run goes on 30 ms past back.
@@ -41,7 +43,7 @@ while hi - lo gt 10
   let depth = mid / 1000
   alterparam depth = $&depth
   reset
-  tran 20u $stop
+  tran 100u $stop
   let peak = vecmax(v(xdut.xcore.vg) * (time gt $back))
   set peak = "$&peak"
   wrdata probe_{$holdus}us_{$&mid}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
@@ -63,7 +65,7 @@ while k lt 3
     let depth = mv / 1000
     alterparam depth = $&depth
     reset
-    tran 20u $stop
+    tran 100u $stop
     wrdata dip_{$holdus}us_{$&mv}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
     setplot const
   end
@@ -74,7 +76,7 @@ while mv le 1300
   let depth = mv / 1000
   alterparam depth = $&depth
   reset
-  tran 20u $stop
+  tran 100u $stop
   wrdata dip_{$holdus}us_{$&mv}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
   setplot const
   if mv lt 1300

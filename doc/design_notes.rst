@@ -405,6 +405,16 @@ made while sizing, and were not kept as benches.
     and VCORE's junctions, and VCORE is metered through 1 ohm. The figure
     is now 0.01 to 0.73% (trim_weights bench, five corners, schematic, the
     NAND decoder).
+47. **The thermometer code keeps VREF monotonic, not its slope.** In the
+    sign-off run on the extracted core, 3 of 20 samples at tt counted one
+    reversal (trim_reversals), where the schematic runs had counted none in
+    every sample at every corner with other seeds. In sample 4 the step from
+    code 3 to 4 lowered VREF by 12 mV at 0 C but raised VREF(70 C) - VREF(0 C)
+    from 0.40 to 1.28 mV. Unit 4 there has a low threshold, and a unit's
+    share of the load falls with temperature as exp(-dVT / n VT), so it
+    loads VCORE far more when cold than when hot. The row stays open; units
+    of several series-parallel devices of the same size, with several times
+    the area, would cut the spread and have not been tried.
 
 Settling of the core nodes
 --------------------------
@@ -750,6 +760,20 @@ Monitor attempts
     over the 14 fA budget by itself at 70 C, where vg's source gives 15 pA
     at fs_cold, so the row stays open.
 
+46. **On the extracted core the cold corners miss.** The first sign-off run
+    of the drawn monitor (all four dip decks, five corners, 0, 27 and 70 C,
+    0.2 V grid, extracted core) met 25 ms at 27 and 70 C and at tt, ss_cold
+    and ff_hot at 0 C, but gave 27.0 ms (edges), 26.7 ms (100 us) and a 1 ms
+    dip to 0.69 V that never settled at fs_cold, 0 C, and dips to 0.07 to
+    0.33 V at sf_hot, 0 C that never settled at any hold. On the schematic
+    the same points gave 17.7 to 18.4 ms and 10.6 to 23.6 ms. The
+    extraction adds wiring capacitance on x and on the latch, so x falls to
+    the trip level later when cold, and the sf_hot failures sit at the edge
+    of the latch clear that attempt 44 added, where the bisection puts its
+    full runs. The rows stay open. A higher trip level (a ratio above 12)
+    would fire earlier but leaves less room to the 139 mV of headroom at
+    fs and 70 C; neither it nor the latch edge has been tried yet.
+
 Open cases
 ----------
 
@@ -770,6 +794,10 @@ These stand in ``signoff/pending`` with their figures.
 * At 70 C the monitor's DC load on vg is 66 to 143 fA (monitor bench,
   schematic) against 14 fA, most of it the re-lift pfet's drain junction
   (attempt 45). At 0 C, where vg's source is weakest, it is under 0.1 fA.
+* The dip_recovery rows miss at fs_cold and sf_hot, 0 C on the extracted
+  core, while every point meets 25 ms on the schematic (attempt 46).
+* trim_reversals counts one slope reversal in 3 of 20 samples at tt on the
+  extracted core (failure 47). trim_mismatch itself holds in every sample.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg
   and the buffer's tail then come up on their sources alone. That case is
   not a bench yet.
