@@ -406,9 +406,11 @@ made while sizing, and were not kept as benches.
     is now 0.01 to 0.73% (trim_weights bench, five corners, schematic, the
     NAND decoder).
 47. **The thermometer code keeps VREF monotonic, not its slope.** In the
-    sign-off run on the extracted core, 3 of 20 samples at tt counted one
-    reversal (trim_reversals), where the schematic runs had counted none in
-    every sample at every corner with other seeds. In sample 4 the step from
+    CI sign-off run (extracted core, 20 samples at each of the five corners)
+    16 of 100 samples counted one reversal (trim_reversals): 3 at tt, 4 at
+    ss_cold, 2 at ff_hot, 3 at sf_hot and 4 at fs_cold. The schematic runs
+    with other seeds had counted none. Every sample still met 120 ppm/C
+    after its own code (worst 106.0 ppm/C at fs_cold). In sample 4 the step from
     code 3 to 4 lowered VREF by 12 mV at 0 C but raised VREF(70 C) - VREF(0 C)
     from 0.40 to 1.28 mV. Unit 4 there has a low threshold, and a unit's
     share of the load falls with temperature as exp(-dVT / n VT), so it
@@ -529,7 +531,10 @@ fs_cold    101.5 (sample 10)   2 to 4     0
 =========  ==================  =========  =========
 
 Every sample meets 120 ppm/C and no sample reverses. fs_cold keeps the least
-margin. The step from one code to the next is still about 60 ppm/C near the
+margin. On the extracted core, in the CI sign-off run with sign-off's own
+seeds, the worst samples gave 54.4 (tt), 89.2 (ss_cold), 100.8 (ff_hot),
+44.2 (sf_hot) and 106.0 ppm/C (fs_cold), and 16 of the 100 samples counted
+one slope reversal (failure 47). The step from one code to the next is still about 60 ppm/C near the
 middle of the range (failure 5), and a sample whose zero-TC point falls
 half-way between two codes is left with half of it. ff_hot now reaches code
 7 in some samples, at 77.5 ppm/C or less.
@@ -760,9 +765,9 @@ Monitor attempts
     over the 14 fA budget by itself at 70 C, where vg's source gives 15 pA
     at fs_cold, so the row stays open.
 
-46. **On the extracted core the cold corners miss.** The first sign-off run
-    of the drawn monitor (all four dip decks, five corners, 0, 27 and 70 C,
-    0.2 V grid, extracted core) met 25 ms at 27 and 70 C and at tt, ss_cold
+46. **On the extracted core the cold corners miss.** The sign-off runs of
+    the drawn monitor (all four dip decks, five corners, 0, 27 and 70 C,
+    0.2 V grid, extracted core, and the CI sign-off run alike) met 25 ms at 27 and 70 C and at tt, ss_cold
     and ff_hot at 0 C, but gave 27.0 ms (edges), 26.7 ms (100 us) and a 1 ms
     dip to 0.69 V that never settled at fs_cold, 0 C, and dips to 0.07 to
     0.33 V at sf_hot, 0 C that never settled at any hold. On the schematic
@@ -796,7 +801,7 @@ These stand in ``signoff/pending`` with their figures.
   (attempt 45). At 0 C, where vg's source is weakest, it is under 0.1 fA.
 * The dip_recovery rows miss at fs_cold and sf_hot, 0 C on the extracted
   core, while every point meets 25 ms on the schematic (attempt 46).
-* trim_reversals counts one slope reversal in 3 of 20 samples at tt on the
+* trim_reversals counts one slope reversal in 16 of 100 samples on the
   extracted core (failure 47). trim_mismatch itself holds in every sample.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg
   and the buffer's tail then come up on their sources alone. That case is
@@ -888,7 +893,9 @@ schematic, 3 workers) gave a worst TC
 after trim of 68.8 ppm/C (seed 84) against the stretch limit of 100, a mean
 of 40.7, a sigma of 10.1 and a 95th percentile of 58.6 ppm/C. 88 samples
 picked code 3, 105 code 4, 6 code 5 and 1 code 6. The run took 14 minutes
-and 39 minutes of CPU.
+and 39 minutes of CPU. On the extracted core the CI sign-off run gave
+67.3 ppm/C. The bench now runs a worker on every core that it may use,
+because it is the longest bench of a sign-off run.
 
 With the binary trim the trim_weights figure was 3.0% at tt and 9.57% at
 ff_hot in the CI sign-off run, most of it a common scale of the three bit

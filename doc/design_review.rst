@@ -162,15 +162,23 @@ schematic unless marked schematic.
        code step adds one unit in every part. VB's capacitance is in the
        settling table of the design notes.
      - trim_mismatch at five corners, 20 samples each (worst @TRIM_MISMATCH@),
-       and trim_reversals (@REVERSALS@); well_forward_bias (@WELL@);
-       startup (@STARTUP@).
+       and trim_reversals (@REVERSALS@); well_forward_bias (108.3 mV at sf_hot);
+       startup (20.0 ms at fs_cold, 0 C).
    * - 16
      - A monitor that watches VB or VREG trips tens of milliseconds late,
        because only vg loses its state during a dip.
      - blocks dip_recovery
-     - @MONITOR_FIX@
-     - dip_recovery rows (@DIP@); monitor_vg_load and monitor_current rows
-       (@MONITOR@).
+     - The start-up block senses the cascode's spare headroom, x - VREG,
+       with a ratioed pair whose gates alone touch x and VREG. VREG holds
+       through a dip while x follows vg, so no replica has to recover
+       before the trip fires (a replica of vg's 2T, tried first, recovered
+       on its own femtoamps and tripped 10 to 25 ms late). A tripped monitor
+       lifts vg with a current that scales as the comparator's tail does,
+       and an lvt diode lets the kick's latch clear in a short deep dip.
+     - dip_recovery rows (@DIP@); monitor_current row (0.124 nA at tt,
+       27 C) and monitor_vg_load row (143 fA at fs_cold, 70 C against
+       14 fA, open: the re-lift pfet's drain junction alone leaks 66 fA
+       at 70 C, while at 0 C the load is under 0.1 fA).
    * - 17
      - One VGS = 0 delay cannot time the ready output over temperature, and a
        dip can droop VREF through the buffer's tail while ready stays high.
@@ -187,7 +195,7 @@ schematic unless marked schematic.
        n-well diodes move into the benches' fixtures; each swinging route
        couples at most about 0.2 fF onto VCORE and VB.
      - Not built yet: the buffer and the top cell are not drawn. The core's
-       own swinging nets couple at most @COUPLING@ onto VCORE and VB
+       own swinging nets couple at most 0.186 fF (kick onto VB) onto VCORE and VB
        (``python3 layout/coupling.py`` on the core's extraction).
    * - 19
      - A dip bench on a fixed 0.1 V grid can step over the failure, which sits

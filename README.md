@@ -8,10 +8,12 @@ an n-type two-transistor (2T) reference drives the n-well of the load of a
 p-type 2T reference, so the concave curve of one cancels the convex curve of
 the other (Azimi, Habibi and Crovetto, "A Two-Stage Sub-Threshold Voltage
 Reference Generator Using Body Bias Curvature Compensation", Sections 3 and 5).
-A 3-bit trim of parallel load devices sets each part's TC. Only nfet_01v8,
-nfet_01v8_lvt and pfet_01v8 are used. VREF holds within 1% through 10 us
-supply steps across the whole supply range, so it can set a brown-out
-threshold while the supply moves.
+A 3-bit trim, decoded into seven equal load units as a thermometer code, sets
+each part's TC. Only nfet_01v8, nfet_01v8_lvt and pfet_01v8 are used. VREF
+holds within 1% through 10 us supply steps across the whole supply range, so
+it can set a brown-out threshold while the supply moves. After a dip below the
+range, a monitor of the pre-regulator's cascode headroom lifts its gate back,
+and a dip deep enough to clear the start-up latch fires the kick again.
 
 ```
  vdd ──┬────────────────────┬─────────────────────────┬─────────────┐
@@ -119,6 +121,7 @@ is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 | `make crossings` | the short benches at the range crossings beyond the five corners |
 | `make datasheet` | doc/datasheet.md and its plots, from sign-off's values and its own runs on the extracted core; runs sign-off first where its values are missing (`JOBS=4` ngspice runs at once) |
 | `make model` | build/model/swaref.osdi from model/swaref.va with OpenVAF |
+| `make dips` | the four dip decks on a 0.1 V grid at every corner at 0, 27 and 70 C, on the extracted core, in build/signoff/dips |
 | `make mc-trim` | the trim population: 200 mismatch samples at tt, each trimmed by its own code on the model, with its samples' table in build/signoff/mc-trim |
 
 swaref has no clocked logic: the trim bits are pins driven from the chip's
@@ -131,7 +134,7 @@ logic bench, OpenROAD flow or logic fault.
 |---|---|
 | netlist/ | one SPICE subcircuit a block, written by hand |
 | bench/ | ngspice testbenches, one for each row |
-| layout/ | the gdstk script that draws the core, and the script that writes doc/layout.png |
+| layout/ | the gdstk script that draws the core, the script that writes doc/layout.png, and the coupling check of the extraction |
 | swaref/ | Python package: tables, sizing and its size table, trim search, stage currents, measurements |
 | signoff/ | the two sign-off configurations (swaref, kind models, and swaref_core, kind analog), the locked limits and the pending list |
 | doc/ | design notes, design review and the layout view |
