@@ -161,8 +161,9 @@ schematic unless marked schematic.
        switched as a thermometer code by static NAND gates on VDD, so each
        code step adds one unit in every part. VB's capacitance is in the
        settling table of the design notes.
-     - trim_mismatch at five corners, 20 samples each (worst @TRIM_MISMATCH@),
-       and trim_reversals (@REVERSALS@); well_forward_bias (108.3 mV at sf_hot);
+     - trim_mismatch at five corners, 20 samples each (worst 106.0 ppm/C at
+       fs_cold), and trim_reversals (one slope reversal in 16 of 100
+       samples, open, failure 47 of the design notes); well_forward_bias (108.3 mV at sf_hot);
        startup (20.0 ms at fs_cold, 0 C).
    * - 16
      - A monitor that watches VB or VREG trips tens of milliseconds late,
@@ -175,8 +176,11 @@ schematic unless marked schematic.
        on its own femtoamps and tripped 10 to 25 ms late). A tripped monitor
        lifts vg with a current that scales as the comparator's tail does,
        and an lvt diode lets the kick's latch clear in a short deep dip.
-     - dip_recovery rows (@DIP@); monitor_current row (0.124 nA at tt,
-       27 C) and monitor_vg_load row (143 fA at fs_cold, 70 C against
+     - dip_recovery rows: met at every corner at 27 and 70 C and at
+       tt, ss_cold and ff_hot at 0 C; open at fs_cold, 0 C (27.0 ms) and at
+       sf_hot, 0 C, where dips near the latch clear never settle (attempt
+       46 of the design notes); every point met on the schematic;
+       monitor_current row (0.124 nA at tt, 27 C) and monitor_vg_load row (143 fA at fs_cold, 70 C against
        14 fA, open: the re-lift pfet's drain junction alone leaks 66 fA
        at 70 C, while at 0 C the load is under 0.1 fA).
    * - 17

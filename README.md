@@ -45,37 +45,37 @@ Figures from the sign-off run of CI (`signoff run signoff/swaref.toml`). In
 that run the core is the extraction of its layout (Magic, capacitance) and the
 buffer is its schematic, which sign-off's table words as "met on the
 schematic" because the buffer is not drawn. Rows marked schematic read the
-hand-written netlists alone. The trim rows of the seven-unit trim come from
-`signoff sim` on the schematic with the all-NAND decoder of the design notes
-(failure 37), because the decoder as drawn loses its operating point at codes
-3, 6 and 7.
+hand-written netlists alone, and the model rows read the Verilog-A model.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | VREF (vref) | 100 to 400 mV at tt, 80 to 450 mV at every corner | 204.3 mV | 112.8 mV at fs_cold |
-| Buffer error (vref) | at most 5 mV | 0.36 mV | 1.37 mV at fs_cold |
-| Buffer error, 50 mismatch samples, 27 C (vref) | at most 5 mV in every sample | 4.07 mV | |
-| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.3 ppm/C, code 3 | 65.4 ppm/C at ss_cold, code 0 |
-| TC after each sample's own trim, 20 samples, every corner (trim_mismatch, schematic) | at most 120 ppm/C | 53.3 ppm/C | 101.5 ppm/C at fs_cold |
-| Code steps that turn VREF or its slope back, 20 samples (trim_mismatch, schematic) | none | 0 | 0 at every corner |
+| Buffer error (vref) | at most 5 mV | 0.93 mV | 1.37 mV at fs_cold |
+| Buffer error, 50 mismatch samples, 27 C (vref) | at most 5 mV in every sample | 4.19 mV | |
+| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.3 ppm/C | 65.5 ppm/C at ss_cold |
+| TC after each sample's own trim, 20 samples at every corner (trim_mismatch) | at most 120 ppm/C | 54.4 ppm/C | 106.0 ppm/C at fs_cold |
+| Code steps that turn VREF or its slope back, 20 samples at every corner (trim_mismatch) | none | 1 in 3 samples | 1 in 16 of 100 samples, not met |
 | Load forward bias (trim_tc) | at most 150 mV | 19.4 mV | 108.3 mV at sf_hot |
-| Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | | 313 ppm/V at fs_cold, 70 C |
-| VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0209 | |
-| Phase margin into 5 pF (loop) | at least 55 degrees | | 85.4 degrees at sf_hot |
+| Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | | 311 ppm/V at fs_cold, 70 C |
+| VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0169 | |
+| Phase margin into 5 pF (loop) | at least 55 degrees | 88.1 degrees | 85.4 degrees at sf_hot |
 | Start-up to 1%, 0 and 70 C, ramp to 1.4 V (startup) | at most 25 ms | | 20.0 ms at fs_cold, 0 C |
-| Start-up to 1%, ramp to 1.95 V (startup_top) | at most 25 ms | | 20.1 ms at fs_cold, 0 C |
-| Whole-IP power, 1.8 V, 27 C (power) | at most 80 nW | 12.4 nW | |
-| Whole-IP power, 1.8 V, 70 C (power, stretch) | at most 80 nW | 68.3 nW | |
-| VREF excursion, 10 us supply drop, rise and dip of 0.55 V (supply_step, supply_rise, supply_dip) | at most 1% | | 0.64% at fs_cold, 0 C |
-| PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | | 56.4 dB at ss_cold |
+| Start-up to 1%, ramp to 1.95 V (startup_top) | at most 25 ms | | 20.0 ms at fs_cold, 0 C |
+| Whole-IP power, 1.8 V, 27 C (power) | at most 80 nW | 12.6 nW | |
+| Whole-IP power, 1.8 V, 70 C (power, stretch) | at most 80 nW | 70.8 nW | |
+| VREF excursion, 10 us supply drop, rise and dip of 0.55 V (supply_step, supply_rise, supply_dip) | at most 1% | | 0.85% at fs_cold, 0 C |
+| VREF back within 1% after a dip below the range, 0, 27 and 70 C, four holds (dip_edges, dip_100us, dip_1ms, dip_10ms) | at most 25 ms | 11.8 ms at 0 C | 27.0 ms at fs_cold, 0 C, and never at sf_hot, 0 C near the latch clear, not met |
+| Monitor current, 27 C (monitor) | at most 0.5 nA | 0.124 nA | |
+| Monitor's DC load on vg, 0 and 70 C (monitor, core schematic) | at most 14 fA | 75.4 fA at 70 C | 143 fA at fs_cold, 70 C, not met |
+| PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | 75.2 dB | 55.1 dB at ss_cold |
 | Stage current at ss, 0 C (stage_currents, core schematic) | at least 4 pA | | p-type 3.88 pA, not met |
 | Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
-| Model agreement, model against extracted core (model) | at most 1.5 mV | 0.067 mV | |
-| Trim unit loads against one M8 unit, and each code's load (trim_weights, schematic) | at most 10% | 0.10% | 0.73% at sf_hot |
-| TC after each sample's own trim, 200 samples (trim_population, model, stretch, schematic) | at most 100 ppm/C | 68.8 ppm/C | |
+| Model agreement, model against extracted core (model) | at most 1.5 mV | 0.076 mV | |
+| Trim unit loads against one M8 unit, and each code's load (trim_weights) | at most 10% | 0.08% | 0.72% at sf_hot |
+| TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 67.3 ppm/C | |
 
 The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
-in KLayout and Magic, matches its schematic in LVS, covers 26461 um2 and gives
+in KLayout and Magic, matches its schematic in LVS, covers 27399 um2 and gives
 VCORE of 207, 215 and 203 mV at tt, ss_cold and ff_hot on its own, loaded by
 the buffer's input.
 
