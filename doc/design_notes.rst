@@ -687,11 +687,8 @@ kick's own recoveries when cold (sf_hot at 0 C, 23.6 ms after 100 us at
 0.27 V, where the bisection finds the edge of the latch clear) and the
 monitor's trip at fs_cold and 0 C, where x needs about 7 ms to fall to the
 trip level. The decks took 2013 s of CPU for the 60 runs, 31 to 38 s a
-deck on average at one corner and temperature (10 ms hold the longest). ``make dips``
-(the 0.1 V grid at every corner and temperature) has not been run. Its
-grid was checked at sf_hot and 0 C on dip_edges, dip_100us and dip_1ms,
-which gave the same figures over 24 runs each (signoff sim with
-grid=0.1, schematic).
+deck on average at one corner and temperature (10 ms hold the longest). The 0.1 V grid of
+``make dips`` follows below.
 
 ==============  ================  ================  ================  ================
 Point           edges             100 us            1 ms              10 ms
@@ -712,6 +709,37 @@ fs_cold, 0 C    18.4 (0.48 V)     17.8 (0.20 V)     17.8 (0.20 V)     17.7 (0.20
 fs_cold, 27 C   4.0 (0.58 V)      5.4 (0.75 V)      2.6 (0.20 V)      2.7 (0.20 V)
 fs_cold, 70 C   0.3 (0.74 V)      0.3 (0.00 V)      0.4 (0.40 V)      0.4 (0.40 V)
 ==============  ================  ================  ================  ================
+
+``make dips`` (the four decks on the 0.1 V grid at every corner at 0, 27 and
+70 C, extracted core, its five corners started side by side with two runs
+each, about 11 minutes on 8 cores) gave the worst recovery in ms below.
+"never" is a run still outside the band 30 ms after the return. It finds the
+same misses as the CI sign-off run on the 0.2 V grid (attempt 46): dips near
+the latch clear at sf_hot, 0 C (0.07 to 0.33 V), and the trip's delay at
+fs_cold, 0 C, where a 1 ms dip to 0.69 V never settles. On the extracted core a deck takes
+50 to 85 s at one corner and temperature with steps of at most 100 us, and
+the whole of CI on a fresh clone took 29 minutes on 8 cores, the dip decks,
+the trim population and trim_mismatch at five corners the longest part.
+
+==============  ==========  ==========  ==========  ==========
+Point           edges       100 us      1 ms        10 ms
+==============  ==========  ==========  ==========  ==========
+tt, 0 C         9.8         11.8        8.5         6.2
+tt, 27 C        1.6         1.8         1.4         1.7
+tt, 70 C        0.2         0.2         0.1         0.2
+ss_cold, 0 C    19.9        22.6        17.4        15.2
+ss_cold, 27 C   3.5         3.4         2.6         4.0
+ss_cold, 70 C   0.6         0.3         0.4         0.3
+ff_hot, 0 C     4.7         9.1         4.8         4.0
+ff_hot, 27 C    0.9         1.1         0.7         0.8
+ff_hot, 70 C    0.2         0.1         0.2         0.2
+sf_hot, 0 C     never       never       never       never
+sf_hot, 27 C    7.5         8.3         8.2         4.8
+sf_hot, 70 C    0.9         1.0         0.7         0.7
+fs_cold, 0 C    27.0        26.7        never       20.1
+fs_cold, 27 C   7.4         8.7         4.1         3.1
+fs_cold, 70 C   0.8         0.7         0.3         0.4
+==============  ==========  ==========  ==========  ==========
 
 Monitor attempts
 ~~~~~~~~~~~~~~~~
