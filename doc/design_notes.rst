@@ -405,6 +405,7 @@ made while sizing, and were not kept as benches.
     and VCORE's junctions, and VCORE is metered through 1 ohm. The figure
     is now 0.01 to 0.73% (trim_weights bench, five corners, schematic, the
     NAND decoder).
+
 47. **The thermometer code keeps VREF monotonic, not its slope.** In the
     CI sign-off run (extracted core, 20 samples at each of the five corners)
     16 of 100 samples counted one reversal (trim_reversals): 3 at tt, 4 at
