@@ -295,4 +295,6 @@ swaref:spec:dip_recovery_100us         26.7 ms at fs_cold, 0 C, and never within
 swaref:spec:dip_recovery_1ms           never within 30 ms at fs_cold, 0 C after 1 ms at 0.69 V and at sf_hot, 0 C after 1 ms at 0.27 V (extracted core, CI sign-off run; met on the schematic at 19.8 ms): the extraction's capacitance slows x's fall to the trip level when cold, and at sf_hot the deepest dips sit at the edge of the latch clear (design notes, monitor attempt 46)
 swaref:spec:dip_recovery_10ms          never within 30 ms at sf_hot, 0 C after 10 ms at 0.33 V; 20.0 ms at fs_cold, 0 C (extracted core, CI sign-off run; met on the schematic at 17.7 ms): at sf_hot the deepest dips sit at the edge of the latch clear (design notes, monitor attempt 46)
 swaref:spec:trim_reversals             one reversal in 16 of 100 samples (3 at tt, 4 at ss_cold, 2 at ff_hot, 3 at sf_hot, 4 at fs_cold; extracted core, CI sign-off run): a unit with a low threshold adds far more load when cold than when hot, so its step lowers VREF but raises the slope; the thermometer code keeps VREF monotonic in the code, not its slope (design notes, failure 47)
+swaref_buffer                          not drawn yet: its configuration with the buffer_alone_error row, DRC, LVS and a planted layout fault is not built, and every row marked (extracted core) simulates the buffer's schematic with estimated wires
+swaref_ip                              not drawn yet: the top cell, its configuration with the ip_vref row, DRC, LVS and the LEF, and the views an integrating team takes are not built
 ```
