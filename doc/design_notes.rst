@@ -719,7 +719,8 @@ same misses as the CI sign-off run on the 0.2 V grid (attempt 46): dips near
 the latch clear at sf_hot, 0 C (0.07 to 0.33 V), and the trip's delay at
 fs_cold, 0 C, where a 1 ms dip to 0.69 V never settles. On the extracted core a deck takes
 50 to 85 s at one corner and temperature with steps of at most 100 us, and
-the whole of CI on a fresh clone took 29 minutes on 8 cores, the dip decks,
+the whole of CI on a fresh clone took 29 and 31 minutes in two runs on
+8 cores, over CI's 30-minute aim in the second, the dip decks,
 the trim population and trim_mismatch at five corners the longest part.
 
 ==============  ==========  ==========  ==========  ==========
