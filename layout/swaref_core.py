@@ -663,15 +663,15 @@ def startup():
     # that none of them lines up with the end of vb's or vcore's bus.
     vss_riser = kick_end + 3.5
     vreg_riser = vss_riser + TRUNK_PITCH
-    monitor_nets = ("mirror", "common", "refmid", "sense", "trip", "bias")
+    monitor_nets = ("mirror", "trip", "bias", "refmid", "common", "sense")
     for k, net in enumerate(monitor_nets, start=2):
         block.local_x[net] = vss_riser + TRUNK_PITCH * k
     monitor = vss_riser + TRUNK_PITCH * (len(monitor_nets) + 2) + 0.8
 
-    sd = {"common": below["vb"], "refmid": below["vcore"], "mirror": below["kick"],
-          "sense": below["hold"], "trip": below["vdd"]}
+    sd = {"common": below["vb"], "refmid": below["vcore"], "sense": below["vreg"],
+          "mirror": below["hold"], "trip": below["vdd"]}
     block.buses_for(sd)
-    gate = block.band(("vreg", "vss", "x", "sense", "trip", "mirror", "bias"), above["vb"])
+    gate = block.band(("vreg", "vss", "x", "sense", "bias", "trip", "mirror"), above["vb"])
     block.buses_for({net: gate[net] for net in ("sense", "trip", "mirror", "bias")})
     block.buses_for({"vreg": gate["vreg"]}, start=vreg_riser)
     block.buses_for({"vss": gate["vss"]}, start=vss_riser)
@@ -695,7 +695,7 @@ def startup():
 
     # pMOS of the monitor in a well at vdd, flipped, strips up to their band
     p_y = cap_below["vdd"] - 0.9 - BUS_PITCH * 6
-    p_sd = block.band(("mirror", "sense", "trip", "bias", "refmid", "vg"), p_y + 0.9)
+    p_sd = block.band(("sense", "bias", "trip", "mirror", "refmid", "vg"), p_y + 0.9)
     block.buses_for({net: p_sd[net] for net in ("mirror", "sense", "trip", "bias", "refmid")})
     p_sd.update(vdd=cap_below["vdd"])
     block.local_x["vg"] = monitor
