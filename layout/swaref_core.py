@@ -611,7 +611,7 @@ def startup():
     lift_w, lift_l = 2, 0.5
     pair_w, pair_l, branch = 1, 1, 12
     tail_w, tail_l = 20, 0.5
-    mirror_l, inverter_l, diode_l, switch_l = 2, 1, 20, 0.5
+    mirror_l, inverter_l, diode_l, switch_l = 2, 0.5, 20, 0.5
 
     block = Block("swaref_startup", local=("hold",))
     y = 0.0
@@ -720,7 +720,7 @@ def startup():
 
     # Tail and reference in one lvt row, the reference central, with dummies and
     # a p tap column at each end. Every gate is tied to a vss strip beside it.
-    tails = ["common", "vss"] * 2 + ["common"]
+    tails = ["vss", "common"] * 5
     strips = tails + ["vss", "refmid", "vss", "refmid", "vss"] + tails[::-1]
     top = {"vss": row_y + tail_w + 1.5}
     x = block.column(x, row_y, tail_w, below["vss"]) + 0.3 + 0.08 + tail_l
