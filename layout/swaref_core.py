@@ -633,9 +633,9 @@ def startup():
     # put 0.68 fF onto VB
     block.marks.append((round(above["vss"] / 0.005), x - 0.5))
     x = block.mos(x, row_y, small_w, 1, ["hold", "vss"], ["kick"], "n", below, above) + 1.0
-    x = block.mos(x, row_y, small_w, 0.5, ["kick", "vss"], ["hold"], "n", below, above) + 1.0
+    x = block.mos(x, row_y, small_w, 4, ["kick", "vss"], ["hold"], "n", below, above) + 1.0
     x = block.mos(x, row_y, hold_w, hold_l, ["vss", "vss"], ["hold"], "n", below, above) + 1.0
-    x = block.mos(x, row_y, small_w, 0.5, ["hold", "vdd"], ["hold"], "n", below, above,
+    x = block.mos(x, row_y, 2, 0.5, ["hold", "vdd"], ["hold"], "n", below, above,
                   lvt=True, tie=True) + 1.0
     x = block.mos(x, row_y, kick_w, kick_l, ["vdd", "vreg"], ["kick"], "n", below, above) + 1.0
     kick_end = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"],
@@ -648,9 +648,10 @@ def startup():
     block.buses_for(cap_below)
     # The offset keeps the capacitor's gate contact clear of the latch nMOS's one
     left = block.start + 1.0
+    # The gap keeps the latch pfet's gate line clear of the hold capacitor's one
     x = block.mos(left, cap_y, cap_w, cap_l, ["vdd", "vdd"], ["kick"], "p", cap_below, above,
-                  flip=True) + 1.0
-    end = block.mos(x, cap_y, small_w, 1, ["hold", "vdd"], ["kick"], "p", cap_below, above,
+                  flip=True) + 3.5
+    end = block.mos(x, cap_y, small_w, 4, ["hold", "vdd"], ["kick"], "p", cap_below, above,
                     flip=True)
     ntap_y = cap_below["vdd"] + BUS_PITCH
     block.buses_for({"vdd": ntap_y})
