@@ -607,6 +607,7 @@ def startup():
     cap_w, cap_l = 8, 8
     small_w = 0.42
     hold_w, hold_l = 2, 2
+    clamp_l, pullup_l, clear_w = 7, 8, 2
     kick_w, kick_l = 1, 0.5
     lift_w, lift_l = 2, 0.5
     pair_w, pair_l, branch = 1, 1, 12
@@ -632,12 +633,14 @@ def startup():
     # A vss bus between vb's and kick's, as far as vb's, because kick next to vb
     # put 0.68 fF onto VB
     block.marks.append((round(above["vss"] / 0.005), x - 0.5))
-    x = block.mos(x, row_y, small_w, 1, ["hold", "vss"], ["kick"], "n", below, above) + 1.0
-    x = block.mos(x, row_y, small_w, 4, ["kick", "vss"], ["hold"], "n", below, above) + 1.0
-    x = block.mos(x, row_y, hold_w, hold_l, ["vss", "vss"], ["hold"], "n", below, above) + 1.0
-    x = block.mos(x, row_y, 2, 0.5, ["hold", "vdd"], ["hold"], "n", below, above,
-                  lvt=True, tie=True) + 1.0
-    x = block.mos(x, row_y, kick_w, kick_l, ["vdd", "vreg"], ["kick"], "n", below, above) + 1.0
+    # Gaps of 0.65 um from here on, the least the implant spacing allows, keep
+    # x's riser right of the kick devices within the pre-regulator's x bus
+    x = block.mos(x, row_y, small_w, 1, ["hold", "vss"], ["kick"], "n", below, above) + 0.65
+    x = block.mos(x, row_y, small_w, clamp_l, ["kick", "vss"], ["hold"], "n", below, above) + 0.65
+    x = block.mos(x, row_y, hold_w, hold_l, ["vss", "vss"], ["hold"], "n", below, above) + 0.65
+    x = block.mos(x, row_y, clear_w, 0.5, ["hold", "vdd", "hold"], ["hold", "hold"], "n", below,
+                  above, lvt=True, tie=True) + 0.65
+    x = block.mos(x, row_y, kick_w, kick_l, ["vdd", "vreg"], ["kick"], "n", below, above) + 0.65
     kick_end = block.mos(x, row_y, lift_w, lift_l, ["vb", "vreg", "vcore"], ["kick", "kick"],
                          "n", below, above)
     block.tap(block.start, kick_end, y, "p")
@@ -648,10 +651,9 @@ def startup():
     block.buses_for(cap_below)
     # The offset keeps the capacitor's gate contact clear of the latch nMOS's one
     left = block.start + 1.0
-    # The gap keeps the latch pfet's gate line clear of the hold capacitor's one
     x = block.mos(left, cap_y, cap_w, cap_l, ["vdd", "vdd"], ["kick"], "p", cap_below, above,
-                  flip=True) + 3.5
-    end = block.mos(x, cap_y, small_w, 4, ["hold", "vdd"], ["kick"], "p", cap_below, above,
+                  flip=True) + 1.0
+    end = block.mos(x, cap_y, small_w, pullup_l, ["hold", "vdd"], ["kick"], "p", cap_below, above,
                     flip=True)
     ntap_y = cap_below["vdd"] + BUS_PITCH
     block.buses_for({"vdd": ntap_y})
