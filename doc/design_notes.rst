@@ -602,8 +602,8 @@ swaref_startup     vdd vreg vb vcore kick vg x vss
 
 In range x - VREG is 139 to 300 mV (fs at 70 C and sf at 0 C, operating
 point, schematic). The monitor is a 5T comparator with one 1/1 nMOS on x
-against twelve on VREG, a VGS = 0 lvt tail of 200 um (about 6 pA at the cold
-corners and 0.1 nA at tt, 27 C) and a pfet mirror from the x side onto
+against twelve on VREG, a VGS = 0 lvt tail of 400 um (about 12 pA at the cold
+corners and 0.2 nA at tt, 27 C) and a pfet mirror from the x side onto
 sense. It tips when x - VREG falls to n VT ln 12, 80 to 100 mV. VREG holds
 through a dip while x follows vg, so no node of the comparator has to recover
 before the trip can fire, which was the flaw of the replica that the first
@@ -629,9 +629,14 @@ sits on 3.4 pF to VDD and runs on picoamps, and only the kick restores it.
 The latch used to clear only when the supply stayed near 0.25 V, because
 hold stays a junction drop above a falling supply and the clamp then holds
 kick down through the return. An lvt diode from hold into VDD now lets hold
-fall with the supply, so a dip below about 0.3 to 0.4 V clears the latch and
-the kick fires on the return as at power-up. In range hold sits at VDD and
-the diode is off.
+fall with the supply, so a deep dip clears the latch and the kick fires on
+the return as at power-up. In range hold sits at VDD and the diode is off.
+On the return kick and hold race: the ramp couples kick up while the latch
+inverter's pfet recharges hold, and with it the clamp. The pfet (0.42/8)
+and the clamp (0.42/7) are long and the diode is 4 um wide, so that the
+kick wins from the depths at which the bias node loses its charge (attempt
+49). At sf and 0 C the latch now clears after 100 us at 0.27 V and after the
+edges alone at 0.12 V, but not 10 mV higher (dip benches, extracted core).
 
 The monitor bench (``python3 -m swaref.monitor``) reads the monitor's supply
 current (every start-up device with a drain or source on VDD) and its DC
@@ -808,6 +813,43 @@ Monitor attempts
     full runs. The rows stay open. A higher trip level (a ratio above 12)
     would fire earlier but leaves less room to the 139 mV of headroom at
     fs and 70 C; neither it nor the latch edge has been tried yet.
+47. **sense was drawn between trip and mirror.** Probes of the extracted core
+    at fs_cold, 0 C (1 ms dip to 0.69 V) showed x - VREG settling near 55 mV
+    within 10 ms of the return, under the trip level, while sense took until
+    25 ms to fall to the inverter. Its buses ran beside trip's and mirror's
+    in all three bands, 8.2 fF to trip and 4.2 fF to mirror, and both
+    couplings push sense back up as it falls (trip through the inverter's
+    gain). The trip then held vg up so long that the re-lift pushed VREG
+    44 mV high. Fix: the bands were reordered so that sense lies beside vreg,
+    vss, x, bias and common, which move with it or not at all, and trip lies
+    beside mirror, where its coupling speeds the trip. sense to trip fell to
+    1.9 fF and sense to mirror to 1.6 fF. The 0.69 V dip then recovered in
+    23.8 ms and edges alone in 25.6 ms (dip_1ms and dip_edges, fs_cold, 0 C,
+    extracted core).
+48. **The comparator was too slow near its trip level.** Close to the level
+    only a fraction of the tail pulls sense down, and at fs, 0 C VREG
+    recovers slowly after the return, so x - VREG creeps past the level. In
+    a scratch copy of the extraction, twice the tail gave 18.0 ms and trip
+    inverter gates of 0.5 um gave 23.6 ms against 25.6 ms (edges alone to
+    0.47 V, fs_cold, 0 C). Fix: both, 20 tail devices of 20/0.5 and a 0.42/0.5
+    inverter. The drawn change gave 21.4 ms (edges), 22.0 ms (100 us) and
+    20.4 ms (1 ms) at fs_cold, 0 C (dip benches, extracted core).
+49. **At sf and 0 C the latch did not clear where the buffer's bias was lost.**
+    After 100 us at 0.21 V, hold was 0.375 V at the return, the clamp held
+    kick to 0.32 V while the ramp lifted hold, and the buffer's bias node
+    sat at 1.07 V (0.75 V in range) with VREF 3 to 6% low. The monitor
+    tripped and lifted vg, but only the kick restores that node. Scratch
+    copies of the extraction with a 0.42/2 or 0.42/4 clamp, a 0.42/4 latch
+    pfet, a 2 um diode, the pfet and diode together, or no hold capacitor
+    all still failed at 0.24 V. The clamp (0.42/4), pfet (0.42/4) and diode
+    (2 um) together cleared it, and the drawn change gave 29.1 ms after
+    100 us at 0.25 V and 26.3 ms after the edges alone at 0.11 V, the depths
+    just past the new clear. A 0.42/8 clamp and pfet with a 4 um diode gave
+    17.6 and 17.5 ms in a scratch copy. Fix: pfet 0.42/8, diode 2 x 2/0.5
+    and clamp 0.42/7, the longest that leaves x's riser within the
+    pre-regulator's x bus. The kick through a 0.55 V supply rise grew from
+    0.21 to 1.42 mV and supply_rise from 0.880 to 0.884% (fs_cold, 0 C,
+    extracted core, 0.42/4 clamp and pfet).
 
 Open cases
 ----------

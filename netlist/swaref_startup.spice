@@ -12,8 +12,8 @@ xcap vdd kick vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 * Once vb is up the lvt leaker pulls kick down, the inverter raises hold, and
 * the clamp then holds kick at vss with the full supply on its gate. A later
 * supply rise couples about 20 nA onto kick for 10 us, which the clamp sinks
-* within 0.3 mV. Neither state has a DC path. The capacitor on hold keeps it
-* low while the ramp couples the pfet's drain junction upward.
+* within about 1.5 mV. Neither state has a DC path. The capacitor on hold
+* keeps it low while the ramp couples the pfet's drain junction upward.
 xleak kick vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhp hold kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn hold kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -26,6 +26,10 @@ xclamp kick hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 
 * return. Otherwise hold stays a junction drop above vdd, the clamp holds
 * kick down, and the buffer's bias node, which lost its charge, recovers on
 * picoamps. In range hold sits at vdd and the diode is off.
+* On the return kick and hold race. The ramp couples kick up while the
+* inverter's pfet recharges hold and with it the clamp. The long pfet slows
+* hold, the long clamp gives way to kick at a higher hold, and the 4 um diode
+* brings hold closer to the supply. None of the three alone moved the clear.
 xhd1 hold hold vdd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhd2 hold hold vdd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
