@@ -69,9 +69,10 @@ Above 0.6 V                     from 3 to 5 us after the ramp starts until
 Peak with 20 fF more on kick    0.84 V or more (ff_hot and fs_cold, 0 and
                                 70 C, 1.4 V)
 From 1 ms on                    within 0.004 mV of VSS
-Through later supply steps      at most 0.3 mV (kick_mv, step benches)
-Clamp current at fs, 0 C        0.14 uA at 1 mV and 12 uA at 0.1 V on kick,
-                                gate at 1.4 V
+Through later supply steps      at most 3.5 mV (kick_mv, step benches,
+                                extracted core)
+Clamp current at fs, 0 C        10 nA at 1 mV and 0.93 uA at 0.1 V on kick,
+                                gate at 1.4 V (0.42/7)
 ==============================  ==============================================
 
 Ports differ from the plan in two places. The trim pins are ``trim0``,
@@ -317,8 +318,9 @@ made while sizing, and were not kept as benches.
 26. **The kick fired again on every supply rise.** A 0.55 V rise lifted kick by
     about 0.5 V through its capacitor, and the leaker, gated by VB, needed
     milliseconds to discharge it (kick_mv of 520 mV, supply_rise bench). Fix:
-    the latch described above. kick_mv is now at most 0.3 mV in every step
-    bench at every corner.
+    the latch described above. kick_mv was then at most 0.3 mV in every step
+    bench at every corner, and 3.5 mV with the longer clamp of monitor
+    attempt 49.
 27. **The buffer's power grew a hundredfold when hot.** The tail copied a
     VGS = 0 sink thirty times, so the whole IP took 207 nW at tt and 70 C
     (power bench). A tail of four 2/0.25 devices took it to 44 nW but let the
@@ -667,7 +669,13 @@ The in-range rows hold with this monitor, on the schematic at all five
 corners at 0 and 70 C: supply_step 0.603%, supply_rise 0.561% and supply_dip
 0.603% at worst, startup 17.2 ms and startup_top 17.6 ms (all at fs_cold,
 0 C). At tt the IP takes 12.6 nW at 27 C and 71.0 nW at 70 C (power and
-power_hot rows), and psrr is 76.8 dB (schematic).
+power_hot rows), and psrr is 76.8 dB (schematic). With attempts 47 to 49 on the extracted
+core at the same points they gave supply_step 0.855%, supply_rise 0.887% and
+supply_dip 0.855%, startup 19.9 ms and startup_top 20.0 ms (all at fs_cold,
+0 C), 12.9 nW at 27 C and 73.2 nW at 70 C, and psrr 75.2 dB. The monitor
+bench at tt then read 0.246 nA at 27 C (monitor_current) and a vg load of
+75.4 fA at 70 C, as before, because only the re-lift pfet touches vg. The
+other corners' rows of the table above were taken with the 200 um tail.
 
 Dip benches
 ~~~~~~~~~~~
@@ -718,7 +726,8 @@ fs_cold, 70 C   0.3 (0.74 V)      0.3 (0.00 V)      0.4 (0.40 V)      0.4 (0.40 
 
 ``make dips`` (the four decks on the 0.1 V grid at every corner at 0, 27 and
 70 C, extracted core, its five corners started side by side with two runs
-each, about 11 minutes on 8 cores) gave the worst recovery in ms below.
+each, about 11 minutes on 8 cores) gave the worst recovery in ms below,
+before attempts 47 to 49.
 "never" is a run still outside the band 30 ms after the return. It finds the
 same misses as the CI sign-off run on the 0.2 V grid (attempt 46): dips near
 the latch clear at sf_hot, 0 C (0.07 to 0.33 V), and the trip's delay at
@@ -747,6 +756,36 @@ fs_cold, 0 C    27.0        26.7        never       20.1
 fs_cold, 27 C   7.4         8.7         4.1         3.1
 fs_cold, 70 C   0.8         0.7         0.3         0.4
 ==============  ==========  ==========  ==========  ==========
+
+With attempts 47 to 49 in place the four decks on the 0.2 V grid at every
+corner at 0, 27 and 70 C (signoff sim of the dip benches, extracted core,
+three runs at a time) gave the worst recovery in ms, with its depth, below.
+Every point meets 25 ms. The slowest are the monitor's trip at fs_cold and
+0 C, where x - VREG creeps to the trip level as VREG recovers (22.0 ms after
+100 us at 0.64 V), and at sf_hot and 0 C the dips just past the latch clear,
+where the buffer's bias node recovers on its own (20.2 ms after 100 us at
+0.28 V). The 0.1 V grid of ``make dips`` has not been run with these
+changes.
+
+==============  ================  ================  ================  ================
+Point           edges             100 us            1 ms              10 ms
+==============  ================  ================  ================  ================
+tt, 0 C         6.2 (0.00 V)      6.5 (0.60 V)      6.5 (0.35 V)      6.2 (0.20 V)
+tt, 27 C        0.9 (0.20 V)      1.2 (0.32 V)      1.3 (0.40 V)      0.9 (0.60 V)
+tt, 70 C        0.2 (0.72 V)      0.2 (0.37 V)      0.2 (0.44 V)      0.2 (0.44 V)
+ss_cold, 0 C    15.0 (0.00 V)     15.2 (0.00 V)     15.2 (0.00 V)     15.2 (0.00 V)
+ss_cold, 27 C   2.2 (0.00 V)      2.5 (0.30 V)      2.7 (0.38 V)      3.0 (0.46 V)
+ss_cold, 70 C   0.3 (0.16 V)      0.3 (0.40 V)      0.4 (0.44 V)      0.3 (0.48 V)
+ff_hot, 0 C     2.6 (0.20 V)      3.9 (0.60 V)      2.6 (0.40 V)      2.5 (0.20 V)
+ff_hot, 27 C    0.5 (0.20 V)      0.7 (0.32 V)      0.7 (0.40 V)      0.4 (0.60 V)
+ff_hot, 70 C    0.1 (0.71 V)      0.1 (0.37 V)      0.1 (0.44 V)      0.1 (0.44 V)
+sf_hot, 0 C     20.0 (0.13 V)     20.2 (0.28 V)     19.5 (0.34 V)     15.7 (0.40 V)
+sf_hot, 27 C    3.7 (0.15 V)      3.7 (0.31 V)      3.5 (0.37 V)      2.3 (0.42 V)
+sf_hot, 70 C    0.5 (0.18 V)      0.5 (0.35 V)      0.4 (0.40 V)      0.4 (0.40 V)
+fs_cold, 0 C    21.4 (0.48 V)     22.0 (0.64 V)     20.4 (0.70 V)     20.1 (0.20 V)
+fs_cold, 27 C   5.0 (0.58 V)      3.1 (0.74 V)      3.0 (0.00 V)      3.1 (0.20 V)
+fs_cold, 70 C   0.5 (0.74 V)      0.4 (0.92 V)      0.3 (0.20 V)      0.3 (0.20 V)
+==============  ================  ================  ================  ================
 
 Monitor attempts
 ~~~~~~~~~~~~~~~~
@@ -849,7 +888,10 @@ Monitor attempts
     and clamp 0.42/7, the longest that leaves x's riser within the
     pre-regulator's x bus. The kick through a 0.55 V supply rise grew from
     0.21 to 1.42 mV and supply_rise from 0.880 to 0.884% (fs_cold, 0 C,
-    extracted core, 0.42/4 clamp and pfet).
+    extracted core, 0.42/4 clamp and pfet). With the final sizes kick_mv is
+    at most 3.5 mV (ss_cold, 70 C), and the step, start-up, power and psrr
+    rows hold (below). The four dip rows are met at every point on the
+    extracted core (table above).
 
 Open cases
 ----------
@@ -871,8 +913,6 @@ These stand in ``signoff/pending`` with their figures.
 * At 70 C the monitor's DC load on vg is 66 to 143 fA (monitor bench,
   schematic) against 14 fA, most of it the re-lift pfet's drain junction
   (attempt 45). At 0 C, where vg's source is weakest, it is under 0.1 fA.
-* The dip_recovery rows miss at fs_cold and sf_hot, 0 C on the extracted
-  core, while every point meets 25 ms on the schematic (attempt 46).
 * trim_reversals counts one slope reversal in 16 of 100 samples on the
   extracted core (failure 47). trim_mismatch itself holds in every sample.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg

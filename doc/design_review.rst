@@ -118,7 +118,8 @@ schematic unless marked schematic.
      - The kick is a latch: once VB is up, a clamp with the full supply on its
        gate holds kick at VSS, and neither state has a DC path.
      - supply_rise and supply_dip rows, which print kick_mv: at most 0.3 mV
-       after the step, against 520 mV before.
+       after the step, against 520 mV before, and 3.5 mV with the longer
+       clamp of the latch clear (design notes, monitor attempts).
    * - 12
      - On a supply drop the buffer's bias node followed half the step, its
        tail current fell about a thousandfold, and the tail node, the input

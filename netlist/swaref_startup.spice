@@ -12,7 +12,7 @@ xcap vdd kick vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 * Once vb is up the lvt leaker pulls kick down, the inverter raises hold, and
 * the clamp then holds kick at vss with the full supply on its gate. A later
 * supply rise couples about 20 nA onto kick for 10 us, which the clamp sinks
-* within about 1.5 mV. Neither state has a DC path. The capacitor on hold
+* within 3.5 mV. Neither state has a DC path. The capacitor on hold
 * keeps it low while the ramp couples the pfet's drain junction upward.
 xleak kick vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhp hold kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
