@@ -670,15 +670,19 @@ Dip benches
 Four decks share ``bench/dip_fixture.sp``, one a hold: ``dip_edges`` (the
 10 us edges alone), ``dip_100us``, ``dip_1ms`` and ``dip_10ms``. The supply
 falls from {vdd} to the depth and returns through the step benches' fixture.
-Each deck first takes VREF and vg from an operating point at {vdd}, then
-finds by bisection, to 10 mV, the deepest dip after which vg is not lifted
-by 0.1 V above its final value (by the monitor or by the power-up kick), and
-then runs full recoveries there and 10 and 20 mV deeper and on a grid from
-0 to 1.3 V (0.2 V, or 0.1 V with ``grid=0.1``). Every run lasts 30 ms after
-the return and writes its own waveform (for example
-``dip_100us_840mv.txt``). ``python3 -m swaref.dip`` reads them all. It fails
-when a run is missing, short or unreadable, and when VREF never settles, and
-it prints recover_ms (the worst run, including the bisection's), its depth,
+Each deck first takes VREF and vg from an operating point at {vdd}. It then
+runs a grid from 0 to 1.3 V (0.2 V, or 0.1 V with ``grid=0.1``) and finds by
+bisection, to 10 mV, the deepest dip after which vg is not lifted by 0.1 V
+above its final value (by the monitor or by the power-up kick). The
+bisection starts between the highest grid depth that trips and the grid
+depth above it, and a run 20 mV below its result follows unless it has run
+already. Every run is a full recovery of 30 ms after the return and writes
+its own waveform (for example ``dip_100us_840mv.txt``), so a deck takes 13
+or 14 runs on the 0.2 V grid where the earlier deck, which bisected the
+whole range before its grid, took 19. ``python3 -m swaref.dip`` reads them all. It fails
+when a run is missing, short or unreadable, when the runs beside the
+bisection's result are not 10 mV apart, and when VREF never settles, and it
+prints recover_ms (the worst run), its depth,
 vg's sag at the return in that run, and the bisection result.
 
 The four decks at all five corners at 0, 27 and 70 C on the 0.2 V grid

@@ -25,7 +25,7 @@ LIFT = 0.1
 # The supply counts as back within this much of its final value
 SUPPLY_BAND = 1e-3
 
-RUN_NAME = re.compile(r"^(dip|probe)_(\d+)us_(\d+)mv\.txt$")
+RUN_NAME = re.compile(r"^dip_(\d+)us_(\d+)mv\.txt$")
 PLAN = re.compile(r"^plan holdus (\d+) gridmv (\d+)\s*$")
 
 
@@ -99,31 +99,32 @@ def dip_figures(folder):
         match = RUN_NAME.match(path.name)
         if not match:
             continue
-        kind, hold, depth = match.group(1), int(match.group(2)), int(match.group(3))
+        hold, depth = int(match.group(1)), int(match.group(2))
         if hold != hold_us:
             raise ValueError(f"{path.name}: hold of {hold} us in a run of {hold_us} us")
-        found[(kind, depth)] = path
+        found[depth] = path
+    if not found:
+        raise ValueError("no dip run was found")
+    results = {depth: recovery(path, finals) for depth, path in found.items()}
 
-    probes = {depth: path for (kind, depth), path in found.items() if kind == "probe"}
-    if not probes:
-        raise ValueError("no bisection run was found")
-    results = {key: recovery(path, finals) for key, path in found.items()}
-
-    # The bisection result is the deepest probe that did not trip
-    untripped = [depth for depth in probes if not results[("probe", depth)]["lifted"]]
+    # The bisection ends at the lowest bottom voltage that did not trip above
+    # the highest one that did, and the runs 10 and 20 mV below it must be there
+    tripped = [depth for depth in results if results[depth]["lifted"]]
+    highest_trip = max(tripped, default=-1)
+    untripped = [depth for depth in results if depth > highest_trip and not results[depth]["lifted"]]
     trip_mv = min(untripped) if untripped else FULL_DEPTH_MV
 
     expected = {trip_mv - step for step in NEAR_TRIP_MV if trip_mv - step >= 0}
     expected |= set(grid_depths(grid_mv))
-    missing = sorted(depth for depth in expected if ("dip", depth) not in found)
+    missing = sorted(depth for depth in expected if depth not in found)
     if missing:
         raise ValueError(f"no run at {', '.join(f'{depth} mV' for depth in missing)}")
 
-    worst_key = max(results, key=lambda key: results[key]["recover_s"])
-    worst = results[worst_key]
+    worst_depth = max(results, key=lambda depth: results[depth]["recover_s"])
+    worst = results[worst_depth]
     return {
         "recover_ms": worst["recover_s"] * 1e3,
-        "recover_depth_v": worst_key[1] / 1e3,
+        "recover_depth_v": worst_depth / 1e3,
         "vg_sag_mv": worst["vg_sag_v"] * 1e3,
         "trip_depth_v": trip_mv / 1e3,
         "hold_ms": hold_us / 1e3,

@@ -63,42 +63,59 @@ def reversals(cold, hot):
     return count
 
 
-def deck(header, netlist, root, code, sweep, data, levels=LEVELS):
-    start, stop, step = sweep
-    bits = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(3))
+def bit_params(code):
+    return " ".join(f"bit{k}={(code >> k) & 1}" for k in range(3))
+
+
+def deck(header, netlist, root, runs, levels=LEVELS):
+    """One ngspice session for runs of (code, sweep, data file), so the kit's models load once."""
     includes = [header, netlist] + [root / "netlist" / f"{level}.spice" for level in levels]
-    lines = [f"* swaref trim search, code {code}"]
+    lines = [f"* swaref trim search, codes {' '.join(str(code) for code, _, _ in runs)}"]
     lines += [f".include {path}" for path in includes]
     lines += [
-        f".param {bits}",
+        f".param {bit_params(runs[0][0])}",
         f".include {root / FIXTURE}",
         "",
         ".control",
         "set num_threads=1",
-        f"dc temp {start} {stop} {step}",
-        f"wrdata {data} {PROBES}",
-        "let points = length(v(vref))",
-        "print points",
-        ".endc",
-        ".end",
     ]
+    for index, (code, (start, stop, step), data) in enumerate(runs):
+        lines += [f"alterparam {bit}" for bit in bit_params(code).split()]
+        lines += [
+            "reset",
+            f"dc temp {start} {stop} {step}",
+            f"wrdata {data} {PROBES}",
+            f"let points{index} = length(v(vref))",
+            f"print points{index}",
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sweep_code(folder, header, netlist, root, code, sweep, name, levels=LEVELS):
-    data = folder / f"{name}.txt"
-    data.unlink(missing_ok=True)
-    figures = run(deck(header, netlist, root, code, sweep, data.name, levels), folder, name)
+def sweep_codes(folder, header, netlist, root, runs, name, levels=LEVELS):
+    """Temperatures and probe columns of each run of (code, sweep, data stem)."""
+    folder = Path(folder)
+    paths = [folder / f"{stem}.txt" for _, _, stem in runs]
+    for path in paths:
+        path.unlink(missing_ok=True)
+    deck_runs = [(code, sweep, path.name) for (code, sweep, _), path in zip(runs, paths)]
+    figures = run(deck(header, netlist, root, deck_runs, levels), folder, name)
 
-    start, stop, step = sweep
-    expected = np.arange(start, stop + step / 2, step)
-    temps, columns = read_columns(data, VECTORS)
-    if figures.get("points") != len(expected) or len(temps) != len(expected):
-        raise SimulationError(f"{data}: {len(temps)} temperatures, expected {len(expected)}")
-    if not np.allclose(temps, expected, rtol=0, atol=1e-6):
-        raise SimulationError(f"{data}: swept {temps[0]:g} to {temps[-1]:g} C, expected {start} to {stop} C")
-    return np.asarray(temps), {vector: finite_array(columns[vector], f"{data.name} {vector}")
-                               for vector in VECTORS}
+    results = []
+    for index, ((_, (start, stop, step), _), data) in enumerate(zip(runs, paths)):
+        expected = np.arange(start, stop + step / 2, step)
+        temps, columns = read_columns(data, VECTORS)
+        if figures.get(f"points{index}") != len(expected) or len(temps) != len(expected):
+            raise SimulationError(f"{data}: {len(temps)} temperatures, expected {len(expected)}")
+        if not np.allclose(temps, expected, rtol=0, atol=1e-6):
+            raise SimulationError(f"{data}: swept {temps[0]:g} to {temps[-1]:g} C, expected {start} to {stop} C")
+        results.append((np.asarray(temps), {vector: finite_array(columns[vector], f"{data.name} {vector}")
+                                            for vector in VECTORS}))
+    return results
+
+
+def sweep_code(folder, header, netlist, root, code, sweep, name, levels=LEVELS):
+    return sweep_codes(folder, header, netlist, root, [(code, sweep, name)], name, levels)[0]
 
 
 def search(folder, header, netlist, root):
@@ -109,8 +126,8 @@ def search(folder, header, netlist, root):
     levels = [level for level in LEVELS if level not in defined]
 
     cold, hot = {}, {}
-    for code in CODES:
-        _, columns = sweep_code(folder, header, netlist, root, code, PICK_SWEEP, f"code{code}", levels)
+    runs = [(code, PICK_SWEEP, f"code{code}") for code in CODES]
+    for code, (_, columns) in zip(CODES, sweep_codes(folder, header, netlist, root, runs, "codes", levels)):
         cold[code], hot[code] = columns["vref"][0], columns["vref"][-1]
     code = pick_code(cold, hot)
 

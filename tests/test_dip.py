@@ -36,10 +36,17 @@ def test_a_missing_run_fails(runs, depth_mv):
         dip_figures(runs)
 
 
-def test_no_bisection_fails(runs):
-    for path in runs.glob("probe_*.txt"):
+# Without the run at 850 mV the bisection would have stopped 50 mV short
+def test_a_bisection_short_of_10_mv_fails(runs):
+    (runs / "dip_100us_850mv.txt").unlink()
+    with pytest.raises(ValueError, match="no run at 880 mV, 890 mV"):
+        dip_figures(runs)
+
+
+def test_no_run_fails(runs):
+    for path in runs.glob("dip_*.txt"):
         path.unlink()
-    with pytest.raises(ValueError, match="bisection"):
+    with pytest.raises(ValueError, match="no dip run"):
         dip_figures(runs)
 
 

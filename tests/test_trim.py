@@ -129,31 +129,48 @@ def test_reversals_refuse_a_bad_code_set():
 # Deck
 
 def test_deck_includes_in_order_and_sets_the_bits(tmp_path):
-    text = trim.deck(Path("/h/header.spice"), Path("/h/cells.spice"), Path("/project"), 5,
-                     (0, 70, 70), "code5.txt")
+    text = trim.deck(Path("/h/header.spice"), Path("/h/cells.spice"), Path("/project"),
+                     [(5, (0, 70, 70), "code5.txt")])
     includes = re.findall(r"^\.include (\S+)$", text, re.M)
     assert includes == ["/h/header.spice", "/h/cells.spice", "/project/netlist/swaref_core.spice",
                         "/project/netlist/swaref.spice", "/project/bench/trim_fixture.sp"]
     assert ".param bit0=1 bit1=0 bit2=1\n.include /project/bench" in text
-    assert "\ndc temp 0 70 70\n" in text
+    assert "\nalterparam bit0=1\nalterparam bit1=0\nalterparam bit2=1\nreset\ndc temp 0 70 70\n" in text
     assert "\nwrdata code5.txt v(vref) v(xdut.vcore) v(xdut.vb)\n" in text
     assert "\nset num_threads=1\n" in text
 
 
+def test_deck_runs_every_code_in_one_session():
+    runs = [(code, (0, 70, 70), f"code{code}.txt") for code in range(8)]
+    text = trim.deck(Path("h"), Path("c"), Path("/project"), runs)
+    assert text.count("\nreset\n") == 8
+    assert text.count(".endc") == 1
+    for code in range(8):
+        assert f"\nwrdata code{code}.txt " in text
+        assert f"\nprint points{code}\n" in text
+    assert "alterparam bit0=1\nalterparam bit1=1\nalterparam bit2=1\nreset" in text
+
+
 # Search, with ngspice replaced by a synthetic VREF(T)
 
+RUN_BLOCK = re.compile(r"((?:alterparam bit\d=\d\n)+)reset\ndc temp (\S+) (\S+) (\S+)\nwrdata (\S+) ")
+
+
 def fake_run(deck_text, folder, name, points=None):
-    bits = dict(re.findall(r"bit(\d)=(\d)", deck_text))
-    code = sum(int(bits[str(k)]) << k for k in range(3))
-    start, stop, step = (float(word) for word in re.search(r"dc temp (\S+) (\S+) (\S+)", deck_text).groups())
-    temps = np.arange(start, stop + step / 2, step)
-    rows = []
-    for temp in temps:
-        vb = 0.2 + 0.7e-3 * temp
-        vcore = vref(code, temp) + 1e-3
-        rows.append(f"{temp:.8e} {vref(code, temp):.8e} {temp:.8e} {vcore:.8e} {temp:.8e} {vb:.8e}\n")
-    (Path(folder) / f"{name}.txt").write_text("".join(rows))
-    return {"points": float(len(temps) if points is None else points)}
+    figures = {}
+    for index, (bits_text, *sweep, data) in enumerate(RUN_BLOCK.findall(deck_text)):
+        bits = dict(re.findall(r"bit(\d)=(\d)", bits_text))
+        code = sum(int(bits[str(k)]) << k for k in range(3))
+        start, stop, step = (float(word) for word in sweep)
+        temps = np.arange(start, stop + step / 2, step)
+        rows = []
+        for temp in temps:
+            vb = 0.2 + 0.7e-3 * temp
+            vcore = vref(code, temp) + 1e-3
+            rows.append(f"{temp:.8e} {vref(code, temp):.8e} {temp:.8e} {vcore:.8e} {temp:.8e} {vb:.8e}\n")
+        (Path(folder) / data).write_text("".join(rows))
+        figures[f"points{index}"] = float(len(temps) if points is None else points)
+    return figures
 
 
 def test_search_reports_the_chosen_code(tmp_path, monkeypatch):
