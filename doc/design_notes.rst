@@ -768,8 +768,9 @@ Every point meets 25 ms. The slowest are the monitor's trip at fs_cold and
 0 C, where x - VREG creeps to the trip level as VREG recovers (22.0 ms after
 100 us at 0.64 V), and at sf_hot and 0 C the dips just past the latch clear,
 where the buffer's bias node recovers on its own (20.2 ms after 100 us at
-0.28 V). The 0.1 V grid of ``make dips`` has not been run with these
-changes.
+0.28 V). The decks that bisect inside the grid's bracket gave the same
+figures at fs_cold and sf_hot, 0 C in 13 runs a deck. The 0.1 V grid of
+``make dips`` has not been run with these changes.
 
 ==============  ================  ================  ================  ================
 Point           edges             100 us            1 ms              10 ms
