@@ -320,7 +320,7 @@ made while sizing, and were not kept as benches.
     milliseconds to discharge it (kick_mv of 520 mV, supply_rise bench). Fix:
     the latch described above. kick_mv was then at most 0.3 mV in every step
     bench at every corner, and 3.5 mV with the longer clamp of monitor
-    attempt 49.
+    attempt 50.
 27. **The buffer's power grew a hundredfold when hot.** The tail copied a
     VGS = 0 sink thirty times, so the whole IP took 207 nW at tt and 70 C
     (power bench). A tail of four 2/0.25 devices took it to 44 nW but let the
@@ -637,7 +637,7 @@ On the return kick and hold race: the ramp couples kick up while the latch
 inverter's pfet recharges hold, and with it the clamp. The pfet (0.42/8)
 and the clamp (0.42/7) are long and the diode is 4 um wide, so that the
 kick wins from the depths at which the bias node loses its charge (attempt
-49). At sf and 0 C the latch now clears after 100 us at 0.27 V and after the
+50). At sf and 0 C the latch now clears after 100 us at 0.27 V and after the
 edges alone at 0.12 V, but not 10 mV higher (dip benches, extracted core).
 
 The monitor bench (``python3 -m swaref.monitor``) reads the monitor's supply
@@ -669,7 +669,7 @@ The in-range rows hold with this monitor, on the schematic at all five
 corners at 0 and 70 C: supply_step 0.603%, supply_rise 0.561% and supply_dip
 0.603% at worst, startup 17.2 ms and startup_top 17.6 ms (all at fs_cold,
 0 C). At tt the IP takes 12.6 nW at 27 C and 71.0 nW at 70 C (power and
-power_hot rows), and psrr is 76.8 dB (schematic). With attempts 47 to 49 on the extracted
+power_hot rows), and psrr is 76.8 dB (schematic). With attempts 48 to 50 on the extracted
 core at the same points they gave supply_step 0.855%, supply_rise 0.887% and
 supply_dip 0.855%, startup 19.9 ms and startup_top 20.0 ms (all at fs_cold,
 0 C), 12.9 nW at 27 C and 73.2 nW at 70 C, and psrr 75.2 dB. The monitor
@@ -731,7 +731,7 @@ fs_cold, 70 C   0.3 (0.74 V)      0.3 (0.00 V)      0.4 (0.40 V)      0.4 (0.40 
 ``make dips`` (the four decks on the 0.1 V grid at every corner at 0, 27 and
 70 C, extracted core, its five corners started side by side with two runs
 each, about 11 minutes on 8 cores) gave the worst recovery in ms below,
-before attempts 47 to 49.
+before attempts 48 to 50.
 "never" is a run still outside the band 30 ms after the return. It finds the
 same misses as the CI sign-off run on the 0.2 V grid (attempt 46): dips near
 the latch clear at sf_hot, 0 C (0.07 to 0.33 V), and the trip's delay at
@@ -761,7 +761,7 @@ fs_cold, 27 C   7.4         8.7         4.1         3.1
 fs_cold, 70 C   0.8         0.7         0.3         0.4
 ==============  ==========  ==========  ==========  ==========
 
-With attempts 47 to 49 in place the four decks on the 0.2 V grid at every
+With attempts 48 to 50 in place the four decks on the 0.2 V grid at every
 corner at 0, 27 and 70 C (signoff sim of the dip benches, extracted core,
 three runs at a time) gave the worst recovery in ms, with its depth, below.
 Every point meets 25 ms. The slowest are the monitor's trip at fs_cold and
@@ -857,7 +857,7 @@ Monitor attempts
     full runs. The rows stay open. A higher trip level (a ratio above 12)
     would fire earlier but leaves less room to the 139 mV of headroom at
     fs and 70 C; neither it nor the latch edge has been tried yet.
-47. **sense was drawn between trip and mirror.** Probes of the extracted core
+48. **sense was drawn between trip and mirror.** Probes of the extracted core
     at fs_cold, 0 C (1 ms dip to 0.69 V) showed x - VREG settling near 55 mV
     within 10 ms of the return, under the trip level, while sense took until
     25 ms to fall to the inverter. Its buses ran beside trip's and mirror's
@@ -870,7 +870,7 @@ Monitor attempts
     1.9 fF and sense to mirror to 1.6 fF. The 0.69 V dip then recovered in
     23.8 ms and edges alone in 25.6 ms (dip_1ms and dip_edges, fs_cold, 0 C,
     extracted core).
-48. **The comparator was too slow near its trip level.** Close to the level
+49. **The comparator was too slow near its trip level.** Close to the level
     only a fraction of the tail pulls sense down, and at fs, 0 C VREG
     recovers slowly after the return, so x - VREG creeps past the level. In
     a scratch copy of the extraction, twice the tail gave 18.0 ms and trip
@@ -878,7 +878,7 @@ Monitor attempts
     0.47 V, fs_cold, 0 C). Fix: both, 20 tail devices of 20/0.5 and a 0.42/0.5
     inverter. The drawn change gave 21.4 ms (edges), 22.0 ms (100 us) and
     20.4 ms (1 ms) at fs_cold, 0 C (dip benches, extracted core).
-49. **At sf and 0 C the latch did not clear where the buffer's bias was lost.**
+50. **At sf and 0 C the latch did not clear where the buffer's bias was lost.**
     After 100 us at 0.21 V, hold was 0.375 V at the return, the clamp held
     kick to 0.32 V while the ramp lifted hold, and the buffer's bias node
     sat at 1.07 V (0.75 V in range) with VREF 3 to 6% low. The monitor
