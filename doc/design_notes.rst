@@ -650,20 +650,23 @@ that sign-off supplies. It therefore runs unchanged beside the extracted
 core, and plain ``signoff sim`` at tt, with the drawn core's layout in
 place, gave the same figures as the schematic run. The figures (monitor bench, schematic) are:
 
-=========  ============  ============  ============  ==========
-Corner     load 0 C      load 70 C     current 27 C  trip at op
-=========  ============  ============  ============  ==========
-tt         0.027 fA      75.4 fA       0.124 nA      8 nV
-ss_cold    0.021 fA      72.3 fA       0.061 nA      0.6 nV
-ff_hot     0.031 fA      79.8 fA       0.251 nA      13 nV
-sf_hot     0.018 fA      66.3 fA       0.334 nA      0.4 nV
-fs_cold    0.098 fA      143 fA        0.046 nA      20 nV
-=========  ============  ============  ============  ==========
+=========  ============  ============  ============  ==========  =============
+Corner     load 0 C      load 70 C     current 27 C  trip at op  switch 70 C
+=========  ============  ============  ============  ==========  =============
+tt         0.027 fA      75.4 fA       0.124 nA      8 nV        1.14 fA
+ss_cold    0.021 fA      72.3 fA       0.061 nA      0.6 nV      0.92 fA
+ff_hot     0.031 fA      79.8 fA       0.251 nA      13 nV       1.68 fA
+sf_hot     0.018 fA      66.3 fA       0.334 nA      0.4 nV      0.89 fA
+fs_cold    0.098 fA      143 fA        0.046 nA      20 nV       2.27 fA
+=========  ============  ============  ============  ==========  =============
 
-The last column is the trip node in the operating point at 0 C, which sits
+The trip column is the trip node in the operating point at 0 C, which sits
 at VSS at every corner. The model has no gate tunnelling (igcmod = 0), so the
 load is the re-lift pfet's channel leakage and drain junction. At 70 C it is
-over the 14 fA of the monitor_vg_load row at every corner (attempt 45).
+over the 14 fA of the monitor_vg_load row at every corner (attempt 45). A
+rerun of the monitor bench at every corner at 70 C gave the same loads.
+The switch column is the load with the thick-oxide switch of attempt 53, from
+a scratch copy of the schematic that is not drawn.
 
 The in-range rows hold with this monitor, on the schematic at all five
 corners at 0 and 70 C: supply_step 0.603%, supply_rise 0.561% and supply_dip
@@ -897,6 +900,42 @@ Monitor attempts
     at most 3.5 mV (ss_cold, 70 C), and the step, start-up, power and psrr
     rows hold (below). The four dip rows are met at every point on the
     extracted core (table above).
+51. **Magic refuses a drain ringed by its gate.** A drain island on vg with
+    gate on all four sides has no field edge, so its junction is the area
+    and the gate edge alone. Magic's full rules allow only rectangular
+    gates (poly.11), which rejects a poly ring around the island and also a
+    cross of four 0.42 um gates around a 0.42 um island, whose gates touch
+    at the island's corners. A 0.43 um island parts the gates but puts
+    their end caps beside the island's corners (poly.4). Magic also gave
+    each of the cross's four devices half of the island (ad 0.0882,
+    pd 0.84), because it splits a terminal among the devices that take it
+    as drain and again among those that take it as source. On the models
+    the cross with each device's true share (0.42/1.5, ad 0.0441, pd 0.42)
+    leaks 9.9 fA at fs, 70 C and 1.95 V with the drain at 1.0 V (5.0 fA at
+    L = 2 um), against 145 fA for the present lift (scratch runs, model).
+    Its long gates carry 219 pA in the tripped mirror at fs, 0 C against
+    the present lift's 648 pA, because the 0.5 um lift gains from its short
+    channel, so it would also need three times the reference.
+52. **A drain shared between two fingers still leaks 40 fA.** Its field
+    edge is the two ends of the 0.29 um strip. Two 0.42/2 fingers with
+    Magic's halves of the strip (ad 0.0609, pd 0.71) leak 40.5 fA at fs,
+    70 C and 1.95 V, and 43.0 fA at L = 1.5 um (scratch runs, model), with
+    half the present drive.
+53. **A thick-oxide switch in series meets the load on the schematic.** The
+    drain junction of a pfet_g5v0d10v5 leaks under 1 fA at fs and 70 C
+    (0.42/4: 2.3 fA in all, 0.42/2: 5.4 fA, scratch runs, model). As the lift
+    itself it is too weak: with a thick 0.42/20 diode a 0.42/2 lift carries
+    48 pA at fs, 0 C against 648 pA. Placed instead as a switch between the
+    present lift and vg, 0.42/4 with its gate on trip through a new
+    inverter, it leaves the lift's drive as it was. In a scratch copy of the
+    schematic the monitor bench gave a load at 70 C of 1.14 fA (tt),
+    0.92 fA (ss_cold), 1.68 fA (ff_hot), 0.89 fA (sf_hot) and 2.27 fA
+    (fs_cold), 0.011 fA at fs_cold, 0 C, and 0.247 nA of monitor current at
+    tt, 27 C. At tt, 0 C the operating point failed every stepping method,
+    because the node between the lift and the switch sits between two off
+    devices. The switch is not drawn (it needs its own well under the thick
+    oxide marker), and no dip, step or start-up deck has run with it, so
+    the netlist keeps the single lift.
 
 Open cases
 ----------
@@ -918,6 +957,10 @@ These stand in ``signoff/pending`` with their figures.
 * At 70 C the monitor's DC load on vg is 66 to 143 fA (monitor bench,
   schematic) against 14 fA, most of it the re-lift pfet's drain junction
   (attempt 45). At 0 C, where vg's source is weakest, it is under 0.1 fA.
+  Magic allows no gate around the drain (attempt 51) and a shared drain
+  still leaks 40 fA (attempt 52). A thick-oxide switch in series met the
+  row at every corner on a scratch schematic (attempt 53), but its
+  operating point at tt, 0 C, its layout and its dip runs are open.
 * trim_reversals counts one slope reversal in 16 of 100 samples on the
   extracted core (failure 47). trim_mismatch itself holds in every sample.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg
