@@ -71,8 +71,9 @@ def cuts_along(cell, layer, start, stop, fixed, pitch, vertical, margin):
 class Block:
     """One block cell: devices, met1 buses by net, and the trunks they end on."""
 
-    def __init__(self, name, local=()):
+    def __init__(self, name, local=(), trunks=None):
         self.cell = gdstk.Cell(name)
+        self.trunks = TRUNK_X if trunks is None else trunks
         self.buses = []
         self.local_x = {net: 0.8 + TRUNK_PITCH * k for k, net in enumerate(local)}
         self.start = 0.8 + TRUNK_PITCH * len(local) + 1.0
@@ -310,7 +311,7 @@ class Block:
             self.marks.append((round(y / 0.005), x))
 
     def origin(self, net, start):
-        return start if start is not None else TRUNK_X.get(net, self.local_x.get(net))
+        return start if start is not None else self.trunks.get(net, self.local_x.get(net))
 
     def finish(self):
         """Draw every bus from its trunk, column or riser to its last contact.
