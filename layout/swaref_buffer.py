@@ -70,23 +70,28 @@ def buffer():
     vdd_tap_y = tail_tap_y + BUS_PITCH
     block.buses_for({"tail": tail_tap_y, "vdd": vdd_tap_y})
 
-    # Input pair as A B B A, xm1 outside and xm2 inside, so both share one centroid
-    x = block.start + pair_l + 0.08
+    # Input pair as A B B A, xm1 outside and xm2 inside, so both share one
+    # centroid. The 20 um fingers need a tap column at each end (LU.3, 15 um).
+    left = block.start
+    x = block.column(left, p_y - pair_w, pair_w, p_sd["tail"], "n") + 0.3 + 0.08 + pair_l
     pair_end = block.mos(x, p_y, pair_w, pair_l, ["mirror", "tail", "vout", "tail", "mirror"],
                          ["vin", "vfb", "vfb", "vin"], "p", p_sd, p_gates, flip=True,
                          dummies="tail")
-    block.tap(x, pair_end, tail_tap_y, "n")
-    well(block.cell, NWELL, x - 0.08 - pair_l, p_y - pair_w, pair_end + 0.08 + pair_l,
-         tail_tap_y + 0.145, 0.2)
+    right = block.column(pair_end + 0.08 + pair_l + 0.3, p_y - pair_w, pair_w, p_sd["tail"], "n")
+    block.tap(left, right, tail_tap_y, "n")
+    well(block.cell, NWELL, left, p_y - pair_w, right, tail_tap_y + 0.145, 0.2)
 
-    left = pair_end + 0.08 + pair_l + 2.0
+    # Tail stack, bias diode and the capacitor between two tap columns
+    left = right + 2.0
     strips = ["vdd"] + [None] * (stack - 1) + ["tail"]
     x = block.mos(left, p_y, tail_w, tail_l, strips, ["bias"] * stack, "p", p_sd, p_gates,
                   flip=True, tie_gates=True) + 1.0
     x = block.mos(x, p_y, diode_w, diode_l, ["bias", "vdd"], ["bias"], "p", p_sd, p_gates,
                   flip=True, tie=True) + 1.0
-    end = block.mos(x, p_y, cap_w, cap_l, ["vdd", "vdd"], ["bias"], "p", p_sd, p_gates,
-                    flip=True)
+    x = block.column(x, p_y - cap_w, cap_w, p_sd["vdd"], "n") + 0.5
+    x = block.mos(x, p_y, cap_w, cap_l, ["vdd", "vdd"], ["bias"], "p", p_sd, p_gates,
+                  flip=True) + 0.5
+    end = block.column(x, p_y - cap_w, cap_w, p_sd["vdd"], "n")
     block.tap(left, end, vdd_tap_y, "n")
     well(block.cell, NWELL, left, p_y - cap_w, end, vdd_tap_y + 0.145, 0.2)
 

@@ -262,14 +262,18 @@ class Block:
         rect(cell, LI, x0 + 0.04, y - CUT / 2, x1 - 0.04, y + CUT / 2)
         cuts_along(cell, MCON, x0 + 0.04, x1 - 0.04, y, 0.36, False, 0.0)
 
-    def column(self, x, y, height, bus_y):
-        """A p tap column beside a row, joined in li to the bus at bus_y below it."""
+    def column(self, x, y, height, bus_y, kind="p"):
+        """A tap column beside a row, joined in li to the bus at bus_y below or above it."""
         cell = self.cell
         centre = x + SD / 2
         rect(cell, TAP, x, y, x + SD, y + height)
-        rect(cell, PSDM, x - 0.125, y - 0.125, x + SD + 0.125, y + height + 0.125)
+        rect(cell, PSDM if kind == "p" else NSDM, x - 0.125, y - 0.125, x + SD + 0.125,
+             y + height + 0.125)
         cuts_along(cell, LICON, y, y + height, centre, 0.34, True, 0.12)
-        rect(cell, LI, centre - CUT / 2, bus_y - CUT / 2, centre + CUT / 2, y + height - 0.04)
+        if bus_y < y:
+            rect(cell, LI, centre - CUT / 2, bus_y - CUT / 2, centre + CUT / 2, y + height - 0.04)
+        else:
+            rect(cell, LI, centre - CUT / 2, y + 0.04, centre + CUT / 2, bus_y + CUT / 2)
         cut(cell, MCON, centre, bus_y)
         self.right = max(self.right, x + SD)
         return x + SD
