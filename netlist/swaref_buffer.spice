@@ -8,11 +8,14 @@
 * steps. At these currents the resistance is worth nanovolts.
 
 * Input pair in its own n-well, tied to the common source
+* Drawn as four 20 um fingers in the order xm1 xm2 xm2 xm1 on one diffusion.
+* xm1 has the two outer drain strips and the fingers share the rest, so the
+* junctions here are the drawn ones.
 * 40/1.5 holds the offset under mismatch to about 1.1 mV sigma. A wider or
 * shorter pair lowers the tail and with it xm3's drain, which bends the
 * error against temperature at fs, 70 C.
-xm1 mirror vin tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0
-xm2 vout vfb tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0
+xm1 mirror vin tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=5.8 pd=81.16 ps=40.58 nrd=0 nrs=0
+xm2 vout vfb tail tail sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
 
 * Mirror load
 xm3 diode mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0
@@ -29,18 +32,19 @@ xm4 vout mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 xm3c mirror tail diode vss sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0
 
 * Tail, six short devices in series
+* The inner strips are 0.21 um wide and each is shared by two devices, as drawn.
 * The tail runs at the VSG of a long diode. A pfet_01v8 of L = 0.18 has an
 * onset 0.4 to 0.5 V below one of L = 8, and the current ratio that this gap
 * makes falls as the thermal voltage grows, so the tail grows about 16 times
 * from 0 to 70 C at tt against about 70 times for the VGS = 0 sink. In series
 * the short devices keep their low onset while their DIBL drops to a few
 * percent over the supply range.
-xm5_1 tail1 bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_2 tail2 bias tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_3 tail3 bias tail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_4 tail4 bias tail3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_5 tail5 bias tail4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-xm5_6 tail bias tail5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xm5_1 tail1 bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.105 as=0.29 pd=1.21 ps=2.58 nrd=0 nrs=0
+xm5_2 tail2 bias tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.105 as=0.105 pd=1.21 ps=1.21 nrd=0 nrs=0
+xm5_3 tail3 bias tail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.105 as=0.105 pd=1.21 ps=1.21 nrd=0 nrs=0
+xm5_4 tail4 bias tail3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.105 as=0.105 pd=1.21 ps=1.21 nrd=0 nrs=0
+xm5_5 tail5 bias tail4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.105 as=0.105 pd=1.21 ps=1.21 nrd=0 nrs=0
+xm5_6 tail bias tail5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.105 pd=2.58 ps=1.21 nrd=0 nrs=0
 
 * Bias diode
 xm6 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
