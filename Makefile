@@ -61,6 +61,7 @@ dips: layout
 
 layout: deps
 	$(PYTHON) layout/swaref_core.py build/gds/swaref_core.gds
+	$(PYTHON) layout/swaref_buffer.py build/gds/swaref_buffer.gds
 
 model: build/model/swaref.osdi
 
