@@ -27,6 +27,7 @@ sim: layout model
 
 signoff: layout model
 	signoff run signoff/swaref_core.toml
+	signoff run signoff/swaref_buffer.toml
 	signoff run $(CONFIG)
 
 test: deps

@@ -178,6 +178,67 @@ those of VCORE and VB and gave 0.89 fF onto VCORE and 0.68 fF onto VB. VB and
 VCORE now sit under VSS and VREG in the bottom band of the start-up block,
 and a short VSS bus runs between VB's and kick's gate buses.
 
+The buffer
+~~~~~~~~~~
+
+``layout/swaref_buffer.py`` draws ``swaref_buffer`` into
+build/gds/swaref_buffer.gds with the core's helpers, as one flat cell. We
+keep the same scheme as in the core blocks: met1 buses in bands above and
+below each row, and met2 trunks on the left for the nets that span more
+than one band. Every port is labelled on its trunk, and vfb and vout stay
+separate pins. vin's trunk sits between vfb's and vss's, away from vdd and
+kick. From the bottom up the cell holds:
+
+* the mirror xm3 and xm4 on islands side by side, with a dummy gate at each
+  end, then the sink xm7 (two 10 um lvt fingers on a shared sink strip),
+  its cascode xm8, the start-up devices xm9 and xm10;
+* the diode-side cascode xm3c, flipped onto the mirror's gate band, with a
+  p tap above it;
+* the pMOS row: the input pair in its own n-well tied to tail, then the tail
+  stack, the bias diode xm6 and the bias capacitor xm11 in a well at vdd.
+
+The pair is four 20/1.5 fingers in the order xm1 xm2 xm2 xm1 on one
+diffusion, so both devices share one centroid, with a dummy gate tied to tail
+at each end. xm1 takes the two outer drain strips and xm2 the centre one,
+and the tail strips lie between them. Because the strips are shared, xm1 has
+11.6 um2 of drain, xm2 5.8 um2, and each 5.8 um2 of source, where the
+netlist had planned 11.6 um2 for each junction. The tail stack's inner
+strips are 0.21 um wide and shared too. The netlist now carries the drawn
+junctions. The whole IP's buffer_error at ff_hot moved from 0.968 to
+0.964 mV with them (vref bench, extracted core, buffer schematic, scratch
+run).
+
+============================  ==========================
+Outline                       57.64 x 53.60 um
+Area                          3089 um2
+Wiring capacitance            251 fF
+Devices matched by LVS        17 (after merging fingers)
+============================  ==========================
+
+The buffer's own wiring puts 0.001 fF from vdd onto vin and none from kick,
+so it adds almost nothing to VCORE's coupling budget once it sits beside the
+core. kick couples 0.018 fF onto bias.
+
+``signoff run signoff/swaref_buffer.toml`` passes DRC in KLayout and Magic,
+LVS, the planted fault (one xm1 finger drawn at L = 1.3 um) and the
+buffer_alone_error row on the extracted buffer. The bench
+``bench/buffer.sp`` ramps the supply in 10 us, holds kick at vdd for the
+first 200 us in place of the core's start-up pulse, and reads the error
+after 400 ms. At ss_cold
+the bias node still creeps by about 1 mV between 200 and 300 ms, but vout
+moves by under 0.4 uV from 300 to 400 ms (drift_mv). An operating point at
+ss_cold, 0 C agreed with the transient to 0.1 uV (schematic, scratch run).
+We keep the transient anyway, because it starts the bias from the kick.
+The row's figures from the sign-off run, extracted buffer:
+
+=========  ===============  ===============
+Corner     vin = 0.1 V      vin = 0.3 V
+=========  ===============  ===============
+tt         1.690 mV         0.438 mV
+ss_cold    1.532 mV         0.280 mV
+ff_hot     2.059 mV         0.557 mV
+=========  ===============  ===============
+
 Design failures
 ---------------
 
@@ -936,6 +997,18 @@ Monitor attempts
     devices. The switch is not drawn (it needs its own well under the thick
     oxide marker), and no dip, step or start-up deck has run with it, so
     the netlist keeps the single lift.
+
+Buffer layout
+~~~~~~~~~~~~~
+
+54. **The buffer's long fingers were too far from a well tap.** The first
+    drawing tapped both n-wells only along their top edge, above the bus
+    band. The pair's 20 um fingers and the 20/20 bias capacitor then reached
+    more than 15 um from an n tap, and Magic reported seven LU.3 errors
+    (``signoff run signoff/swaref_buffer.toml --only drc``). Fix: an n tap
+    column at each end of the pair, tied to tail, and at each side of the
+    capacitor, tied to vdd. DRC is clean, and the area grew from 3033 to
+    3089 um2.
 
 Open cases
 ----------

@@ -44,7 +44,9 @@ and a dip deep enough to clear the start-up latch fires the kick again.
 Figures from the sign-off run of CI (`signoff run signoff/swaref.toml`). In
 that run the core is the extraction of its layout (Magic, capacitance) and the
 buffer is its schematic, which sign-off's table words as "met on the
-schematic" because the buffer is not drawn. Rows marked schematic read the
+schematic" because that configuration does not take the buffer's layout yet
+(the drawn buffer is signed off alone by `signoff run
+signoff/swaref_buffer.toml`). Rows marked schematic read the
 hand-written netlists alone, and the model rows read the Verilog-A model.
 
 | Row | Limit | tt | Worst corner |
