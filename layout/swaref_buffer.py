@@ -14,16 +14,16 @@ TRUNKS = ("vdd", "bias", "tail", "mirror", "diode", "vout", "vfb", "vin", "vss",
 
 
 def buffer():
-    pair_w, pair_l = 20, 1.5
-    mirror_w, mirror_l = 4, 8
-    cascode_w, cascode_l = 3, 20
-    tail_w, tail_l, stack = 1, 0.18, 6
-    diode_w, diode_l = 1, 8
-    sink_w, sink_l = 10, 2
-    sink_cascode_w, sink_cascode_l = 1, 1
-    leaker_w, leaker_l = 1, 2
-    kick_w, kick_l = 0.42, 1
-    cap_w, cap_l = 20, 20
+    pair_w, pair_l = 20, 1.5                # xm1 and xm2, two fingers each
+    mirror_w, mirror_l = 4, 8               # xm3 and xm4
+    cascode_w, cascode_l = 3, 20            # xm3c
+    tail_w, tail_l, stack = 1, 0.18, 6      # xm5_1 to xm5_6
+    diode_w, diode_l = 1, 8                 # xm6
+    sink_w, sink_l = 10, 2                  # xm7, its nf = 2
+    sink_cascode_w, sink_cascode_l = 1, 1   # xm8
+    finger_w, finger_l = 1, 2               # xm9
+    kick_w, kick_l = 0.42, 1                # xm10
+    cap_w, cap_l = 20, 20                   # xm11
 
     block = Block("swaref_buffer", local=TRUNKS, trunks={})
 
@@ -44,7 +44,7 @@ def buffer():
                   gates, lvt=True, tie=True) + 1.0
     x = block.mos(x, row_y, sink_cascode_w, sink_cascode_l, ["sink", "bias"], ["tail"], "n",
                   below, gates) + 1.0
-    x = block.mos(x, row_y, leaker_w, leaker_l, ["bias", "vss"], ["vss"], "n", below, gates,
+    x = block.mos(x, row_y, finger_w, finger_l, ["bias", "vss"], ["vss"], "n", below, gates,
                   lvt=True, tie=True) + 1.0
     end = block.mos(x, row_y, kick_w, kick_l, ["bias", "vss"], ["kick"], "n", below, gates)
     block.tap(block.start, end, y, "p")
