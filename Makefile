@@ -9,7 +9,7 @@ JOBS ?= 4
 # Short process names map to the sign-off corner of that process
 corner_name = $(or $(filter $(CORNER),tt ss_cold ff_hot sf_hot fs_cold),$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_hot,$(patsubst fs,fs_cold,$(CORNER))))))
 
-.PHONY: all tables size sim signoff test deps trim-table crossings dips layout model mc-trim datasheet clean
+.PHONY: all tables size sim signoff test deps trim-table crossings dips layout model mc-trim datasheet views clean
 
 all: test signoff
 
@@ -63,6 +63,10 @@ dips: layout
 layout: deps
 	$(PYTHON) layout/swaref_core.py build/gds/swaref_core.gds
 	$(PYTHON) layout/swaref_buffer.py build/gds/swaref_buffer.gds
+
+# GDS, LEF, blackbox and LVS netlist of the drawn swaref
+views: layout
+	$(PYTHON) layout/views.py build/views
 
 model: build/model/swaref.osdi
 
