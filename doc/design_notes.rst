@@ -426,9 +426,9 @@ made while sizing, and were not kept as benches.
     unit were first built as two parallel strings of two 0.42/0.25 devices
     with every gate of a unit switched, the same W/L as one device at four
     times the area. At 0 C the inner node of an unselected string sat
-    between two devices that were both off, as in failure 37, and every
-    code but 7 fell back to a pseudo-transient solution with VB near
-    405 mV and VREF near 480 mV at tt (trim_tc at five corners,
+    between two devices that were both off, as in failure 37, and at every
+    corner every code but 7 fell back to a pseudo-transient solution, at tt
+    with VB near 405 mV and VREF at 440 to 480 mV (trim_tc at five corners,
     schematic). Only the device at VSS is switched now. The devices above
     it have their gates at VSS, so an unselected string keeps its inner
     nodes at VCORE and is cut off only at its VSS end, where its VSG is
@@ -976,6 +976,10 @@ of a unit's load against one M8 unit, or of a code's load against its units,
 and the seven loads. It reads 0.10% at tt, 0.22% at ss_cold, 0.05% at ff_hot,
 0.73% at sf_hot and 0.01% at fs_cold (trim_weights bench, schematic, NAND
 decoder), in about 9 s a corner.
+
+With each unit as two strings of three devices the model bench gave
+0.083 mV at tt and 0.196 mV at fs_cold, with unit loads of 0.995 and 0.999
+M8 units, and trim_weights 0.21% at ff_hot (extracted core).
 
 The planted fault trim_weight wires unit 5's gate to gate4, so that code 4
 adds two units and code 5 none. On a scratch copy with that change the
