@@ -390,14 +390,12 @@ def deep_well(block, x0, y0, x1, y1, net):
 # Blocks
 
 def load_strings(block, x, y, w, l, order, below, above):
-    """The load row: one string a place between two dummies at vss, mirrored in turn.
+    """The load row, one island a string, every other one mirrored, a dummy at each end.
 
     A string runs from vcore through two devices gated at vss to the device
-    that the unit's gate switches, next to vss. An unselected string is cut at
-    its vss end, so its inner nodes stay at vcore through the devices above;
-    cut at the top, they would float between two devices that are both off.
-    The inner strips are 0.25 um, so that neighbouring gate pads keep their
-    poly spacing.
+    that the unit's gate switches, next to vss. The inner strips are 0.25 um
+    wide, because at 0.21 um the gate pads of neighbouring devices would sit
+    closer than the poly spacing.
     """
     start = x
     block.dummy(x, y, w, l, "vss", above, flip=True)
