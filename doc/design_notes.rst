@@ -45,8 +45,8 @@ VCORE more CTAT. M8 is 4 units, and a static CMOS decoder on VDD turns the
 three trim pins into a thermometer code over seven equal units, so the load
 runs from 4 to 11 units and each step of the code adds one unit in every part.
 Every unit, and each of M8's four, is two parallel strings of three
-0.42/0.25 devices, which halves the threshold spread of a unit against one
-device (failures 48 to 50). At tt the search picks code 3, and the five
+0.42/0.25 devices, which cuts a unit's spread to about 0.4 times that of
+one device (failures 48 to 50). At tt the search picks code 3, and the five
 corners pick codes 0 (ss_cold) to 6 (ff_hot) (trim_tc bench, extracted core).
 
 The start-up kick is a fifth leaf cell, ``swaref_startup``. Its MOS capacitor

@@ -12,7 +12,7 @@ xm9e vreg vcore vcore vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5
 
 * M8 load, 4 units in the well at vb, each two strings of three 0.42/0.25
 * L = 0.25 puts the pMOS onset where the zero-TC VCORE lands near 210 mV,
-* and a unit of six devices has half the threshold spread of one. Three in
+* and a unit of six devices has about 0.4 times the spread of one. Three in
 * series rather than two hold the zero-TC code where one device had it,
 * because a stack of two adds a CTAT part of about 40 uV/K.
 * Four units against seven trim units give the range to trim every corner.
