@@ -969,6 +969,17 @@ and 39 minutes of CPU. On the extracted core the CI sign-off run gave
 67.3 ppm/C. The bench now runs a worker on every core that it may use,
 because it is the longest bench of a sign-off run.
 
+With each unit as two strings of three devices, make mc-trim on 3 cores
+(extracted core) stopped at sign-off's 30-minute limit for one bench after
+185 of its 200 samples, so the bench printed no figure and wrote no
+table. The model sweeps of those 185 samples, read from their run folders
+with the bench's own trim, give a worst TC after trim of 56.1 ppm/C
+(seed 134), a mean of 28.5, a sigma of 6.8 and a 95th percentile of
+43.5 ppm/C, with 179 samples at code 3 and 6 at code 2. A sample's short
+runs take about twice as long as with single devices, because the load row
+now holds 66 devices and 44 inner nodes, so the bench needs more than 3
+cores to finish within the limit.
+
 With the binary trim the trim_weights figure was 3.0% at tt and 9.57% at
 ff_hot in the CI sign-off run, most of it a common scale of the three bit
 weights that the fit traded against the slope. It now prints the worst error
