@@ -14,7 +14,7 @@ rtrim0 drive0 trim0 1k
 rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k
 
-xcore vdd vreg vb vcore kick trim0 trim1 trim2 0 swaref_core
+xcore vdd vreg vb vcore kick vg trim0 trim1 trim2 0 swaref_core
 xbuffer vdd vcore vref vref kick 0 swaref_buffer
 cload vref 0 5p
 

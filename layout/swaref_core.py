@@ -19,6 +19,8 @@ MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
@@ -875,58 +877,145 @@ def prereg():
 
 # Top cell
 
+SIDE_GAP = 3.0
+RAIL = 0.8
+LANE = 0.4
+
+
+def via2(cell, x, y):
+    """A met2-to-met3 via with its met3 pad, on a met2 line at x."""
+    cut(cell, VIA2, x, y, 0.2)
+    rect(cell, MET3, x - LANE / 2, y - LANE / 2, x + LANE / 2, y + LANE / 2)
+
+
+def lane(cell, y, x0, x1):
+    """A met3 lane at y between two met2 lines, with a via at each end."""
+    rect(cell, MET3, x0 - LANE / 2, y - LANE / 2, x1 + LANE / 2, y + LANE / 2)
+    via2(cell, x0, y)
+    via2(cell, x1, y)
+
+
+def vline(cell, x, y0, y1):
+    rect(cell, MET2, x - TRUNK / 2, min(y0, y1) - 0.25, x + TRUNK / 2, max(y0, y1) + 0.25)
+
+
+class Floorplan:
+    """Where core() put the blocks and trunks, for the level above."""
+
+    def __init__(self):
+        self.origin = {}
+        self.spans = {}
+        self.stack_x = 0.0
+        self.rail = (0.0, 0.0)
+
+
 def core():
     library = gdstk.Library("swaref", unit=1e-6, precision=5e-9)
     top = gdstk.Cell("swaref_core")
     library.add(top)
+    plan = Floorplan()
 
-    # Blocks stacked from the trim inputs up to the pre-regulator
-    y = 0.0
-    spans, blocks = {}, {}
+    blocks = {}
     for build in (ptype, sources, ntype, startup, prereg):
         block = build()
         for net, width, height in block.deep_wells:
             print(f"deep n-well at {net} in {block.cell.name}: {width:.2f} x {height:.2f} um, "
                   f"area {width * height:.1f} um2, perimeter {2 * (width + height):.1f} um")
         library.add(block.cell)
+        blocks[build.__name__] = block
+
+    # Pre-regulator on the left, its bottom row at y = 0
+    regulator = blocks["prereg"]
+    regulator_y = -regulator.cell.bounding_box()[0][1]
+    top.add(gdstk.Reference(regulator.cell, (0, regulator_y)))
+    plan.origin["prereg"] = (0.0, regulator_y)
+    shapes = [polygon.bounding_box() for polygon in regulator.cell.polygons]
+
+    # The other blocks stack in a column beside the deep n-wells and above the
+    # pre-regulator's bottom row, which is wider than the wells
+    column = max(right for (_, low), (right, _) in shapes if low > regulator.landings["vg"] + 1.0)
+    stack_x = snap(column + SIDE_GAP - min(TRUNK_X.values()) + TRUNK / 2)
+    floor = max(high for (_, _), (right, high) in shapes
+                if right > stack_x + min(TRUNK_X.values()) - 0.5)
+    y = floor + regulator_y + BLOCK_GAP
+    plan.stack_x = stack_x
+    for name in ("ptype", "sources", "ntype", "startup"):
+        block = blocks[name]
         (_, low), (_, high) = block.cell.bounding_box()
-        top.add(gdstk.Reference(block.cell, (0, y - low)))
-        blocks[build.__name__] = (block, y - low)
+        top.add(gdstk.Reference(block.cell, (stack_x, y - low)))
+        plan.origin[name] = (stack_x, y - low)
         for net, (first, last) in block.spans.items():
             if net in TRUNK_X:
-                bottom, upper = spans.get(net, (math.inf, -math.inf))
-                spans[net] = (min(bottom, first + y - low), max(upper, last + y - low))
+                bottom, upper = plan.spans.get(net, (math.inf, -math.inf))
+                plan.spans[net] = (min(bottom, first + y - low), max(upper, last + y - low))
         y += high - low + BLOCK_GAP
+    plan.top = y - BLOCK_GAP
 
-    # Trunks between the blocks, each from its lowest bus to its highest
-    for net, (bottom, upper) in spans.items():
-        x = TRUNK_X[net]
-        rect(top, MET2, x - TRUNK / 2, bottom - 0.25, x + TRUNK / 2, upper + 0.25)
+    # Trunks of the column, labelled, and the pre-regulator's own
+    for net, (bottom, upper) in plan.spans.items():
+        x = stack_x + TRUNK_X[net]
+        vline(top, x, bottom, upper)
         top.add(gdstk.Label(net, (x, bottom), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+    regulator_spans = {net: (first + regulator_y, last + regulator_y)
+                       for net, (first, last) in regulator.spans.items() if net in TRUNK_X}
+    for net, (bottom, upper) in regulator_spans.items():
+        vline(top, TRUNK_X[net], bottom, upper)
 
-    # vg and x straight up from the monitor to the pre-regulator's buses. They
-    # are drawn and labelled in the top cell, so that the extraction names them
-    # as nets of swaref_core itself.
-    monitor, monitor_y = blocks["startup"]
-    regulator, regulator_y = blocks["prereg"]
-    for net, (x, row) in monitor.jumpers.items():
+    # VSS rail under both, which the column's vss trunk reaches through the
+    # pre-regulator's bottom row
+    (left, _), (right, _) = top.bounding_box()
+    rail_top = -0.27 - 0.5
+    plan.rail = (rail_top - RAIL, rail_top)
+    rect(top, MET1, left, rail_top - RAIL, right, rail_top)
+    for x, upper in ((TRUNK_X["vss"], regulator_spans["vss"][0]),
+                     (stack_x + TRUNK_X["vss"], plan.spans["vss"][0])):
+        vline(top, x, rail_top - RAIL / 2, upper)
+        cut(top, VIA, x, rail_top - RAIL / 2, 0.15)
+
+    # vdd and vreg cross the deep n-well in met3, in the gaps between the
+    # column's blocks where no bus ends on a trunk
+    gaps = [plan.origin[name][1] + blocks[name].cell.bounding_box()[1][1] + BLOCK_GAP / 2
+            for name in ("ptype", "sources")]
+    for net, lane_y in zip(("vdd", "vreg"), gaps):
+        lane(top, lane_y, TRUNK_X[net], stack_x + TRUNK_X[net])
+
+    # kick rises on the pre-regulator's trunk to the start-up block's rows
+    kick_y = sum(plan.spans["kick"]) / 2
+    vline(top, TRUNK_X["kick"], regulator_spans["kick"][0], kick_y)
+    lane(top, kick_y, TRUNK_X["kick"], stack_x + TRUNK_X["kick"])
+
+    # x and vg leave the monitor upwards and cross to the pre-regulator in
+    # met3 above the column. vg lands on its own trunk, x on its bus at the
+    # foot of M1. Both are labelled in the top cell, so that the extraction
+    # names them as nets of swaref_core itself.
+    monitor = blocks["startup"]
+    monitor_x, monitor_y = plan.origin["startup"]
+    row_of = {"x": regulator.landings["x"] + regulator_y}
+    bus = [polygon.bounding_box() for polygon in regulator.cell.polygons
+           if (polygon.layer, polygon.datatype) == MET1
+           and abs(sum(polygon.bounding_box()[k][1] for k in (0, 1)) / 2
+                   - regulator.landings["x"]) < 0.003]
+    (bus_left, _), (bus_right, _) = max(bus, key=lambda box: box[1][0] - box[0][0])
+    landing_x = {"x": snap((bus_left + bus_right) / 2), "vg": regulator.local_x["vg"]}
+    for k, (net, (x, row)) in enumerate(sorted(monitor.jumpers.items())):
+        x += monitor_x
         low = row + monitor_y
-        high = regulator.landings[net] + regulator_y
-        reach = [polygon.bounding_box() for polygon in regulator.cell.polygons
-                 if (polygon.layer, polygon.datatype) == MET1
-                 and abs(sum(polygon.bounding_box()[k][1] for k in (0, 1)) / 2
-                         - regulator.landings[net]) < 0.003]
-        assert any(left + 0.2 <= x <= right - 0.2 for (left, _), (right, _) in reach), net
-        rect(top, MET2, x - TRUNK / 2, low - 0.25, x + TRUNK / 2, high + 0.25)
-        cut(top, VIA, x, high, 0.15)
+        cross = plan.top + 0.9 + k * (LANE + 0.3)
+        vline(top, x, low, cross)
+        lane(top, cross, landing_x[net], x)
+        if net in row_of:
+            vline(top, landing_x[net], row_of[net], cross)
+            cut(top, VIA, landing_x[net], row_of[net], 0.15)
         top.add(gdstk.Label(net, (x, low), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
-    return library
+    plan.jumper_top = cross + LANE / 2
+    return library, plan
 
 
 def main():
     output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/swaref_core.gds")
     output.parent.mkdir(parents=True, exist_ok=True)
-    core().write_gds(output)
+    library, _ = core()
+    library.write_gds(output)
 
 
 if __name__ == "__main__":
