@@ -28,6 +28,7 @@ sim: layout model
 signoff: layout model
 	signoff run signoff/swaref_core.toml
 	signoff run signoff/swaref_buffer.toml
+	signoff run signoff/swaref_ip.toml
 	signoff run $(CONFIG)
 
 test: deps
@@ -63,6 +64,7 @@ dips: layout
 layout: deps
 	$(PYTHON) layout/swaref_core.py build/gds/swaref_core.gds
 	$(PYTHON) layout/swaref_buffer.py build/gds/swaref_buffer.gds
+	$(PYTHON) layout/swaref.py build/gds/swaref.gds
 
 # GDS, LEF, blackbox and LVS netlist of the drawn swaref
 views: layout

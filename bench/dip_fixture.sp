@@ -14,12 +14,12 @@ rgridread gridread 0 1
 .control
 * final values from an operating point at {vdd}
 op
-wrdata final.txt v(vref) v(xdut.xcore.vg)
+wrdata final.txt v(vref) v(xdut.vg)
 let holdus = floor(v(holdread) * 1e6 + 0.5)
 let gridmv = floor(v(gridread) * 1e3 + 0.5)
 let back = 220e-6 + v(holdread)
 let stop = back + 30e-3
-let lifted = v(xdut.xcore.vg) + 0.1
+let lifted = v(xdut.vg) + 0.1
 set holdus = "$&holdus"
 set gridmv = "$&gridmv"
 set back = "$&back"
@@ -45,9 +45,9 @@ while mv le 1300
   alterparam depth = $&depth
   reset
   tran 100u $stop
-  let peak = vecmax(v(xdut.xcore.vg) * (time gt $back))
+  let peak = vecmax(v(xdut.vg) * (time gt $back))
   set peak = "$&peak"
-  wrdata dip_{$holdus}us_{$&mv}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
+  wrdata dip_{$holdus}us_{$&mv}mv.txt v(vsup) v(vref) v(xdut.vg)
   setplot const
   if $peak gt $lifted
     let lo = mv
@@ -86,9 +86,9 @@ while hi - lo gt 10
   alterparam depth = $&depth
   reset
   tran 100u $stop
-  let peak = vecmax(v(xdut.xcore.vg) * (time gt $back))
+  let peak = vecmax(v(xdut.vg) * (time gt $back))
   set peak = "$&peak"
-  wrdata dip_{$holdus}us_{$&mid}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
+  wrdata dip_{$holdus}us_{$&mid}mv.txt v(vsup) v(vref) v(xdut.vg)
   setplot const
   if $peak gt $lifted
     let before = lo
@@ -110,7 +110,7 @@ while k le 2
     alterparam depth = $&depth
     reset
     tran 100u $stop
-    wrdata dip_{$holdus}us_{$&mv}mv.txt v(vsup) v(vref) v(xdut.xcore.vg)
+    wrdata dip_{$holdus}us_{$&mv}mv.txt v(vsup) v(vref) v(xdut.vg)
     setplot const
   end
   let k = k + 1

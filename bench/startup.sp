@@ -13,6 +13,7 @@ rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k
 cload vref 0 5p
 xdut vdd vref trim0 trim1 trim2 0 swaref
+.include deep_wells.sp
 
 * Newton starting point near the working point. Without it the operating
 * point at fs, 0 C and 1.4 V fails every stepping method and ngspice falls

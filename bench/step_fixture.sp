@@ -10,4 +10,5 @@ rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k
 cload vref 0 5p
 xdut vdd vref trim0 trim1 trim2 0 swaref
+.include deep_wells.sp
 .nodeset v(xdut.vreg)=0.5 v(xdut.vb)=0.2 v(xdut.vcore)=0.2 v(vref)=0.2

@@ -960,6 +960,7 @@ def core():
                        for net, (first, last) in regulator.spans.items() if net in TRUNK_X}
     for net, (bottom, upper) in regulator_spans.items():
         vline(top, TRUNK_X[net], bottom, upper)
+    plan.regulator_spans = regulator_spans
 
     # VSS rail under both, which the column's vss trunk reaches through the
     # pre-regulator's bottom row

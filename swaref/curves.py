@@ -25,6 +25,7 @@ LOAD_CURRENTS = [10 ** (exponent / 10) for exponent in range(-150, -69)]
 FIGURE_WIDTH = 6.0
 DPI = 100
 
+WELLS = Path(__file__).resolve().parents[1] / "bench" / "deep_wells.sp"
 NODESET = ".nodeset v(xdut.vreg)=0.5 v(xdut.vb)=0.2 v(xdut.vcore)=0.2 v(vref)=0.2"
 
 EXTRACTED = "extracted core, schematic buffer"
@@ -55,7 +56,7 @@ def fixture(code, supply="{vdd}"):
              "* Trim pins follow the supply, as the fuse register's outputs do"]
     for k, bit in enumerate(bits(code)):
         lines += [f"ebit{k} drive{k} 0 vsup 0 {bit}", f"rtrim{k} drive{k} trim{k} 1k"]
-    lines += ["", "cload vref 0 5p", "xdut vdd vref trim0 trim1 trim2 0 swaref", NODESET]
+    lines += ["", "cload vref 0 5p", "xdut vdd vref trim0 trim1 trim2 0 swaref", f".include {WELLS}", NODESET]
     return "\n".join(lines)
 
 
