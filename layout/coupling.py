@@ -1,4 +1,9 @@
-"""Prints the extracted coupling of the swinging nets onto VCORE and VB, in fF."""
+"""Prints the extracted coupling of the swinging nets onto VCORE and VB, in fF.
+
+Reads the core's extraction or the whole IP's, where the core's inner nets
+carry the instance's prefix and the buffer's bias node, which follows VDD
+through its capacitor, joins the swinging nets.
+"""
 
 import re
 import sys
@@ -13,6 +18,8 @@ DECODER_NETS = [f"xptype_{net}" for net in (
     "d3s0", "e5s0", "d5s0", "d6s0", "d7s0", "d7s1")]
 # Start-up latch and the monitor's trip path
 STARTUP_NETS = ["kick"] + [f"xstartup_{net}" for net in ("hold", "sense", "trip", "bias")]
+# The buffer's bias node sits on a capacitor to VDD and moves with it
+BUFFER_NETS = ["xbuffer_bias"]
 LIMIT_FF = 0.2
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -76,7 +83,11 @@ def main():
         return 1
 
     # Every net must be there, or the names changed and the zeros would mean nothing
-    aggressors = list(PINS) + SLICE_NETS + DECODER_NETS + STARTUP_NETS
+    inner = SLICE_NETS + DECODER_NETS + STARTUP_NETS[1:]
+    if "xbuffer_bias" in nets:
+        aggressors = list(PINS) + STARTUP_NETS[:1] + [f"xcore_{net}" for net in inner] + BUFFER_NETS
+    else:
+        aggressors = list(PINS) + STARTUP_NETS[:1] + inner
     missing = [net for net in list(VICTIMS) + aggressors if net not in nets]
     if missing:
         print(f"coupling: {path} lacks nets {', '.join(missing)}", file=sys.stderr)
