@@ -6,19 +6,31 @@ from pathlib import Path
 import gdstk
 
 from swaref_buffer import buffer
-from swaref_core import (MET1, MET2, MET2_LABEL, RAIL, TRUNK_X, VIA, core, cut, rect, snap, vline)
+from swaref_core import (MET1, MET2, MET2_LABEL, MET3, RAIL, TRUNK_X, VIA, core, cut, rect, snap,
+                         via2, vline)
 
 MET1_LABEL = (68, 5)
 
-# Gap between the start-up block and the buffer, for the kick and vss jogs
+# Gap between the start-up block and the buffer, for the vss jog
 BUFFER_GAP = 2.0
-KICK_JOG = 0.5
 VSS_JOG = 1.2
+SHIELD = 0.82
+KICK_RISER = 24.0
 
 
 def rows(block, net):
     found = [y for name, y, start in block.buses if name == net and start is None]
     return min(found), max(found)
+
+
+def covered(cell, y, x):
+    """Whether a met1 bus of cell on row y runs across x."""
+    for polygon in cell.polygons:
+        (left, low), (right, high) = polygon.bounding_box()
+        if ((polygon.layer, polygon.datatype) == MET1 and abs((low + high) / 2 - y) < 0.003
+                and left + 0.2 <= x <= right - 0.2):
+            return True
+    return False
 
 
 def label(cell, net, x, y, layer=MET2_LABEL):
@@ -50,20 +62,47 @@ def swaref():
     def last(net):
         return buffer_y + rows(follower, net)[1]
 
-    # VCORE into vin
-    vline(top, trunk("vin"), plan.spans["vcore"][1], first("vin"))
+    # VCORE rises in met3 over a VSS shield to vin, and crosses the jumpers'
+    # met3 lanes in met2 in the gap. Without the shield, the vdd and kick
+    # buses of the start-up block that the line crosses put 0.18 fF of VDD
+    # and 0.3 fF of kick onto VCORE.
+    vcore_x = trunk("vin")
+    hop = (plan.top + 0.2, plan.top + 2.3)
+    entry = first("vin") - 0.55
+    for low, high in ((plan.spans["vcore"][1] - 0.34, hop[0]), (hop[1], entry)):
+        rect(top, MET3, vcore_x - 0.2, low - 0.2, vcore_x + 0.2, high + 0.2)
+        via2(top, vcore_x, low)
+        via2(top, vcore_x, high)
+    vline(top, vcore_x, *hop)
+    vline(top, vcore_x, entry, first("vin"))
 
-    # kick and vss jog across the trunks in the gap; kick's jog is the lower
-    # one, so the column's vss rises past it to its own
-    kick_y = plan.top + KICK_JOG
+    # The shield runs between the vb and vreg trunks, then widens onto the
+    # column's vss trunk above their ends
+    vss_x = stack + TRUNK_X["vss"]
+    # A met2 shape over 3 um wide needs 0.28 um of space (m2.3b)
+    clear = max(plan.spans["vb"][1], plan.spans["vreg"][1]) + 0.6
+    rect(top, MET2, vcore_x - SHIELD / 2, plan.spans["vcore"][1] + 0.4, vcore_x + SHIELD / 2, clear)
+    rect(top, MET2, vss_x - 0.15, clear, vcore_x + 1.7, hop[0] - 0.6)
+
+    # vss jogs across the line in the gap to the buffer's vss trunk, which
+    # widens over the line as its shield through the buffer
     vss_y = plan.top + VSS_JOG
-    for net, jog_y in (("kick", kick_y), ("vss", vss_y)):
-        column_x = stack + TRUNK_X[net]
-        vline(top, column_x, plan.spans[net][1], jog_y)
-        vline(top, trunk(net), jog_y, first(net))
-        rect(top, MET1, column_x - 0.16, jog_y - 0.17, trunk(net) + 0.16, jog_y + 0.17)
-        cut(top, VIA, column_x, jog_y, 0.15)
-        cut(top, VIA, trunk(net), jog_y, 0.15)
+    vline(top, vss_x, plan.spans["vss"][1], vss_y)
+    vline(top, trunk("vss"), vss_y, first("vss"))
+    rect(top, MET1, vss_x - 0.16, vss_y - 0.17, trunk("vss") + 0.16, vss_y + 0.17)
+    cut(top, VIA, vss_x, vss_y, 0.15)
+    cut(top, VIA, trunk("vss"), vss_y, 0.15)
+    rect(top, MET2, vcore_x - SHIELD / 2, hop[1] + 0.4, trunk("vss") + 0.15, entry - 0.45)
+
+    # kick rises from the start-up block's gate band straight into the
+    # buffer's kick bus, right of the trunks, so it never crosses VCORE
+    kick_x = stack + KICK_RISER
+    monitor = next(cell for cell in library.cells if cell.name == "swaref_startup")
+    assert covered(monitor, plan.kick_row, KICK_RISER)
+    assert covered(follower.cell, rows(follower, "kick")[0], kick_x - buffer_x)
+    vline(top, kick_x, plan.origin["startup"][1] + plan.kick_row, first("kick"))
+    cut(top, VIA, kick_x, plan.origin["startup"][1] + plan.kick_row, 0.15)
+    cut(top, VIA, kick_x, first("kick"), 0.15)
 
     # vfb tied to vout on vfb's row, and vout up to the vref pin
     vfb_y = first("vfb")

@@ -973,12 +973,25 @@ def core():
         vline(top, x, rail_top - RAIL / 2, upper)
         cut(top, VIA, x, rail_top - RAIL / 2, 0.15)
 
-    # vdd and vreg cross the deep n-well in met3, in the gaps between the
-    # column's blocks where no bus ends on a trunk
-    gaps = [plan.origin[name][1] + blocks[name].cell.bounding_box()[1][1] + BLOCK_GAP / 2
-            for name in ("ptype", "sources")]
-    for net, lane_y in zip(("vdd", "vreg"), gaps):
-        lane(top, lane_y, TRUNK_X[net], stack_x + TRUNK_X[net])
+    # vreg crosses the deep n-well in met3, in a gap between the column's
+    # blocks where no bus ends on a trunk
+    lane_y = plan.origin["sources"][1] + blocks["sources"].cell.bounding_box()[1][1] + BLOCK_GAP / 2
+    lane(top, lane_y, TRUNK_X["vreg"], stack_x + TRUNK_X["vreg"])
+
+    wells = sorted(polygon.bounding_box() for polygon in regulator.cell.polygons
+                   if (polygon.layer, polygon.datatype) == DNWELL)
+
+    # VSS shield between the deep n-well at vreg and the column's vdd trunk,
+    # which alone put 1.1 fF of VDD onto VREG through the well's ring
+    shield_x = snap((column + stack_x + min(TRUNK_X.values()) - TRUNK / 2) / 2)
+    vline(top, shield_x, rail_top - RAIL / 2, wells[0][1][1] + regulator_y)
+    cut(top, VIA, shield_x, rail_top - RAIL / 2, 0.15)
+
+    # vdd crosses between the two deep n-wells instead, because a met3 lane
+    # over M1's fingers put 3.5 fF of VDD onto VREG
+    between = snap((wells[0][1][1] + wells[1][0][1]) / 2 + regulator_y)
+    vline(top, stack_x + TRUNK_X["vdd"], plan.spans["vdd"][1], between)
+    lane(top, between, TRUNK_X["vdd"], stack_x + TRUNK_X["vdd"])
 
     # kick rises on the pre-regulator's trunk to the start-up block's rows
     kick_y = sum(plan.spans["kick"]) / 2
@@ -1009,6 +1022,7 @@ def core():
             cut(top, VIA, landing_x[net], row_of[net], 0.15)
         top.add(gdstk.Label(net, (x, low), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
     plan.jumper_top = cross + LANE / 2
+    plan.kick_row = monitor.spans["kick"][1]
     return library, plan
 
 
