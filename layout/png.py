@@ -1,4 +1,4 @@
-"""Writes doc/layout.png, a small view of the drawn core, from build/gds/swaref_core.gds."""
+"""Writes doc/layout.png, a small view of the drawn IP, from build/gds/swaref.gds."""
 
 import os
 import sys
@@ -7,11 +7,11 @@ from pathlib import Path
 import klayout.lay as lay
 
 # Layers shown, with the kit's colours; implants, contacts and markers stay hidden
-SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20)}
+SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
 
 
 def main():
-    gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/swaref_core.gds")
+    gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/swaref.gds")
     png = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png")
     if not gds.is_file():
         print(f"png: {gds} not found, run make layout first", file=sys.stderr)
@@ -28,7 +28,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(str(png), 560, 1100)
+    view.save_image(str(png), 700, 780)
     return 0
 
 

@@ -310,15 +310,15 @@ def layout(context):
     picture = context.out / "layout.png"
     if not picture.is_file():
         raise FileNotFoundError(f"{picture} is missing: layout/png.py writes it")
-    width, height, area = core_area(context.root / "build" / "gds" / "swaref_core.gds")
+    width, height, area = core_area(context.root / "build" / "gds" / "swaref.gds", "swaref")
     text = [
         "## Layout",
         "",
-        f"The core, swaref_core, is drawn by a gdstk script (make layout). Its bounding box is "
-        f"{width:.2f} x {height:.2f} um, or {area:.0f} um2, as gdstk reads it from the drawn GDS. The buffer "
-        "is not drawn yet and is simulated from its schematic.",
+        f"swaref is drawn as one cell by gdstk scripts (make layout): the core and the buffer with "
+        f"the wiring between them, VDD along the top edge and VSS along the bottom edge. Its bounding "
+        f"box is {width:.2f} x {height:.2f} um, or {area:.0f} um2, as gdstk reads it from the drawn GDS.",
         "",
-        curves.image("Layout of swaref_core (layout/png.py, drawn GDS)", picture.name),
+        curves.image("Layout of swaref (layout/png.py, drawn GDS)", picture.name),
     ]
     return "\n".join(text)
 
