@@ -94,12 +94,12 @@ def main():
         return 1
 
     over = 0
-    print(f"{'net':16} {'onto vcore':>11} {'onto vb':>11}")
+    print(f"{'net':22} {'onto vcore':>11} {'onto vb':>11}")
     for net in aggressors:
         values = [pairs.get(tuple(sorted((net, victim))), 0.0) * 1e15 for victim in VICTIMS]
         flag = "  over" if max(values) > LIMIT_FF else ""
         over += bool(flag)
-        print(f"{net:16} {values[0]:8.3f} fF {values[1]:8.3f} fF{flag}")
+        print(f"{net:22} {values[0]:8.3f} fF {values[1]:8.3f} fF{flag}")
     if over:
         print(f"coupling: {over} nets above {LIMIT_FF} fF", file=sys.stderr)
         return 1
