@@ -12,8 +12,7 @@ rtrim2 trim2 0 1k
 
 * Core and buffer
 * The buffer's inverting input is brought out here so that the loop can be
-* broken, which the swaref level cannot do. The wire loads of that level are
-* left out, because the one on vcore only adds margin.
+* broken, which the swaref level cannot do.
 xcore vdd vreg vb vcore kick vg trim0 trim1 trim2 0 swaref_core
 xbuffer vdd vcore vfb vout kick 0 swaref_buffer
 cload vout 0 5p

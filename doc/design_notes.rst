@@ -84,14 +84,25 @@ indices. The buffer has a separate inverting input ``vfb``, tied to ``vout`` in
 The pre-regulator also takes ``kick`` (``swaref_prereg vdd vreg kick vss``) for
 the start-up pull-up on vg.
 
-M1's deep n-well meets the substrate in a junction that the core's LVS cannot
-match, so ``swaref`` carries it as the kit's
-``sky130_fd_pr__model__parasitic__diode_ps2dn`` (anode at VSS, cathode at
-VREG). Its area and perimeter are those of the drawn deep n-well, 27.00 x
-108.88 um (2939.8 um2, 271.8 um, as ``make layout`` prints them), about
-0.3 pF on VREG's ground side and 0.35 pA of leakage at 27 C. The deep n-well
-of vg's source (7.26 x 12.02 um, 87.3 um2 and 38.6 um) has no diode, because
-vg is not a port of the core.
+Both deep n-wells meet the substrate in junctions that LVS cannot match, so
+they are not in any netlist that LVS compares. ``bench/deep_wells.sp`` places
+each as the kit's ``sky130_fd_pr__model__parasitic__diode_ps2dn`` (anode at
+VSS) beside the ``swaref`` instance, and every deck that instantiates
+``swaref`` includes it. The areas and perimeters are the drawn ones, as
+``make layout`` prints them:
+
+================  ==================  =========  ==========
+Well              Size (um)           Area       Perimeter
+================  ==================  =========  ==========
+M1, at VREG       27.00 x 108.88      2939.8     271.8
+vg's source, vg   7.26 x 12.02        87.3       38.6
+================  ==================  =========  ==========
+
+M1's well adds about 0.3 pF on VREG's ground side and 0.35 pA of leakage at
+27 C. vg is a port of ``swaref_core``, so both diodes sit on nets of
+``swaref`` itself (``xdut.vreg`` and ``xdut.vg``), which keep those names in
+the schematic and in the flat extraction of the whole IP, where a net inside
+the core would be named ``xcore_vg``.
 In a scratch copy with that diode placed on vg, vg fell by 30 mV and x by
 25 mV at ss, 70 C, and VREF moved by less than 0.01 mV.
 
@@ -141,12 +152,27 @@ Layout
 ------
 
 ``make layout`` runs ``layout/swaref_core.py``, which draws ``swaref_core``
-with gdstk into build/gds/swaref_core.gds, and ``layout/png.py`` writes
-doc/layout.png from it. The four blocks are sub-cells, and a fifth,
-``swaref_sources``, holds the row of M7 and M9 fingers, which belongs to two
-blocks. The drawn core is 27399 um2, 106.1 um by 258.2 um
-(``signoff run signoff/swaref_core.toml``, which passes DRC in KLayout and
-Magic, LVS and the core row).
+with gdstk into build/gds/swaref_core.gds, ``layout/swaref_buffer.py`` and
+``layout/swaref.py``, which draws the whole IP (below). ``layout/png.py``
+writes doc/layout.png from build/gds/swaref.gds. The four blocks are
+sub-cells, and a fifth, ``swaref_sources``, holds the row of M7 and M9
+fingers, which belongs to two blocks.
+
+The pre-regulator is the tallest block (161.6 um, most of it M1's deep
+n-well) and narrow above its bottom row, so it stands on the left and the
+other four blocks stack beside it (ptype, sources, ntype and the start-up
+block, from the bottom up), 3 um right of M1's well and just above the
+pre-regulator's bottom row. Each column has its own met2 trunks on its left.
+vreg and kick cross from the column's trunks to the pre-regulator's in met3,
+and vdd crosses in met3 between the two deep n-wells. x and vg leave the
+monitor upwards and cross to the pre-regulator in met3 above the column;
+vg lands on its own trunk and x drops in met2 onto its bus at the foot of
+M1. A VSS rail runs under both, and a VSS line stands between M1's well and
+the column's vdd trunk. The space above the column is left for the buffer.
+The core is 151.02 x 163.14 um (24637 um2), against 106.1 x 258.2 um
+(27399 um2) with the blocks in one column (``signoff run
+signoff/swaref_core.toml``, which passes DRC in KLayout and Magic, LVS, the
+core row and the planted fault).
 
 The junctions on VB and VCORE set part of the curvature that the trim
 corrects, so every M7, M9, M6 and load finger sits on a diffusion island of
@@ -171,13 +197,15 @@ VREG and vg hold a supply step only through picoamp currents, so a few
 femtofarads of wiring to VDD undo the cascode. Buses stop at their last
 contact, VDD, lift and hold are routed away from VREG, vg and x, and VDD's
 trunk runs 4 um further out than Magic's coupling reach from the VREG
-trunk. The wiring from VDD to VREG and to vg is 1.7 fF each.
+trunk. On the whole IP's extraction the wiring from VDD to VREG is 2.13 fF
+and to vg 2.69 fF, against 1.80 and 2.29 fF for the core drawn in one
+column (scratch extractions of both GDS files in Magic).
 
 Every net that swings (VDD, kick, hold, the trim pins, the decoder's nets,
 the unit gates and the monitor's sense, trip and bias) couples at most
 0.2 fF onto VCORE and onto VB, as ``python3 layout/coupling.py`` prints from
-the core's extraction. The largest are VDD onto VB (0.185 fF) and kick onto
-VB (0.186 fF). When the monitor was first drawn, kick's bus ran beside
+the core's extraction. The largest are VDD onto VB (0.195 fF) and kick onto
+VB (0.191 fF). When the monitor was first drawn, kick's bus ran beside
 those of VCORE and VB and gave 0.89 fF onto VCORE and 0.68 fF onto VB. VB and
 VCORE now sit under VSS and VREG in the bottom band of the start-up block,
 and a short VSS bus runs between VB's and kick's gate buses.
@@ -242,6 +270,106 @@ tt         1.690 mV         0.438 mV
 ss_cold    1.532 mV         0.280 mV
 ff_hot     2.059 mV         0.557 mV
 =========  ===============  ===============
+
+The whole IP
+~~~~~~~~~~~~
+
+``layout/swaref.py`` draws ``swaref`` from the core and the buffer into
+build/gds/swaref.gds. The buffer sits above the start-up block, beside the
+pre-regulator's vg well, with its vin trunk on the line of the column's vcore
+trunk. The wiring between the two cells is drawn in the top cell:
+
+* VCORE rises from the column's vcore trunk to the buffer's vin in met3. It
+  runs over a met2 VSS shield through the start-up block, which fills the gap
+  between the vb and vreg trunks and widens onto the vss trunk above their
+  ends, and over the buffer's vss trunk, widened, through the buffer's lower
+  half. It crosses the core's met3 lanes for x and vg in met2, in the 2 um
+  gap between the two cells.
+* kick rises in met2 from the start-up block's gate band straight into the
+  buffer's kick bus, 24 um right of the trunks, so it never crosses VCORE.
+* vss jogs in met1 across the gap from the column's vss trunk to the
+  buffer's.
+* vfb is tied to vout on vfb's row, and vout runs up to the vref pin.
+* The VDD rail takes the pre-regulator's vdd trunk and the buffer's. The
+  column gets VDD through the core's own met3 lane.
+
+Every pin is labelled on metal at the edge of the cell:
+
+=============  =====  ================================================
+Pin            Metal  Place
+=============  =====  ================================================
+vdd            met1   rail along the top edge, 0.8 um wide
+vss            met1   rail along the bottom edge, 0.8 um wide
+vref           met2   top edge, across the VDD rail
+trim0..trim2   met2   bottom edge, across the VSS rail
+=============  =====  ================================================
+
+================================  ==============================
+Outline                           151.02 x 168.46 um
+Area                              25441 um2
+Height over width                 1.12
+Devices matched by LVS            272
+Wiring capacitance                1568 fF
+================================  ==============================
+
+The area is under the 26461 um2 that the core alone took in one column when
+it was first drawn. ``make views`` writes a LEF with Magic that lists all six
+pins (build/views/swaref.lef); sign-off's lef check is not in the
+configuration yet.
+
+Coupling onto the picoamp nodes, from ``python3 layout/coupling.py`` on the
+whole IP's extraction (``signoff extract signoff/swaref_ip.toml swaref``)
+and on the core's own:
+
+=========================  ============  ==========  ============  ==========
+Net                        VCORE, IP     VB, IP      VCORE, core   VB, core
+=========================  ============  ==========  ============  ==========
+vdd                        0.089 fF      0.182 fF    0.014 fF      0.195 fF
+kick                       0.194 fF      0.178 fF    0.049 fF      0.191 fF
+trim0, trim1, trim2        0.000 fF      0.000 fF    0.000 fF      0.000 fF
+hold                       0.049 fF      0.095 fF    0.003 fF      0.095 fF
+unit gates, largest        0.014 fF      0.097 fF    0.014 fF      0.097 fF
+buffer's bias              0.287 fF      0.000 fF
+=========================  ============  ==========  ============  ==========
+
+The buffer's bias node sits on its capacitor to VDD, so it follows a supply
+step as VDD does. It couples 0.287 fF onto VCORE, and 0.249 fF of that lies
+inside the buffer cell, where bias's gate bus runs two rows above vin's
+(``signoff extract signoff/swaref_buffer.toml``). That is above the 0.2 fF
+allowed to a swinging route and stands open in ``signoff/pending``, because
+the buffer's own drawing is kept as signed off. The step rows do not see it
+yet, since they simulate the buffer's schematic.
+
+The sign-off runs and the project's benches on the new core (extracted core
+and schematic buffer unless the row says otherwise, 0 C where a temperature
+is given):
+
+========================================  ==============================================
+Run                                       Figure
+========================================  ==============================================
+signoff run signoff/swaref_ip.toml        DRC and LVS pass; ip_vref 217.4 mV (tt),
+                                          225.7 mV (ss_cold), 213.1 mV (ff_hot),
+                                          extracted IP
+signoff run signoff/swaref_core.toml      core_vcore 216.5, 225.0 and 212.2 mV; the
+                                          planted fault is caught
+signoff run signoff/swaref_buffer.toml    buffer_alone_error as in the table above
+supply_step, fs_cold                      0.822% (0.797% with the estimated wires)
+supply_rise, fs_cold                      0.853% (0.825%)
+supply_dip, fs_cold                       0.822% (0.797%)
+startup, fs_cold                          20.07 ms (20.39 ms)
+dip_100us, fs_cold and sf_hot             22.0 ms (dip to 0.64 V) and 19.7 ms
+                                          (0.28 V)
+dip_1ms, fs_cold and sf_hot               20.4 ms (0.70 V) and 19.1 ms (0.34 V)
+trim_tc, tt                               20.3 ppm/C at code 3 (20.4 ppm/C), load
+                                          forward bias 28.9 mV (28.9 mV)
+========================================  ==============================================
+
+The figures in brackets come from the same benches on the landed core drawn
+in one column, with the estimated wire loads (30 fF on VCORE, 20 fF on VREF,
+10 fF on kick) still in ``swaref``. Those loads are gone, because the whole
+IP's extraction now holds the real wiring. The same landed core without them
+gave 0.823% and 0.853%, so the new floorplan itself moves the step rows by
+under 0.002%. The dip figures match those of the landed core (table below).
 
 Design failures
 ---------------
@@ -1053,6 +1181,45 @@ Buffer layout
     column at each end of the pair, tied to tail, and at each side of the
     capacitor, tied to vdd. DRC is clean, and the area grew from 3033 to
     3089 um2.
+
+Floorplan of the whole IP
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+58. **Met3 lanes over M1 put VDD onto VREG.** The first floorplan crossed
+    vdd, vreg and kick from the column to the pre-regulator in met3 over M1's
+    fingers. The wiring from VDD to VREG came to 4.6 fF and from kick to VREG
+    to 4.8 fF, against 1.8 and 2.0 fF in one column, and the kick lane alone
+    carried 3.8 fF. The column's vdd trunk, 3 um from the ring of M1's well,
+    added about 1.1 fF (scratch Magic extractions of the core's GDS, with
+    one piece removed at a time). Fix: vdd crosses between the two deep
+    n-wells, and a VSS line stands between the ring and the vdd trunk, which
+    gives 2.13 fF. The kick lane stays over M1, because kick sits at VSS
+    after start-up and moves by at most 3.5 mV in a step.
+59. **VCORE's line to the buffer crossed the start-up block's buses.** Drawn
+    first as the vcore trunk extended in met2 up through the start-up block
+    into the buffer's vin trunk, it took 0.234 fF from VDD, 0.278 fF from
+    kick and 0.275 fF from hold onto VCORE (coupling.py, whole IP). The line
+    crosses three vdd buses and two kick buses of the start-up block and
+    above them ran 2.2 um from hold's trunk. The vreg trunk extended beside
+    it as a shield took hold down to 0.004 fF but left VDD at 0.209 fF and
+    kick at 0.270 fF. Fix: the line runs in met3 over the VSS shields
+    described above, and kick reaches the buffer from the right instead of
+    down a trunk beside vin. VDD now gives 0.089 fF, kick 0.194 fF and hold
+    0.049 fF.
+60. **The met3 line first shorted the jumpers.** Drawn straight up in met3,
+    the line met the met3 lanes of x and vg in the gap, and LVS of
+    swaref_ip reported vcore, vg and x unmatched. It now crosses them in
+    met2.
+61. **A line right of the trunks took more kick.** Rising 1.75 um right of
+    hold's trunk, over a 1.3 um VSS shield resting on the start-up block's
+    vss buses, the line took 0.434 fF from kick, because the first strip of
+    the start-up block's leaker, just past the shield, is on kick (scratch
+    extraction). It was not kept.
+62. **The wide shield broke a spacing rule.** The shield is 3.4 um wide
+    where it widens, and met2 over 3 um wide needs 0.28 um of space
+    (m2.3b). It sat 0.15 to 0.2 um from the ends of the vb trunk and the
+    met2 hop and from hold's trunk, and KLayout reported four errors. Fix:
+    0.35 um.
 
 Open cases
 ----------

@@ -136,10 +136,10 @@ schematic unless marked schematic.
        diodes, and M7's and M9's shared row mixes two blocks.
      - blocks every extracted-core row
      - swaref_core is drawn and listed as one cell whose schematic is the
-       list of block files. M1's deep n-well diode sits in ``swaref``, one
-       level up, with its drawn area.
+       list of block files. The deep n-well diodes sit in the benches'
+       fixtures beside the swaref instance, with their drawn areas.
      - ``signoff run signoff/swaref_core.toml``: zero DRC errors in KLayout
-       and Magic, LVS match, core_vcore 203 to 215 mV; the rows on the
+       and Magic, LVS match, core_vcore 212 to 225 mV; the rows on the
        extracted core in the CI sign-off run.
    * - 14
      - The step bench dropped to {vdd}, so at the corners where {vdd} is
@@ -203,9 +203,12 @@ schematic unless marked schematic.
      - Once drawn, swaref is the one cell that swaref.toml lists; the deep
        n-well diodes move into the benches' fixtures; each swinging route
        couples at most about 0.2 fF onto VCORE and VB.
-     - Not built yet: the buffer and the top cell are not drawn. The core's
-       own swinging nets couple at most 0.186 fF (kick onto VB) onto VCORE and VB
-       (``python3 layout/coupling.py`` on the core's extraction).
+     - LVS of swaref_ip matches with the diodes in bench/deep_wells.sp. VDD,
+       kick, the trim pins and the core's inner swinging nets couple at most
+       0.194 fF (kick onto VCORE) onto VCORE and VB on the whole IP's
+       extraction (``python3 layout/coupling.py``). The buffer's bias node,
+       which follows VDD, puts 0.287 fF onto VCORE, 0.249 fF of it inside
+       the buffer cell. The project's rows still run on the core's extraction.
    * - 19
      - A dip bench on a fixed 0.1 V grid can step over the failure, which sits
        in a narrow band of depth just short of the monitor's trip, and a

@@ -652,7 +652,7 @@ def loop(context):
         "",
         "The buffer's loop is broken at its inverting input with a series voltage and a shunt current "
         "injected at the same cut, which leaves the DC point alone and takes the gate load on VREF into "
-        "account. The whole IP level is kept (its wire loads and M1's deep n-well diode), with VREF "
+        "account. The whole IP level is kept, with the deep n-well diodes beside it, and VREF "
         "into 5 pF. Each corner runs at its own supply, temperature and code. The specification asks "
         "for at least 55 degrees of phase margin.",
         "",

@@ -77,11 +77,14 @@ hand-written netlists alone, and the model rows read the Verilog-A model.
 | TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 67.3 ppm/C | |
 
 The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
-in KLayout and Magic, matches its schematic in LVS, covers 27399 um2 and gives
-VCORE of 207, 215 and 203 mV at tt, ss_cold and ff_hot on its own, loaded by
-the buffer's input.
+in KLayout and Magic, matches its schematic in LVS, covers 24637 um2 and gives
+VCORE of 217, 225 and 212 mV at tt, ss_cold and ff_hot on its own, loaded by
+the buffer's input. The whole IP is drawn as one cell, swaref, of 151.02 x
+168.46 um (25441 um2) with VDD and VSS as rails along the top and bottom
+edges; `signoff run signoff/swaref_ip.toml` passes DRC and LVS and gives VREF
+of 217, 226 and 213 mV at tt, ss_cold and ff_hot on its extraction.
 
-![Layout of swaref_core](doc/layout.png)
+![Layout of swaref](doc/layout.png)
 
 The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the
 same sign-off values and its own runs on the extracted core: VREF against
@@ -110,13 +113,13 @@ make test
 
 `make sim BENCH=startup CORNER=ss TEMP=0` runs another bench at one corner
 (corners tt, ss_cold, ff_hot, sf_hot, fs_cold, or the process name alone).
-`make signoff` runs the whole sign-off of both configurations. Its last line
+`make signoff` runs the whole sign-off of every configuration. Its last line
 is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws swaref_core into build/gds/swaref_core.gds |
+| `make layout` | draws swaref_core, swaref_buffer and the whole IP, swaref, into build/gds |
 | `make tables` | device tables from ngspice at five processes and 0, 27 and 70 C, in build/tables |
 | `make size` | every device size of the netlists and the gates that the tables give at those sizes |
 | `make trim-table` | the code the trim search picks at each corner |
@@ -136,8 +139,8 @@ logic bench, OpenROAD flow or logic fault.
 |---|---|
 | netlist/ | one SPICE subcircuit a block, written by hand |
 | bench/ | ngspice testbenches, one for each row |
-| layout/ | the gdstk script that draws the core, the script that writes doc/layout.png, and the coupling check of the extraction |
+| layout/ | the gdstk scripts that draw the core, the buffer and the whole IP, the views, the script that writes doc/layout.png, and the coupling check of the extraction |
 | swaref/ | Python package: tables, sizing and its size table, trim search, stage currents, measurements |
-| signoff/ | the two sign-off configurations (swaref, kind models, and swaref_core, kind analog), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (swaref, kind models; swaref_core, swaref_buffer and swaref_ip, kind analog), the locked limits and the pending list |
 | doc/ | design notes, design review and the layout view |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
