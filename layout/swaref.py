@@ -11,9 +11,12 @@ from swaref_core import (MET1, MET2, MET2_LABEL, MET3, RAIL, TRUNK_X, VIA, core,
 
 MET1_LABEL = (68, 5)
 
-# Gap between the start-up block and the buffer, for the vss jog
+# Gap between the start-up block and the buffer, and the vss jog in it
 BUFFER_GAP = 2.0
 VSS_JOG = 1.2
+
+# VCORE's shield between the vb and vreg trunks, and kick's riser from the
+# column's trunks
 SHIELD = 0.82
 KICK_RISER = 24.0
 
@@ -63,9 +66,8 @@ def swaref():
         return buffer_y + rows(follower, net)[1]
 
     # VCORE rises in met3 over a VSS shield to vin, and crosses the jumpers'
-    # met3 lanes in met2 in the gap. Without the shield, the vdd and kick
-    # buses of the start-up block that the line crosses put 0.18 fF of VDD
-    # and 0.3 fF of kick onto VCORE.
+    # met3 lanes in met2 in the gap. Drawn in met2 up the trunk line, it took
+    # 0.23 fF of VDD and 0.28 fF of kick from the start-up block's buses.
     vcore_x = trunk("vin")
     hop = (plan.top + 0.2, plan.top + 2.3)
     entry = first("vin") - 0.55

@@ -905,8 +905,12 @@ class Floorplan:
     def __init__(self):
         self.origin = {}
         self.spans = {}
+        self.regulator_spans = {}
         self.stack_x = 0.0
+        self.top = 0.0
         self.rail = (0.0, 0.0)
+        self.kick_row = 0.0
+        self.deep_wells = []
 
 
 def core():
@@ -918,9 +922,8 @@ def core():
     blocks = {}
     for build in (ptype, sources, ntype, startup, prereg):
         block = build()
-        for net, width, height in block.deep_wells:
-            print(f"deep n-well at {net} in {block.cell.name}: {width:.2f} x {height:.2f} um, "
-                  f"area {width * height:.1f} um2, perimeter {2 * (width + height):.1f} um")
+        plan.deep_wells += [(net, block.cell.name, width, height)
+                            for net, width, height in block.deep_wells]
         library.add(block.cell)
         blocks[build.__name__] = block
 
@@ -1021,7 +1024,6 @@ def core():
             vline(top, landing_x[net], row_of[net], cross)
             cut(top, VIA, landing_x[net], row_of[net], 0.15)
         top.add(gdstk.Label(net, (x, low), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
-    plan.jumper_top = cross + LANE / 2
     plan.kick_row = monitor.spans["kick"][1]
     return library, plan
 
@@ -1029,7 +1031,10 @@ def core():
 def main():
     output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/swaref_core.gds")
     output.parent.mkdir(parents=True, exist_ok=True)
-    library, _ = core()
+    library, plan = core()
+    for net, name, width, height in plan.deep_wells:
+        print(f"deep n-well at {net} in {name}: {width:.2f} x {height:.2f} um, "
+              f"area {width * height:.1f} um2, perimeter {2 * (width + height):.1f} um")
     library.write_gds(output)
 
 
