@@ -44,10 +44,8 @@ A trim code c turns c extra load units on beside M8, so a higher code makes
 VCORE more CTAT. M8 is 4 units, and a static CMOS decoder on VDD turns the
 three trim pins into a thermometer code over seven equal units, so the load
 runs from 4 to 11 units and each step of the code adds one unit in every part.
-Every unit, and each of M8's four, is two parallel strings of three
-0.42/0.25 devices, which cuts a unit's spread to about 0.4 times that of
-one device (failures 55 to 57). At tt the search picks code 3, and the five
-corners pick codes 0 (ss_cold) to 6 (ff_hot) (trim_tc bench, extracted core).
+At tt the search picks code 3, and the five corners pick codes 0 (ss_cold) to
+6 (ff_hot) (trim_tc bench, schematic).
 
 The start-up kick is a fifth leaf cell, ``swaref_startup``. Its MOS capacitor
 couples the supply ramp onto the kick node, and three nfet_01v8 devices lift
@@ -151,16 +149,14 @@ Magic, LVS and the core row).
 The junctions on VB and VCORE set part of the curvature that the trim
 corrects, so every M7, M9, M6 and load finger sits on a diffusion island of
 its own and the extraction carries the junction areas that the netlists plan
-(119.0 um2 on VB and 133.8 um2 on VCORE). The perimeters come out 2 to 3%
+(119.0 um2 on VB and 132.4 um2 on VCORE). The perimeters come out 2 to 3%
 longer, because each 100 um device is drawn as eight fingers of 12.5 um. M1
 shares its strips, so node x has 233 um2 of drain against 407 um2 planned;
-no row depends on that junction. M8's four units and the seven trim units
-are each two strings of three devices, and the 22 strings share one n-well
-row at VB with a dummy at each end. Each string is an island of its own with
-uncontacted inner strips. The left half of the row holds one string of each
-group in the order m m 6 4 2 1 3 5 7 m m, and the right half mirrors it, so
-every unit's two strings sit symmetrically about the row's centre and a
-linear gradient along the row moves no unit's load. The decoder sits below the load row, one slice a unit,
+no row depends on that junction. M8 and the seven trim units are interleaved
+in one n-well at VB with a dummy at each end, in the order m m 6 4 2 1 3 5 7
+m m: unit 1 takes the centre and each later unit the nearest free place on
+alternating sides, so the selected units' centroid stays within half a pitch
+of the row's centre. The decoder sits below the load row, one slice a unit,
 behind a VSS shield row, so that the trim pins and the select lines never run
 beside VB or VCORE, and M7's 32 fingers sit beside
 M9's 36 with dummies. M1's 14 fingers of 100 um and the cascode share one
@@ -484,7 +480,7 @@ made while sizing, and were not kept as benches.
     share of the load falls with temperature as exp(-dVT / n VT), so it
     loads VCORE far more when cold than when hot. Units of several
     series-parallel devices of the same size, with several times the area,
-    cut the spread (items 55 to 57).
+    cut the spread but cost other rows (items 55 to 58).
 55. **Two off devices in series lost the operating point.** M8 and each
     unit were first built as two parallel strings of two 0.42/0.25 devices
     with every gate of a unit switched, the same W/L as one device at four
@@ -492,7 +488,7 @@ made while sizing, and were not kept as benches.
     between two devices that were both off, as in failure 37, and at every
     corner every code but 7 fell back to a pseudo-transient solution, at tt
     with VB near 405 mV and VREF at 440 to 480 mV (trim_tc at five corners,
-    schematic). Only the device at VSS is switched now. The devices above
+    schematic). Only the device at VSS was then switched. The devices above
     it have their gates at VSS, so an unselected string keeps its inner
     nodes at VCORE and is cut off only at its VSS end, where its VSG is
     VCORE - VREG as before.
@@ -508,7 +504,7 @@ made while sizing, and were not kept as benches.
     left fs_cold at 98.9 ppm/C. Two strings of three, W/L two thirds of one
     device and six times its area, put the zero-TC point back at code 3.0
     at tt and within 0.2 codes of the single devices at every corner, so
-    each unit and each of M8's four units is now that group. M9 is left
+    each unit and each of M8's four units was built as that group. M9 is left
     at 450 um, because a wider M9 would have taken the same PTAT part back
     from M2 (case 15 of the design review).
 57. **The strings of three on the extracted core.** trim_mismatch at the
@@ -523,6 +519,19 @@ made while sizing, and were not kept as benches.
     pseudo-transient solution (VREF 398 mV) on the extraction only, while
     the trim search picked code 2 there, and 1e15 ohm from every inner node
     to VCORE did not cure it. No mismatch sample fell back at any code.
+58. **The strings were taken out again.** The sign-off run of the whole
+    configuration with the strings of three (extracted core, five jobs on
+    8 cores) found three costs that outweigh the reversal count.
+    stage_over_leakage_ptype fell from 10.07 to 9.45 at ss_cold, 70 C
+    (at least 10), because each unit's two strings put two source
+    junctions on VCORE where one device had one. The trim population,
+    whose short runs per sample took twice as long with 66 load devices,
+    did not finish within sign-off's 30 minutes, so the stretch row was
+    not measured and CI could not stay within its 30-minute aim. And the
+    pseudo-transient fallback at fs_cold, 0 C and code 6 also came up in
+    trim_mismatch (sample 1 at fs_cold, VREF 395 mV at code 6, counted as
+    two reversals). The units are single 0.42/0.25 devices again, and
+    trim_reversals stays open with the figure of the single devices.
 
 Settling of the core nodes
 --------------------------
@@ -563,9 +572,8 @@ where its source's DIBL shifts it) and is lifted past its final value at
 start-up.
 
 VB was probed again with the present core (M7 at 400 um, the seven trim
-units as strings of three and their decoder) by the same AC probe, at 0 C
-and 1.4 V at the code that each corner picks (code 1 at ss, code 2 at fs,
-scratch deck, schematic). M7's
+units and their decoder) by the same AC probe, at 0 C and
+1.4 V at the code that each corner picks (scratch deck, schematic). M7's
 current is the device's own drain current at the operating point, and the
 start-up column is VB's own time to 1% from the startup bench on the same
 copy:
@@ -573,16 +581,16 @@ copy:
 =====  =====  ==========  ========  =======  ========  ========
 Node   Case   C (pF)      I (pA)    g        C/g       Start-up
 =====  =====  ==========  ========  =======  ========  ========
-VB     ss     0.96        4.5 (M7)  157 pS   6.1 ms    19.0 ms
-VB     fs     0.96        3.1 (M7)  108 pS   8.8 ms    26.8 ms
+VB     ss     0.93        4.5 (M7)  157 pS   5.9 ms    18.6 ms
+VB     fs     0.93        3.1 (M7)  108 pS   8.6 ms    26.3 ms
 =====  =====  ==========  ========  =======  ========  ========
 
 Doubling M7 doubled both VB's capacitance and its conductance, so C/g stays
-near the first table's. With single devices as units VB held 0.93 pF, and
-the 66 devices of the strings of three add 0.03 pF, which lengthens C/g by
-0.2 ms. The decoder sits on VDD. VREF itself, which sees VB with a weight of
-about 0.24, is within 1% after 17.3 ms at fs_cold and 14.0 ms at ss_cold
-(startup bench, schematic), so start-up keeps 7.7 ms of margin against 25 ms.
+near the first table's. The trim adds no gate area on VB against the binary
+trim, because both have eleven 0.42/0.25 devices in the well, and the decoder
+sits on VDD. VREF itself, which sees VB with a weight of about 0.24, is
+within 1% after 17.2 ms at fs_cold and 13.4 ms at ss_cold (17.5 ms at fs_cold
+with the ramp to 1.95 V), so start-up keeps 7.5 ms of margin against 25 ms.
 
 In the step traces (buffer on a quiet rail) VREG and x move together, and
 VREG falls to 1/e of its dip in 1.7 ms at ss and 2.9 ms at fs, about
@@ -625,46 +633,45 @@ trim search prints the number of code steps at which VREF at 0 C, VREF at
 70 C or their difference turns against the step from code 0 to code 7, and
 the row trim_reversals holds it at zero in every sample.
 
-With each unit as two strings of three devices, trim_mismatch at every
-corner (20 samples, 1.8 V, extracted core, the row's own seeds) gave:
+The trim_mismatch bench at every corner, 20 samples, 1.8 V, on the schematic, gave:
 
 =========  ==================  =========  =========
 Corner     Worst TC (ppm/C)    Codes      Reversals
 =========  ==================  =========  =========
-tt         50.8 (sample 5)     2 to 3     0
-ss_cold    84.3 (sample 7)     0 to 1     0
-ff_hot     67.8 (sample 4)     5 to 6     0
-sf_hot     34.3 (sample 3)     4 to 5     0
-fs_cold    107.4 (sample 12)   1 to 2     0
+tt         53.3 (sample 10)    3 to 4     0
+ss_cold    83.5 (sample 2)     0 to 2     0
+ff_hot     77.5 (sample 7)     6 to 7     0
+sf_hot     44.3 (sample 16)    5 to 6     0
+fs_cold    101.5 (sample 10)   2 to 4     0
 =========  ==================  =========  =========
 
 Every sample meets 120 ppm/C and no sample reverses. fs_cold keeps the least
-margin. With single devices as units the same row gave 54.4 (tt), 89.2
-(ss_cold), 100.8 (ff_hot), 44.2 (sf_hot) and 106.0 ppm/C (fs_cold), and 16 of
-the 100 samples counted one slope reversal (failure 47). The step from one
-code to the next is still about 60 ppm/C near the middle of the range
-(failure 5), and a sample whose zero-TC point falls half-way between two
-codes is left with half of it.
+margin. On the extracted core, in the CI sign-off run with sign-off's own
+seeds, the worst samples gave 54.4 (tt), 89.2 (ss_cold), 100.8 (ff_hot),
+44.2 (sf_hot) and 106.0 ppm/C (fs_cold), and 16 of the 100 samples counted
+one slope reversal (failure 47). The step from one code to the next is still about 60 ppm/C near the
+middle of the range (failure 5), and a sample whose zero-TC point falls
+half-way between two codes is left with half of it. ff_hot now reaches code
+7 in some samples, at 77.5 ppm/C or less.
 
-Without mismatch the same netlist gave, from the trim_tc bench at each corner
-(extracted core):
+Without mismatch the same netlist gave, from the trim_tc bench at each corner:
 
 =========  ====  =============  ======================
 Corner     Code  TC (ppm/C)     VCORE - VB, max (mV)
 =========  ====  =============  ======================
-tt         3     20.4           28.9
-ss_cold    0     83.7           59.6
-ff_hot     6     49.0           4.2
-sf_hot     5     28.3           118.6
-fs_cold    2     60.1           -63.7
+tt         3     34.3           19.4
+ss_cold    0     75.3           50.0
+ff_hot     6     63.3           -5.1
+sf_hot     5     33.0           108.3
+fs_cold    2     37.1           -72.1
 =========  ====  =============  ======================
 
-tc_typical (20.4 ppm/C at tt), tc_corners and well_forward_bias (118.6 mV at
-sf_hot, limit 150 mV) stay met. The strings of three raise VCORE by about
-9 mV at every corner, which costs 10 mV of the forward-bias margin at sf_hot.
-Start-up gives 20.4 ms at fs_cold, 0 C (startup bench, extracted core). The
-well at VB now holds 66 load devices against 11, and VB's capacitance is in
-the settling table below.
+tc_typical (34.3 ppm/C at tt), tc_corners and well_forward_bias (108.3 mV at
+sf_hot, limit 150 mV) stay met. line_sensitivity gives 306 ppm/V at fs_cold,
+70 C, and start-up 17.2 ms at fs_cold, 0 C (17.5 ms with the ramp to 1.95 V)
+and 13.4 ms at ss_cold, 0 C (line, startup and startup_top benches,
+schematic). The unit devices themselves are those of the binary trim, four in M8
+and seven switched, so VB carries the same gate area as before.
 
 Range crossings
 ---------------
@@ -1078,6 +1085,8 @@ These stand in ``signoff/pending`` with their figures.
   still leaks 40 fA (attempt 52). A thick-oxide switch in series met the
   row at every corner on a scratch schematic (attempt 53), but its
   operating point at tt, 0 C, its layout and its dip runs are open.
+* trim_reversals counts one slope reversal in 16 of 100 samples on the
+  extracted core (failure 47). trim_mismatch itself holds in every sample.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg
   and the buffer's tail then come up on their sources alone. That case is
   not a bench yet.
@@ -1172,17 +1181,6 @@ and 39 minutes of CPU. On the extracted core the CI sign-off run gave
 67.3 ppm/C. The bench now runs a worker on every core that it may use,
 because it is the longest bench of a sign-off run.
 
-With each unit as two strings of three devices, make mc-trim on 3 cores
-(extracted core) stopped at sign-off's 30-minute limit for one bench after
-185 of its 200 samples, so the bench printed no figure and wrote no
-table. The model sweeps of those 185 samples, read from their run folders
-with the bench's own trim, give a worst TC after trim of 56.1 ppm/C
-(seed 134), a mean of 28.5, a sigma of 6.8 and a 95th percentile of
-43.5 ppm/C, with 179 samples at code 3 and 6 at code 2. A sample's short
-runs take about twice as long as with single devices, because the load row
-now holds 66 devices and 44 inner nodes, so the bench needs more than 3
-cores to finish within the limit.
-
 With the binary trim the trim_weights figure was 3.0% at tt and 9.57% at
 ff_hot in the CI sign-off run, most of it a common scale of the three bit
 weights that the fit traded against the slope. It now prints the worst error
@@ -1190,10 +1188,6 @@ of a unit's load against one M8 unit, or of a code's load against its units,
 and the seven loads. It reads 0.10% at tt, 0.22% at ss_cold, 0.05% at ff_hot,
 0.73% at sf_hot and 0.01% at fs_cold (trim_weights bench, schematic, NAND
 decoder), in about 9 s a corner.
-
-With each unit as two strings of three devices the model bench gave
-0.083 mV at tt and 0.196 mV at fs_cold, with unit loads of 0.995 and 0.999
-M8 units, and trim_weights 0.21% at ff_hot (extracted core).
 
 The planted fault trim_weight wires unit 5's gate to gate4, so that code 4
 adds two units and code 5 none. On a scratch copy with that change the

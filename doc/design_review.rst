@@ -160,16 +160,14 @@ schematic unless marked schematic.
      - blocks well_forward_bias, the TC rows and line; costs start-up margin
      - The unit stays 0.42/0.25. The pins are decoded into seven equal units
        switched as a thermometer code by static NAND gates on VDD, so each
-       code step adds one unit in every part. Each unit, and each of M8's
-       four, is two parallel strings of three such devices, with six times
-       the area of one. VB's capacitance is in the settling table of the
-       design notes.
-     - From the runs of failure 57 in the design notes, extracted core:
-       trim_mismatch at five corners, 20 samples each (worst 107.4 ppm/C at
-       fs_cold), and trim_reversals (no reversal in 100 samples, against
-       one in 16 of 100 before the strings, failure 47);
-       well_forward_bias (118.6 mV at sf_hot); startup (20.4 ms at
-       fs_cold, 0 C).
+       code step adds one unit in every part. VB's capacitance is in the
+       settling table of the design notes.
+     - trim_mismatch at five corners, 20 samples each (worst 106.0 ppm/C at
+       fs_cold), and trim_reversals (one slope reversal in 16 of 100
+       samples, open, failure 47 of the design notes; units of two strings
+       of three devices met it but were taken out, failures 55 to 58);
+       well_forward_bias (108.3 mV at sf_hot);
+       startup (20.0 ms at fs_cold, 0 C).
    * - 16
      - A monitor that watches VB or VREG trips tens of milliseconds late,
        because only vg loses its state during a dip.

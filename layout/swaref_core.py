@@ -86,12 +86,11 @@ class Block:
         return {net: y + k * BUS_PITCH for k, net in enumerate(nets) if net}
 
     def mos(self, x, y, w, l, strips, gates, kind, below, above, lvt=False, flip=False,
-            tie_gates=False, dummies=None, tie=False, reach=None, between=0.21):
+            tie_gates=False, dummies=None, tie=False, reach=None):
         """A row of fingers on one diffusion, S/D contacts run to below, gates to above.
 
         strips holds the net of each source/drain strip, or None for an uncontacted
-        one, between wide, between series devices. With flip the row is mirrored
-        about y.
+        one between series devices. With flip the row is mirrored about y.
 
         Dummies are poly lines on the field just past each end of the diffusion,
         tied to the net named by dummies. Fully shorted dummy transistors were
@@ -115,7 +114,7 @@ class Block:
         def box(layer, x0, d0, x1, d1):
             rect(cell, layer, x0, y + sign * d0, x1, y + sign * d1)
 
-        widths = [SD if net else between for net in strips]
+        widths = [SD if net else 0.21 for net in strips]
         edges = [x]
         for k, width in enumerate(widths):
             edges.append(edges[-1] + width)
@@ -394,45 +393,17 @@ def deep_well(block, x0, y0, x1, y1, net):
 
 # Blocks
 
-def load_strings(block, x, y, w, l, order, below, above):
-    """The load row, one island a string, every other one mirrored, a dummy at each end.
-
-    A string runs from vcore through two devices gated at vss to the device
-    that the unit's gate switches, next to vss. The inner strips are 0.25 um
-    wide, because at 0.21 um the gate pads of neighbouring devices would sit
-    closer than the poly spacing.
-    """
-    start = x
-    block.dummy(x, y, w, l, "vss", above, flip=True)
-    x += l + 0.08
-    for k, gate in enumerate(order):
-        strips, gates = ["vcore", None, None, "vss"], ["vss", "vss", gate]
-        if k % 2:
-            strips, gates = strips[::-1], gates[::-1]
-        x = block.mos(x, y, w, l, strips, gates, "p", below, above, flip=True,
-                      between=0.25) + 0.27
-    block.dummy(x - 0.19, y, w, l, "vss", above, flip=True)
-    end = x - 0.19 + l
-
-    # One NPC strip and one implant over the row, as islands() draws them
-    rect(block.cell, NPC, start + l / 2 - 0.235, y - (w + 0.15), end - l / 2 + 0.235,
-         y - (w + 0.52))
-    rect(block.cell, PSDM, start - 0.125, y + 0.125, end + 0.125, y - (w + 0.125))
-    return end
-
-
 def ptype():
     unit_w, unit_l = 0.42, 0.25
     logic_w, logic_l = 0.42, 0.5
 
-    # Load row. M8's four units and each trim unit are two strings of three
-    # devices, and each half of the row holds one string of every group, the
-    # right half mirroring the left, so every group is centred on the row and
-    # a linear gradient along it moves no unit's load. Within a half, unit 1
-    # sits nearest the middle and later units alternate outwards.
-    half = ["vss", "vss", "gate6", "gate4", "gate2", "gate1", "gate3", "gate5", "gate7",
-            "vss", "vss"]
-    order = half + half[::-1]
+    # Load row, one place a unit between two end dummies. Code c selects trim
+    # units 1 to c, so unit 1 takes the centre and each later unit the nearest
+    # free place on alternate sides. The selected units' centroid then stays
+    # within half a pitch of the row's centre, so a linear gradient along the
+    # row barely moves any code's load. M8's always-on units fill both ends.
+    order = ["vss", "vss", "gate6", "gate4", "gate2", "gate1", "gate3", "gate5", "gate7",
+             "vss", "vss"]
 
     # Decoder gate of each unit as n strips, n gates, p strips and p gates, one
     # diffusion each. The p row starts with the unit's inverter pMOS, and None
@@ -570,8 +541,10 @@ def ptype():
     block.buses_for(load_sd)
     vb_tap_y = load_sd["vss"] + BUS_PITCH
     block.buses_for({"vb": vb_tap_y})
+    units = [("vcore", "vss", gate) for gate in order]
     x = block.start + 1.0
-    load_end = load_strings(block, x, load_y, unit_w, unit_l, order, load_sd, routing)
+    load_end = block.islands(x, load_y, unit_w, unit_l, units, "p", load_sd, routing,
+                             dummies="vss", flip=True)
     block.tap(x, load_end, vb_tap_y, "n")
     well(block.cell, NWELL, x, load_y - unit_w, load_end, vb_tap_y + 0.145, 0.2)
 

@@ -10,85 +10,24 @@ xm9c vreg vcore vcore vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd
 xm9d vreg vcore vcore vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 xm9e vreg vcore vcore vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-* M8 load, 4 units in the well at vb, each two strings of three 0.42/0.25
-* L = 0.25 puts the pMOS onset where the zero-TC VCORE lands near 210 mV,
-* and a unit of six devices has about 0.4 times the spread of one. Three in
-* series rather than two hold the zero-TC code where one device had it,
-* because a stack of two adds a CTAT part of about 40 uV/K.
+* M8 load, 4 units of 0.42/0.25 in the well at vb
+* L = 0.25 puts the pMOS onset where the zero-TC VCORE lands near 210 mV.
 * Four units against seven trim units give the range to trim every corner.
-xm8a1 m8as1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xm8a2 m8as1b vss m8as1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xm8a3 vss vss m8as1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xm8a4 m8as2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xm8a5 m8as2b vss m8as2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xm8a6 vss vss m8as2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xm8b1 m8bs1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xm8b2 m8bs1b vss m8bs1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xm8b3 vss vss m8bs1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xm8b4 m8bs2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xm8b5 m8bs2b vss m8bs2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xm8b6 vss vss m8bs2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xm8c1 m8cs1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xm8c2 m8cs1b vss m8cs1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xm8c3 vss vss m8cs1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xm8c4 m8cs2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xm8c5 m8cs2b vss m8cs2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xm8c6 vss vss m8cs2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xm8d1 m8ds1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xm8d2 m8ds1b vss m8ds1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xm8d3 vss vss m8ds1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xm8d4 m8ds2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xm8d5 m8ds2b vss m8ds2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xm8d6 vss vss m8ds2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
+xm8a vss vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm8b vss vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm8c vss vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm8d vss vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Trim units, seven copies of the M8 unit switched as a thermometer code
 * Code c selects units 1 to c, so each step of the code adds one more unit
 * in every part and the codes stay monotonic whatever the units' mismatch.
-* Only the device at vss is switched. An unselected string then keeps its
-* inner nodes at vcore through the two devices above, where two off devices
-* would leave them floating and the operating point unsolvable at 0 C.
-xu1a u1s1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu1b u1s1b vss u1s1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu1c vss gate1 u1s1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu1d u1s2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu1e u1s2b vss u1s2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu1f vss gate1 u1s2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu2a u2s1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu2b u2s1b vss u2s1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu2c vss gate2 u2s1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu2d u2s2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu2e u2s2b vss u2s2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu2f vss gate2 u2s2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu3a u3s1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu3b u3s1b vss u3s1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu3c vss gate3 u3s1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu3d u3s2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu3e u3s2b vss u3s2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu3f vss gate3 u3s2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu4a u4s1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu4b u4s1b vss u4s1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu4c vss gate4 u4s1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu4d u4s2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu4e u4s2b vss u4s2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu4f vss gate4 u4s2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu5a u5s1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu5b u5s1b vss u5s1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu5c vss gate5 u5s1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu5d u5s2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu5e u5s2b vss u5s2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu5f vss gate5 u5s2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu6a u6s1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu6b u6s1b vss u6s1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu6c vss gate6 u6s1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu6d u6s2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu6e u6s2b vss u6s2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu6f vss gate6 u6s2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu7a u7s1a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu7b u7s1b vss u7s1a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu7c vss gate7 u7s1b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
-xu7d u7s2a vss vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.1218 pd=0.67 ps=1.42
-xu7e u7s2b vss u7s2a vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0525 as=0.0525 pd=0.67 ps=0.67
-xu7f vss gate7 u7s2b vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0525 pd=1.42 ps=0.67
+xu1 vss gate1 vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu2 vss gate2 vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu3 vss gate3 vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu4 vss gate4 vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu5 vss gate5 vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu6 vss gate6 vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu7 vss gate7 vcore vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Gate switches
 * A selected unit's gate goes to vss, an unselected one to vreg. Both

@@ -291,26 +291,10 @@ class Device:
     copies: int
     nf: int
     set_by: str
-    strings: int = 1
-    series: int = 1
 
     @property
     def width(self):
         return self.w * self.copies
-
-    @property
-    def group(self):
-        """Devices in one unit: strings in parallel, each of series devices."""
-        return self.strings * self.series
-
-    @property
-    def units(self):
-        return self.copies // self.group
-
-    @property
-    def unit_width(self):
-        """Width of one device of length l that a unit stands for."""
-        return self.w * self.strings / self.series
 
 
 def read_sizes(path=SIZES):
@@ -333,22 +317,17 @@ def read_sizes(path=SIZES):
             if row["model"] not in MODELS:
                 raise ValueError(f"{path}: {cell}.{name} has model {row['model']!r}")
             device = Device(name, row["model"], float(row["w"]), float(row["l"]), int(row["copies"]),
-                            int(row.get("nf", 1)), f"simulation: {row['reason']}",
-                            int(row.get("strings", 1)), int(row.get("series", 1)))
-            if min(device.w, device.l, device.copies, device.nf, device.strings, device.series) <= 0:
+                            int(row.get("nf", 1)), f"simulation: {row['reason']}")
+            if min(device.w, device.l, device.copies, device.nf) <= 0:
                 raise ValueError(f"{path}: {cell}.{name} has a size that is not positive")
-            if device.copies % device.group:
-                raise ValueError(f"{path}: {cell}.{name} has {device.copies} copies, not whole "
-                                 f"units of {device.group}")
             sizes[cell][name] = device
     return sizes
 
 
 def trim_units(load):
     """Seven copies of the load's unit, switched as a thermometer code, so code c adds c units."""
-    return [Device(f"u{unit}", load.model, load.w, load.l, load.group, 1,
-                   f"equation: one unit of {load.name}, selected by codes {unit} and up",
-                   load.strings, load.series)
+    return [Device(f"u{unit}", load.model, load.w, load.l, 1, 1,
+                   f"equation: one unit of {load.name}, selected by codes {unit} and up")
             for unit in range(1, TRIM_UNITS + 1)]
 
 
@@ -386,7 +365,7 @@ class Core:
         self.m1 = sizes["swaref_prereg"]["m1"]
 
     def load_width(self, code):
-        return (self.m8.units + code) * self.m8.unit_width
+        return self.m8.width + code * self.m8.w
 
     def vcore(self, process, temp, code=MID_CODE):
         """VCORE where M9's VGS = 0 current meets the load's, with the well at the source.

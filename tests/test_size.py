@@ -236,12 +236,9 @@ def test_a_changed_width_is_found():
 
 def test_trim_units_follow_the_load_unit():
     sizes = size.read_sizes()
-    load = sizes["swaref_ptype"]["m8"]
-    units = size.trim_units(load)
-    assert load.units == 4
-    assert [unit.copies for unit in units] == [load.group] * 7
-    assert {(unit.w, unit.l, unit.strings, unit.series) for unit in units} == {
-        (load.w, load.l, load.strings, load.series)}
+    units = size.trim_units(sizes["swaref_ptype"]["m8"])
+    assert [unit.copies for unit in units] == [1] * 7
+    assert {(unit.w, unit.l) for unit in units} == {(sizes["swaref_ptype"]["m8"].w, sizes["swaref_ptype"]["m8"].l)}
 
 
 def test_a_size_table_without_a_reason_fails(tmp_path):
