@@ -97,6 +97,32 @@ Everything that is not met or not built stands in `signoff/pending`, which CI
 prints. The design and its failures are explained in `doc/design_notes.rst`,
 and the review of the plan in `doc/design_review.rst`.
 
+## Integrating swaref
+
+swaref is a hard macro of 151.02 x 168.46 um (25441 um2), drawn in metal up
+to met3, with VDD along the top edge and VSS along the bottom edge as met1
+rails. It has no clock and no logic.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | inout, power | supply, 1.4 to 1.95 V, 0 to 70 C |
+| vss | inout, ground | ground |
+| vref | output | buffered reference into 5 pF; its DC load must stay at picoamps (10.8 pA moves it by 1 mV at ss, 1.4 V, 0 C, datasheet) |
+| trim0, trim1, trim2 | input | TC trim code, CMOS levels at VDD from the fuse register; code 3 is the typical part's |
+
+`make views` writes what an integrating team takes into build/views:
+swaref.gds, swaref.lef (an abstract written by Magic, each pin on its own
+metal, obstructions over the rest), swaref.v (a Verilog blackbox with every
+pin and its direction) and swaref.spice (the LVS netlist, the hand-written
+blocks joined). `signoff/swaref_ip.toml` signs off the drawn macro with that
+LEF.
+
+Route nothing over the macro, on any metal. The core runs on picoamps, and a
+wire that swings over VCORE, VB or VREG couples straight onto the reference:
+at fs and 0 C about 0.6 fF from VDD onto VCORE uses the rest of the 1% that
+the supply-step rows allow. The trim pins are signed off as static levels,
+so set the code before VREF is used and keep it there.
+
 ## Getting started
 
 The machine needs ngspice, Magic, netgen and KLayout, the SKY130 kit under
@@ -124,6 +150,7 @@ is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 | `make size` | every device size of the netlists and the gates that the tables give at those sizes |
 | `make trim-table` | the code the trim search picks at each corner |
 | `make crossings` | the short benches at the range crossings beyond the five corners |
+| `make views` | the GDS, LEF, Verilog blackbox and LVS netlist of swaref, into build/views |
 | `make datasheet` | doc/datasheet.md and its plots, from sign-off's values and its own runs on the extracted core; runs sign-off first where its values are missing (`JOBS=4` ngspice runs at once) |
 | `make model` | build/model/swaref.osdi from model/swaref.va with OpenVAF |
 | `make dips` | the four dip decks on a 0.1 V grid at every corner at 0, 27 and 70 C, on the extracted core, in build/signoff/dips |
