@@ -1254,6 +1254,22 @@ These stand in ``signoff/pending`` with their figures.
   operating point at tt, 0 C, its layout and its dip runs are open.
 * trim_reversals counts one slope reversal in 16 of 100 samples on the
   extracted core (failure 47). trim_mismatch itself holds in every sample.
+  A later sign-off run of the configuration, after the monitor's and the
+  buffer's changes (extracted core, single units), counted reversals in 2 of 100 samples, both at fs_cold, where the
+  operating point at 0 C and code 6 or 7 fell back to a pseudo-transient
+  solution with vg near VDD, VREG at 0.80 V and VREF at 384 mV (sample 19,
+  six reversals). A nodeset of vg or kick did not steer it back. The same
+  state is the likely cause of that run's population figure of
+  18065 ppm/C. vg's source and diode carry femtoamps at 0 C, within a few
+  times gmin, so the operating point there is poorly conditioned, while
+  the start-up and dip benches, which reach the state from a supply ramp,
+  settle to the working point.
+* buffer_error_mismatch reads 5.60 mV in sample 27 of 50 at tt, 27 C
+  (limit 5 mV) in the same run, against 4.07 mV at worst in earlier CI
+  runs with the same buffer sizes. The 50 errors have a mean of 1.44 mV and
+  a spread of 1.16 mV, so one sample near three times the spread is within
+  the draws, and the row needs a pair of lower offset, which has not been
+  tried.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg
   and the buffer's tail then come up on their sources alone. That case is
   not a bench yet.
