@@ -1260,7 +1260,12 @@ These stand in ``signoff/pending`` with their figures.
   solution with vg near VDD, VREG at 0.80 V and VREF at 384 mV (sample 19,
   six reversals). A nodeset of vg or kick did not steer it back. The same
   state is the likely cause of that run's population figure of
-  18065 ppm/C. vg's source and diode carry femtoamps at 0 C, within a few
+  18065 ppm/C. In the CI sign-off run at d874a31 no trim search fell back,
+  six of 100 samples counted one reversal each, and the trim population
+  gave 180.5 ppm/C (stretch limit 100) from seed 189, whose short runs
+  fell back to a pseudo-transient operating point and gave code 1 and
+  VREF 238.8 mV. The other 199 samples reach 67.4 ppm/C at worst (seed 3),
+  with a mean of 41.1 ppm/C. vg's source and diode carry femtoamps at 0 C, within a few
   times gmin, so the operating point there is poorly conditioned, while
   the start-up and dip benches, which reach the state from a supply ramp,
   settle to the working point.
