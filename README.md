@@ -41,40 +41,40 @@ and a dip deep enough to clear the start-up latch fires the kick again.
 
 ## Results
 
-Figures from the sign-off run of CI (`signoff run signoff/swaref.toml`). In
-that run the core is the extraction of its layout (Magic, capacitance) and the
-buffer is its schematic, which sign-off's table words as "met on the
-schematic" because that configuration does not take the buffer's layout yet
-(the drawn buffer is signed off alone by `signoff run
-signoff/swaref_buffer.toml`). Rows marked schematic read the
+Figures from the sign-off run of CI at d874a31 (`signoff run
+signoff/swaref.toml`). In that run the core is the extraction of its layout
+(Magic, capacitance) and the buffer is its schematic, which sign-off's table
+words as "met on the schematic". The drawn buffer is signed off alone by
+`signoff run signoff/swaref_buffer.toml` and the drawn whole IP by
+`signoff run signoff/swaref_ip.toml`. Rows marked schematic read the
 hand-written netlists alone, and the model rows read the Verilog-A model.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | VREF (vref) | 100 to 400 mV at tt, 80 to 450 mV at every corner | 204.3 mV | 112.8 mV at fs_cold |
 | Buffer error (vref) | at most 5 mV | 0.93 mV | 1.37 mV at fs_cold |
-| Buffer error, 50 mismatch samples, 27 C (vref) | at most 5 mV in every sample | 4.19 mV | |
-| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.3 ppm/C | 65.5 ppm/C at ss_cold |
-| TC after each sample's own trim, 20 samples at every corner (trim_mismatch) | at most 120 ppm/C | 54.4 ppm/C | 106.0 ppm/C at fs_cold |
-| Code steps that turn VREF or its slope back, 20 samples at every corner (trim_mismatch) | none | 1 in 3 samples | 1 in 16 of 100 samples, not met |
+| Buffer error, 50 mismatch samples, 27 C (vref) | at most 5 mV in every sample | 5.61 mV in sample 27, not met | |
+| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.4 ppm/C | 67.0 ppm/C at fs_cold |
+| TC after each sample's own trim, 20 samples at every corner (trim_mismatch) | at most 120 ppm/C | 56.5 ppm/C | 90.1 ppm/C at fs_cold |
+| Code steps that turn VREF or its slope back, 20 samples at every corner (trim_mismatch) | none | 1 in 1 sample | 1 in 6 of 100 samples, not met |
 | Load forward bias (trim_tc) | at most 150 mV | 19.4 mV | 108.3 mV at sf_hot |
-| Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | | 311 ppm/V at fs_cold, 70 C |
-| VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0169 | |
-| Phase margin into 5 pF (loop) | at least 55 degrees | 88.1 degrees | 85.4 degrees at sf_hot |
-| Start-up to 1%, 0 and 70 C, ramp to 1.4 V (startup) | at most 25 ms | | 20.0 ms at fs_cold, 0 C |
-| Start-up to 1%, ramp to 1.95 V (startup_top) | at most 25 ms | | 20.0 ms at fs_cold, 0 C |
-| Whole-IP power, 1.8 V, 27 C (power) | at most 80 nW | 12.6 nW | |
-| Whole-IP power, 1.8 V, 70 C (power, stretch) | at most 80 nW | 70.8 nW | |
-| VREF excursion, 10 us supply drop, rise and dip of 0.55 V (supply_step, supply_rise, supply_dip) | at most 1% | | 0.85% at fs_cold, 0 C |
-| VREF back within 1% after a dip below the range, 0, 27 and 70 C, four holds (dip_edges, dip_100us, dip_1ms, dip_10ms) | at most 25 ms | 11.8 ms at 0 C | 27.0 ms at fs_cold, 0 C, and never at sf_hot, 0 C near the latch clear, not met |
-| Monitor current, 27 C (monitor) | at most 0.5 nA | 0.124 nA | |
-| Monitor's DC load on vg, 0 and 70 C (monitor, core schematic) | at most 14 fA | 75.4 fA at 70 C | 143 fA at fs_cold, 70 C, not met |
-| PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | 75.2 dB | 55.1 dB at ss_cold |
+| Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | 135 ppm/V at 70 C | 452 ppm/V at fs_cold, 70 C |
+| VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0200 | |
+| Phase margin into 5 pF (loop) | at least 55 degrees | 88.1 degrees | 85.5 degrees at sf_hot |
+| Start-up to 1%, 0 and 70 C, ramp to 1.4 V (startup) | at most 25 ms | 6.2 ms at 0 C | 19.7 ms at fs_cold, 0 C |
+| Start-up to 1%, ramp to 1.95 V (startup_top) | at most 25 ms | 6.0 ms at 0 C | 19.7 ms at fs_cold, 0 C |
+| Whole-IP power, 1.8 V, 27 C (power) | at most 80 nW | 12.9 nW | |
+| Whole-IP power, 1.8 V, 70 C (power, stretch) | at most 80 nW | 73.1 nW | |
+| VREF excursion, 10 us supply drop, rise and dip of 0.55 V (supply_step, supply_rise, supply_dip) | at most 1% | 0.47% at 0 C | 0.92% at fs_cold, 0 C |
+| VREF back within 1% after a dip below the range, 0, 27 and 70 C, four holds (dip_edges, dip_100us, dip_1ms, dip_10ms) | at most 25 ms | 6.6 ms at 0 C | 22.4 ms at fs_cold, 0 C |
+| Monitor current, 27 C (monitor) | at most 0.5 nA | 0.246 nA | |
+| Monitor's DC load on vg, 0 and 70 C (monitor, core schematic) | at most 14 fA | 75.5 fA at 70 C | 144 fA at fs_cold, 70 C, not met |
+| PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | 75.2 dB | 54.8 dB at ss_cold |
 | Stage current at ss, 0 C (stage_currents, core schematic) | at least 4 pA | | p-type 3.88 pA, not met |
 | Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
 | Model agreement, model against extracted core (model) | at most 1.5 mV | 0.076 mV | |
-| Trim unit loads against one M8 unit, and each code's load (trim_weights) | at most 10% | 0.08% | 0.72% at sf_hot |
-| TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 67.3 ppm/C | |
+| Trim unit loads against one M8 unit, and each code's load (trim_weights) | at most 10% | 0.08% | 0.73% at sf_hot |
+| TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 180.5 ppm/C from one sample whose operating point fell back, 67.4 ppm/C in the other 199, not met | |
 
 The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
 in KLayout and Magic, matches its schematic in LVS, covers 24637 um2 and gives
