@@ -56,7 +56,7 @@ hand-written netlists alone, and the model rows read the Verilog-A model.
 | Buffer error, 50 mismatch samples, 27 C (vref) | at most 5 mV in every sample | 5.61 mV in sample 27, not met | |
 | TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.4 ppm/C | 67.0 ppm/C at fs_cold |
 | TC after each sample's own trim, 20 samples at every corner (trim_mismatch) | at most 120 ppm/C | 56.5 ppm/C | 90.1 ppm/C at fs_cold |
-| Code steps that turn VREF or its slope back, 20 samples at every corner (trim_mismatch) | none | 1 in 1 sample | 1 in 6 of 100 samples, not met |
+| Code steps that turn VREF or its slope back, 20 samples at every corner (trim_mismatch) | none | 1 in 1 of 20 samples | 1 in 6 of 100 samples, not met |
 | Load forward bias (trim_tc) | at most 150 mV | 19.4 mV | 108.3 mV at sf_hot |
 | Line sensitivity, 27 and 70 C (line) | at most 1000 ppm/V | 135 ppm/V at 70 C | 452 ppm/V at fs_cold, 70 C |
 | VREF sigma/mean, 50 samples, 27 C (vref) | at most 0.03 | 0.0200 | |
