@@ -22,3 +22,8 @@ xdut vdd vref trim0 trim1 trim2 0 swaref
 * point at fs, 0 C and 1.4 V fails every stepping method and ngspice falls
 * back to a pseudo-transient solution with the core off.
 .nodeset v(xdut.vreg)=0.5 v(xdut.vb)=0.2 v(xdut.vcore)=0.2 v(vref)=0.2
+
+* vg's source and diode carry femtoamps when cold, within a few times gmin,
+* and without a start near its working level the operating point at ss,
+* 0 C fell back to a pseudo-transient solution
+.nodeset v(xdut.vg)=1.0
