@@ -41,13 +41,13 @@ and a dip deep enough to clear the start-up latch fires the kick again.
 
 ## Results
 
-Figures from the sign-off run of CI (`signoff run signoff/swaref.toml`). In
-that run the core is the extraction of its layout (Magic, capacitance) and the
-buffer is its schematic, which sign-off's table words as "met on the
-schematic" because that configuration does not take the buffer's layout yet
-(the drawn buffer is signed off alone by `signoff run
-signoff/swaref_buffer.toml`). Rows marked schematic read the
-hand-written netlists alone, and the model rows read the Verilog-A model.
+Every row of `signoff/swaref.toml` now simulates the extracted IP: the
+extraction of the drawn top cell swaref (Magic, capacitance), with the wiring
+between the core and the buffer. Rows marked schematic read the hand-written
+netlists alone, and the model rows read the Verilog-A model. The figures below
+are still those of the last sign-off run of CI, in which the core was
+extracted and the buffer was its schematic, and the next CI run replaces
+them.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -68,11 +68,11 @@ hand-written netlists alone, and the model rows read the Verilog-A model.
 | VREF excursion, 10 us supply drop, rise and dip of 0.55 V (supply_step, supply_rise, supply_dip) | at most 1% | | 0.85% at fs_cold, 0 C |
 | VREF back within 1% after a dip below the range, 0, 27 and 70 C, four holds (dip_edges, dip_100us, dip_1ms, dip_10ms) | at most 25 ms | 11.8 ms at 0 C | 27.0 ms at fs_cold, 0 C, and never at sf_hot, 0 C near the latch clear, not met |
 | Monitor current, 27 C (monitor) | at most 0.5 nA | 0.124 nA | |
-| Monitor's DC load on vg, 0 and 70 C (monitor, core schematic) | at most 14 fA | 75.4 fA at 70 C | 143 fA at fs_cold, 70 C, not met |
+| Monitor's DC load on vg, 0 and 70 C (monitor, schematic) | at most 14 fA | 75.4 fA at 70 C | 143 fA at fs_cold, 70 C, not met |
 | PSRR at 100 Hz into 5 pF (psrr, stretch) | at least 40 dB | 75.2 dB | 55.1 dB at ss_cold |
-| Stage current at ss, 0 C (stage_currents, core schematic) | at least 4 pA | | p-type 3.88 pA, not met |
-| Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
-| Model agreement, model against extracted core (model) | at most 1.5 mV | 0.076 mV | |
+| Stage current at ss, 0 C (stage_currents, schematic) | at least 4 pA | | p-type 3.88 pA, not met |
+| Stage over junction current, 0 and 70 C (stage_currents, schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
+| Model agreement, model against extracted IP (model) | at most 1.5 mV | 0.076 mV | |
 | Trim unit loads against one M8 unit, and each code's load (trim_weights) | at most 10% | 0.08% | 0.72% at sf_hot |
 | TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 67.3 ppm/C | |
 
