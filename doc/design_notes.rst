@@ -1228,6 +1228,33 @@ Floorplan of the whole IP
     met2 hop and from hold's trunk, and KLayout reported four errors. Fix:
     0.35 um.
 
+Rows on the whole IP
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff/swaref.toml`` now lists the drawn swaref as its one cell, so every
+row simulates the flat extraction of the top cell with the wiring between
+the core and the buffer. Inner nets take the extraction's names: the unit
+gates are probed as ``xdut.xcore_xptype_gate5`` and the buffer's tail as
+``xdut.xbuffer_tail``, so vref, trim_gates and the three step benches no
+longer run with ``--schematic``. The loop, stage_currents and monitor
+benches build swaref from the block netlists themselves, since the loop can
+only be broken between the blocks and device currents need the schematic's
+device names. Both planted faults still apply and still break their rows
+(tc_typical 481.9 ppm/C with the load's well at its source, trim_weights
+99.9% with unit 5 on gate4, tt, whole IP extracted).
+
+64. **The drawn buffer more than doubles VCORE's step excursion.** On the
+    whole IP's extraction supply_step gives 1.124% at tt, 0 C and 2.03% at
+    fs_cold, 0 C, against 0.469% and 0.822% with the extracted core and the
+    buffer's schematic. supply_rise gives 1.229% and supply_dip 1.124% at
+    tt, 0 C. VREG moves by the same 6.1 to 6.7 mV in both, but VCORE moves
+    by 1.50% against 0.68% at tt, and the buffer's tail by 13.3 mV against
+    3.4 mV, so the step now reaches VCORE through the buffer. PSRR at tt
+    fell from 75.2 to 62.2 dB with it. The path is not isolated yet. The
+    candidates are the bias node's 0.287 fF onto VCORE and the tail's drawn
+    capacitance, which the input pair's gates carry onto VCORE. Fix: none
+    yet, so the three step rows stand in ``signoff/pending``.
+
 Open cases
 ----------
 
