@@ -1243,6 +1243,38 @@ device names. Both planted faults still apply and still break their rows
 (tc_typical 481.9 ppm/C with the load's well at its source, trim_weights
 99.9% with unit 5 on gate4, tt, whole IP extracted).
 
+The benches of ``signoff/swaref.toml`` once each on the whole IP's
+extraction (``--samples 0``), against the same bench on the extracted core
+and the buffer's schematic, run from the previous configuration where a
+figure is given, and otherwise against the last CI sign-off run:
+
+==================================  ======================  ======================
+Bench, corner                       Extracted IP            Core extracted,
+                                                            buffer schematic
+==================================  ======================  ======================
+vref, tt                            204.33 mV, buffer       204.3 mV, 0.93 mV
+                                    error 0.93 mV
+trim_tc, tt                         36.49 ppm/C, code 3     36.3 ppm/C
+trim_tc, fs_cold                    67.04 ppm/C, code 2     66.97 ppm/C, code 2
+power, tt, 27 and 70 C              12.86 and 73.09 nW      12.6 and 70.8 nW
+psrr, tt                            62.2 dB                 75.2 dB
+supply_step, tt, 0 C                1.124%                  0.469%
+supply_step, fs_cold, 0 C           2.03%                   0.822%
+supply_rise and supply_dip, tt,     1.229% and 1.124%
+0 C
+startup, fs_cold, 0 C               19.67 ms                20.07 ms
+dip_1ms, fs_cold, 0 C               20.97 ms (0.70 V)       20.4 ms (0.70 V)
+loop, tt (schematic)                88.0 degrees            88.1 degrees
+monitor, tt (schematic)             0.246 nA, 75.5 fA at    the same
+                                    70 C
+trim_weights, tt                    0.099%                  0.08%
+==================================  ======================  ======================
+
+At tt line gives 135 ppm/V at 70 C, startup 6.3 ms and startup_top 6.0 ms
+at 0 C, gmin 0.0008 mV, off_gate under 1 nV, the stage currents 9.05 pA
+(p-type) and 9.10 pA (n-type) at 0 C, and the four dip benches 6.0 to 6.7 ms
+at 0 C. trim_mismatch without samples repeats trim_tc.
+
 64. **The drawn buffer more than doubles VCORE's step excursion.** On the
     whole IP's extraction supply_step gives 1.124% at tt, 0 C and 2.03% at
     fs_cold, 0 C, against 0.469% and 0.822% with the extracted core and the
