@@ -1260,8 +1260,7 @@ power, tt, 27 and 70 C              12.86 and 73.09 nW      12.6 and 70.8 nW
 psrr, tt                            62.2 dB                 75.2 dB
 supply_step, tt, 0 C                1.124%                  0.469%
 supply_step, fs_cold, 0 C           2.03%                   0.822%
-supply_rise and supply_dip, tt,     1.229% and 1.124%
-0 C
+supply_rise, supply_dip, tt, 0 C    1.229% and 1.124%
 startup, fs_cold, 0 C               19.67 ms                20.07 ms
 dip_1ms, fs_cold, 0 C               20.97 ms (0.70 V)       20.4 ms (0.70 V)
 loop, tt (schematic)                88.0 degrees            88.1 degrees
