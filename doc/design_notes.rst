@@ -1267,6 +1267,7 @@ loop, tt (schematic)                88.0 degrees            88.1 degrees
 monitor, tt (schematic)             0.246 nA, 75.5 fA at    the same
                                     70 C
 trim_weights, tt                    0.099%                  0.08%
+model, tt                           0.075 mV                0.076 mV
 ==================================  ======================  ======================
 
 At tt line gives 135 ppm/V at 70 C, startup 6.3 ms and startup_top 6.0 ms
