@@ -23,14 +23,15 @@ def buffer():
     sink_cascode_w, sink_cascode_l = 1, 1   # xm8
     finger_w, finger_l = 1, 2               # xm9
     kick_w, kick_l = 0.42, 1                # xm10
-    cap_w, cap_l = 20, 20                   # xm11
+    cap_w, cap_l = 20, 20                   # xm11, lvt
 
     block = Block("swaref_buffer", local=TRUNKS, trunks={})
 
     # Mirror, bias sink and start-up nMOS, gates up to a band shared with the cascode
     y = 0.0
     block.buses_for({"vss": y})
-    below = block.band(("vss", "bias", "sink", "vout", "diode"), y + BUS_PITCH * 1.5)
+    # A vdd row keeps the bias bus off the vss bus, so its sidewall goes to vdd
+    below = block.band(("vss", "vdd", "bias", "sink", "vout", "diode"), y + BUS_PITCH)
     block.buses_for({net: row for net, row in below.items() if net != "sink"})
     row_y = max(below.values()) + 0.9
     gates = block.band(("mirror", "vss", "kick", "tail"), row_y + sink_w + 1.0)
@@ -90,7 +91,7 @@ def buffer():
                   flip=True, tie=True) + 1.0
     x = block.column(x, p_y - cap_w, cap_w, p_sd["vdd"], "n") + 0.5
     x = block.mos(x, p_y, cap_w, cap_l, ["vdd", "vdd"], ["bias"], "p", p_sd, p_gates,
-                  flip=True) + 0.5
+                  lvt=True, flip=True) + 0.5
     end = block.column(x, p_y - cap_w, cap_w, p_sd["vdd"], "n")
     block.tap(left, end, vdd_tap_y, "n")
     well(block.cell, NWELL, left, p_y - cap_w, end, vdd_tap_y + 0.145, 0.2)

@@ -60,7 +60,9 @@ xm7 sink vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=
 * A supply step must leave the tail's VSG alone, so the bias node's
 * capacitance goes to vdd. This gate gives about 440 times the node's
 * capacitance to vss, and a 0.55 V step in 10 us moves the VSG by about 1.4 mV.
-xm11 vdd bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
+* At a VSG of about 0.5 V a standard pfet of this length is barely inverted
+* and gives about a third of its oxide capacitance, so the device is lvt.
+xm11 vdd bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
 
 * Start-up
 * The loop of tail, xm8 and bias also has a state with no current. xm9 is an
