@@ -9,8 +9,9 @@ from swaref_core import BUS_PITCH, MET2_LABEL, NWELL, Block, well
 
 PORTS = ("vdd", "vin", "vfb", "vout", "kick", "vss")
 
-# Trunks from left to right. vin sits between vfb and vss, away from vdd and kick.
-TRUNKS = ("vdd", "bias", "tail", "mirror", "diode", "vout", "vfb", "vin", "vss", "kick")
+# Trunks from left to right. vin sits between vfb and vss, away from vdd and kick,
+# and vdd keeps the bias trunk off the tail.
+TRUNKS = ("bias", "vdd", "tail", "mirror", "diode", "vout", "vfb", "vin", "vss", "kick")
 
 
 def buffer():
