@@ -1287,6 +1287,60 @@ at 0 C. trim_mismatch without samples repeats trim_tc.
     capacitance, which the input pair's gates carry onto VCORE. Fix: none
     yet, so the three step rows stand in ``signoff/pending``.
 
+65. **The step reaches VCORE through the buffer's bias node.** On a scratch
+    copy of the whole IP's extraction at fs_cold, 0 C (supply_step deck), we
+    removed one capacitor at a time. The bias node carried 13.9 fF to vss,
+    5.2 fF to the tail and 2.3 fF to VREF, against 9.7 fF of wiring to vdd
+    and xm11, which at a VSG of about 0.5 V gives only about 1 pF. The
+    tail's VSG fell by 17.4 mV in the step and was still 13.0 mV low after
+    30 ms, against 1.1 mV on the schematic, because the bias diode's
+    picoamps recharge the node over tens of milliseconds. The tail then
+    fell by 12.9 mV and pulled VCORE through the pair's gates. With the
+    bias node's couplings to vss, tail and VREF removed, VREF moved 0.95%
+    (VSG 1.5 mV). With only the tail's own couplings removed it moved
+    1.81%, so the tail's wiring is the smaller part.
+
+    ============================================  ===========  ==========
+    Scratch variant (fs_cold, 0 C, extracted IP)  VSG (mV)     VREF (%)
+    ============================================  ===========  ==========
+    As drawn                                      17.4         2.03
+    No bias to vss                                7.8          1.48
+    1 pF more from bias to vdd                    7.6          1.47
+    xm11 as lvt                                   7.6          1.47
+    xm11 as lvt, doubled                          3.8          1.24
+    xm11 as lvt, doubled, no bias to vss          1.7          1.12
+    No coupling from bias except to vdd           1.5          0.95
+    ============================================  ===========  ==========
+
+66. **An lvt capacitor and vdd shields on the bias wiring.** xm11 is now a
+    pfet_01v8_lvt of the same 20/20, which is further into inversion at
+    the bias node's VSG. A vdd bus now runs between the bias bus and the
+    vss bus under the nMOS row, and the vdd trunk runs between the bias and
+    tail trunks. The bias node's wiring to vss fell to 9.9 fF and to the
+    tail to 2.8 fF, and its wiring to vdd rose to 17.6 fF. Moving the
+    nMOS row's band down by half a pitch keeps the sink within 15 um of its
+    tap (LU.2). swaref_buffer signs off. The step rows on the extracted IP:
+
+    ===============  ==================  ==================  ================
+    Row              tt, 0 C             fs_cold, 0 C        sf_hot, 70 C
+    ===============  ==================  ==================  ================
+    supply_step      0.803% (1.124%)     1.386% (2.03%)      0.384%
+    supply_rise      0.826% (1.229%)     1.414%              not run
+    supply_dip       0.804% (1.124%)     1.360%              not run
+    ===============  ==================  ==================  ================
+
+    Figures before the change are in parentheses. At tt, psrr gives
+    67.0 dB at 100 Hz (62.2 dB before) and startup 5.84 ms at 0 C. The
+    three rows still miss at fs_cold, 0 C.
+
+67. **A longer capacitor has no model.** xm11 at 20/30 fails in ngspice,
+    because pfet_01v8_lvt has no bin beyond L = 20. A second 20/20
+    device, which the scratch runs put at 1.24%, widens the pMOS row by
+    about 22 um and has not been drawn. The remaining step at fs_cold needs
+    the bias node's ratio near the schematic's, which points to a kit MIM
+    capacitor from bias to vdd over the pMOS row, or the bias wiring kept
+    entirely off the substrate.
+
 Open cases
 ----------
 

@@ -48,7 +48,8 @@ netlists alone, and the model rows read the Verilog-A model. The figures below
 are still those of the last sign-off run of CI, in which the core was
 extracted and the buffer was its schematic, and the next CI run replaces
 them. Single bench runs on the extracted IP already show the three step rows
-missed (2.03% at fs_cold, 0 C), which `signoff/pending` lists.
+missed at fs_cold, 0 C (1.36% to 1.41%, met at tt), which `signoff/pending`
+lists.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
