@@ -1324,7 +1324,7 @@ at 0 C. trim_mismatch without samples repeats trim_tc.
     ===============  ==================  ==================  ================
     Row              tt, 0 C             fs_cold, 0 C        sf_hot, 70 C
     ===============  ==================  ==================  ================
-    supply_step      0.803% (1.124%)     1.386% (2.03%)      0.384%
+    supply_step      0.803% (1.124%)     1.360% (2.03%)      0.384%
     supply_rise      0.826% (1.229%)     1.414%              not run
     supply_dip       0.804% (1.124%)     1.360%              not run
     ===============  ==================  ==================  ================
