@@ -1,4 +1,6 @@
 swaref VREF after a supply dip from {vdd} below the range and back, 100 us at the bottom
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
 
 .param hold=100u
 vsup vsup 0 dc {vdd} pwl(0 {vdd} 200u {vdd} 210u {depth} {210u+hold} {depth} {220u+hold} {vdd})

@@ -1,4 +1,6 @@
 swaref operating point again with gmin and abstol 1000 times smaller
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
 
 .param bit0=0 bit1=0 bit2=1
 .include trim_fixture.sp

@@ -1,4 +1,6 @@
 swaref line sensitivity over 1.4 to 1.95 V
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
 
 .param bit0=0 bit1=0 bit2=1
 .include trim_fixture.sp

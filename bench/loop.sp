@@ -1,13 +1,5 @@
 swaref buffer loop gain into 5 pF
-
-* The loop row is held on the schematic, and the loop can only be broken
-* between the blocks, so every block comes from its own netlist here.
-.include ../netlist/swaref_prereg.spice
-.include ../netlist/swaref_ntype.spice
-.include ../netlist/swaref_ptype.spice
-.include ../netlist/swaref_startup.spice
 .include ../netlist/swaref_core.spice
-.include ../netlist/swaref_buffer.spice
 
 * Supply
 vsup vsup 0 {vdd}

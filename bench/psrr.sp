@@ -1,4 +1,6 @@
 swaref supply rejection at 100 Hz into 5 pF
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
 
 .param bit0=0 bit1=0 bit2=1
 .include trim_fixture.sp

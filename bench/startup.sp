@@ -1,4 +1,6 @@
 swaref start-up after a 10 us supply ramp
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
 
 * supply and trim pins ramp together, code 4
 vsup vsup 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -1,4 +1,6 @@
 swaref unselected trim gates against vreg, codes 0 to 7 and back to 0
+.include ../netlist/swaref_core.spice
+.include ../netlist/swaref.spice
 
 .param bit0=0 bit1=0 bit2=0
 .include trim_fixture.sp
@@ -27,7 +29,7 @@ foreach code 0 1 2 3 4 5 6 7 6 5 4 3 2 1 0
   let off = 0
   let on = 0
   foreach unit 1 2 3 4 5 6 7
-    let gate = v(xdut.xcore_xptype_gate$unit)
+    let gate = v(xdut.xcore.xptype_gate$unit)
     if $unit > $code
       let off = max(off, abs(v(xdut.vreg) - gate))
     else

@@ -1228,119 +1228,6 @@ Floorplan of the whole IP
     met2 hop and from hold's trunk, and KLayout reported four errors. Fix:
     0.35 um.
 
-Rows on the whole IP
-~~~~~~~~~~~~~~~~~~~~
-
-``signoff/swaref.toml`` now lists the drawn swaref as its one cell, so every
-row simulates the flat extraction of the top cell with the wiring between
-the core and the buffer. Inner nets take the extraction's names: the unit
-gates are probed as ``xdut.xcore_xptype_gate5`` and the buffer's tail as
-``xdut.xbuffer_tail``, so vref, trim_gates and the three step benches no
-longer run with ``--schematic``. The loop, stage_currents and monitor
-benches build swaref from the block netlists themselves, since the loop can
-only be broken between the blocks and device currents need the schematic's
-device names. Both planted faults still apply and still break their rows
-(tc_typical 481.9 ppm/C with the load's well at its source, trim_weights
-99.9% with unit 5 on gate4, tt, whole IP extracted).
-
-The benches of ``signoff/swaref.toml`` once each on the whole IP's
-extraction (``--samples 0``), against the same bench on the extracted core
-and the buffer's schematic, run from the previous configuration where a
-figure is given, and otherwise against the last CI sign-off run:
-
-==================================  ======================  ======================
-Bench, corner                       Extracted IP            Core extracted,
-                                                            buffer schematic
-==================================  ======================  ======================
-vref, tt                            204.33 mV, buffer       204.3 mV, 0.93 mV
-                                    error 0.93 mV
-trim_tc, tt                         36.49 ppm/C, code 3     36.3 ppm/C
-trim_tc, fs_cold                    67.04 ppm/C, code 2     66.97 ppm/C, code 2
-power, tt, 27 and 70 C              12.86 and 73.09 nW      12.6 and 70.8 nW
-psrr, tt                            62.2 dB                 75.2 dB
-supply_step, tt, 0 C                1.124%                  0.469%
-supply_step, fs_cold, 0 C           2.03%                   0.822%
-supply_rise, supply_dip, tt, 0 C    1.229% and 1.124%
-startup, fs_cold, 0 C               19.67 ms                20.07 ms
-dip_1ms, fs_cold, 0 C               20.97 ms (0.70 V)       20.4 ms (0.70 V)
-loop, tt (schematic)                88.0 degrees            88.1 degrees
-monitor, tt (schematic)             0.246 nA, 75.5 fA at    the same
-                                    70 C
-trim_weights, tt                    0.099%                  0.08%
-model, tt                           0.075 mV                0.076 mV
-==================================  ======================  ======================
-
-At tt line gives 135 ppm/V at 70 C, startup 6.3 ms and startup_top 6.0 ms
-at 0 C, gmin 0.0008 mV, off_gate under 1 nV, the stage currents 9.05 pA
-(p-type) and 9.10 pA (n-type) at 0 C, and the four dip benches 6.0 to 6.7 ms
-at 0 C. trim_mismatch without samples repeats trim_tc.
-
-64. **The drawn buffer more than doubles VCORE's step excursion.** On the
-    whole IP's extraction supply_step gives 1.124% at tt, 0 C and 2.03% at
-    fs_cold, 0 C, against 0.469% and 0.822% with the extracted core and the
-    buffer's schematic. supply_rise gives 1.229% and supply_dip 1.124% at
-    tt, 0 C. VREG moves by the same 6.1 to 6.7 mV in both, but VCORE moves
-    by 1.50% against 0.68% at tt, and the buffer's tail by 13.3 mV against
-    3.4 mV, so the step now reaches VCORE through the buffer. PSRR at tt
-    fell from 75.2 to 62.2 dB with it. The path is not isolated yet. The
-    candidates are the bias node's 0.287 fF onto VCORE and the tail's drawn
-    capacitance, which the input pair's gates carry onto VCORE. Fix: none
-    yet, so the three step rows stand in ``signoff/pending``.
-
-65. **The step reaches VCORE through the buffer's bias node.** On a scratch
-    copy of the whole IP's extraction at fs_cold, 0 C (supply_step deck), we
-    removed one capacitor at a time. The bias node carried 13.9 fF to vss,
-    5.2 fF to the tail and 2.3 fF to VREF, against 9.7 fF of wiring to vdd
-    and xm11, which at a VSG of about 0.5 V gives only about 1 pF. The
-    tail's VSG fell by 17.4 mV in the step and was still 13.0 mV low after
-    30 ms, against 1.1 mV on the schematic, because the bias diode's
-    picoamps recharge the node over tens of milliseconds. The tail then
-    fell by 12.9 mV and pulled VCORE through the pair's gates. With the
-    bias node's couplings to vss, tail and VREF removed, VREF moved 0.95%
-    (VSG 1.5 mV). With only the tail's own couplings removed it moved
-    1.81%, so the tail's wiring is the smaller part.
-
-    ============================================  ===========  ==========
-    Scratch variant (fs_cold, 0 C, extracted IP)  VSG (mV)     VREF (%)
-    ============================================  ===========  ==========
-    As drawn                                      17.4         2.03
-    No bias to vss                                7.8          1.48
-    1 pF more from bias to vdd                    7.6          1.47
-    xm11 as lvt                                   7.6          1.47
-    xm11 as lvt, doubled                          3.8          1.24
-    xm11 as lvt, doubled, no bias to vss          1.7          1.12
-    No coupling from bias except to vdd           1.5          0.95
-    ============================================  ===========  ==========
-
-66. **An lvt capacitor and vdd shields on the bias wiring.** xm11 is now a
-    pfet_01v8_lvt of the same 20/20, which is further into inversion at
-    the bias node's VSG. A vdd bus now runs between the bias bus and the
-    vss bus under the nMOS row, and the vdd trunk runs between the bias and
-    tail trunks. The bias node's wiring to vss fell to 9.9 fF and to the
-    tail to 2.8 fF, and its wiring to vdd rose to 17.6 fF. Moving the
-    nMOS row's band down by half a pitch keeps the sink within 15 um of its
-    tap (LU.2). swaref_buffer signs off. The step rows on the extracted IP:
-
-    ===============  ==================  ==================  ================
-    Row              tt, 0 C             fs_cold, 0 C        sf_hot, 70 C
-    ===============  ==================  ==================  ================
-    supply_step      0.803% (1.124%)     1.360% (2.03%)      0.384%
-    supply_rise      0.826% (1.229%)     1.414%              not run
-    supply_dip       0.804% (1.124%)     1.360%              not run
-    ===============  ==================  ==================  ================
-
-    Figures before the change are in parentheses. At tt, psrr gives
-    67.0 dB at 100 Hz (62.2 dB before) and startup 5.84 ms at 0 C. The
-    three rows still miss at fs_cold, 0 C.
-
-67. **A longer capacitor has no model.** xm11 at 20/30 fails in ngspice,
-    because pfet_01v8_lvt has no bin beyond L = 20. A second 20/20
-    device, which the scratch runs put at 1.24%, widens the pMOS row by
-    about 22 um and has not been drawn. The remaining step at fs_cold needs
-    the bias node's ratio near the schematic's, which points to a kit MIM
-    capacitor from bias to vdd over the pMOS row, or the bias wiring kept
-    entirely off the substrate.
-
 Open cases
 ----------
 

@@ -9,9 +9,8 @@ from swaref_core import BUS_PITCH, MET2_LABEL, NWELL, Block, well
 
 PORTS = ("vdd", "vin", "vfb", "vout", "kick", "vss")
 
-# Trunks from left to right. vin sits between vfb and vss, away from vdd and kick,
-# and vdd keeps the bias trunk off the tail.
-TRUNKS = ("bias", "vdd", "tail", "mirror", "diode", "vout", "vfb", "vin", "vss", "kick")
+# Trunks from left to right. vin sits between vfb and vss, away from vdd and kick.
+TRUNKS = ("vdd", "bias", "tail", "mirror", "diode", "vout", "vfb", "vin", "vss", "kick")
 
 
 def buffer():
@@ -24,15 +23,14 @@ def buffer():
     sink_cascode_w, sink_cascode_l = 1, 1   # xm8
     finger_w, finger_l = 1, 2               # xm9
     kick_w, kick_l = 0.42, 1                # xm10
-    cap_w, cap_l = 20, 20                   # xm11, lvt
+    cap_w, cap_l = 20, 20                   # xm11
 
     block = Block("swaref_buffer", local=TRUNKS, trunks={})
 
     # Mirror, bias sink and start-up nMOS, gates up to a band shared with the cascode
     y = 0.0
     block.buses_for({"vss": y})
-    # A vdd row keeps the bias bus off the vss bus, so its sidewall goes to vdd
-    below = block.band(("vss", "vdd", "bias", "sink", "vout", "diode"), y + BUS_PITCH)
+    below = block.band(("vss", "bias", "sink", "vout", "diode"), y + BUS_PITCH * 1.5)
     block.buses_for({net: row for net, row in below.items() if net != "sink"})
     row_y = max(below.values()) + 0.9
     gates = block.band(("mirror", "vss", "kick", "tail"), row_y + sink_w + 1.0)
@@ -92,7 +90,7 @@ def buffer():
                   flip=True, tie=True) + 1.0
     x = block.column(x, p_y - cap_w, cap_w, p_sd["vdd"], "n") + 0.5
     x = block.mos(x, p_y, cap_w, cap_l, ["vdd", "vdd"], ["bias"], "p", p_sd, p_gates,
-                  lvt=True, flip=True) + 0.5
+                  flip=True) + 0.5
     end = block.column(x, p_y - cap_w, cap_w, p_sd["vdd"], "n")
     block.tap(left, end, vdd_tap_y, "n")
     well(block.cell, NWELL, left, p_y - cap_w, end, vdd_tap_y + 0.145, 0.2)

@@ -58,12 +58,9 @@ xm7 sink vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=
 
 * Bias capacitor to vdd
 * A supply step must leave the tail's VSG alone, so the bias node's
-* capacitance goes to vdd. Without wiring a 0.55 V step in 10 us moves the
-* VSG by about 1 mV, but the drawn bias wiring adds about 15 fF to vss and
-* the tail, and the diode's picoamps take tens of milliseconds to recover.
-* At a VSG of about 0.5 V a standard pfet of this length is barely inverted
-* and gives about 1 pF, so the device is lvt. The lvt model stops at L = 20.
-xm11 vdd bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
+* capacitance goes to vdd. This gate gives about 440 times the node's
+* capacitance to vss, and a 0.55 V step in 10 us moves the VSG by about 1.4 mV.
+xm11 vdd bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0
 
 * Start-up
 * The loop of tail, xm8 and bias also has a state with no current. xm9 is an

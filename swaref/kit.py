@@ -40,17 +40,6 @@ def subcircuit_names(text):
             if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
-def levels_for(text):
-    """The schematic levels above the highest one that the netlist defines.
-
-    An extraction of swaref is flat, so it defines no swaref_core, and the
-    schematic's swaref_core would only add a level that nothing uses.
-    """
-    defined = subcircuit_names(text)
-    drawn = [index for index, level in enumerate(LEVELS) if level in defined]
-    return list(LEVELS[drawn[-1] + 1:] if drawn else LEVELS)
-
-
 def without_subcircuits(text, names):
     """The netlist with the named subcircuits taken out."""
     names = {name.lower() for name in names}

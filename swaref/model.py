@@ -101,7 +101,8 @@ def compare(folder, header, netlist, root, levels=()):
 
 def levels_for(netlist):
     """The schematic levels that the supplied netlist does not define."""
-    return kit.levels_for(Path(netlist).read_text())
+    defined = kit.subcircuit_names(Path(netlist).read_text())
+    return [level for level in kit.LEVELS if level not in defined]
 
 
 def weights_only(folder, header, netlist, root, levels=()):

@@ -9,7 +9,6 @@ from swaref.ngspice import SimulationError, run
 
 CORE = "swaref_core"
 CORE_BLOCKS = ("swaref_prereg", "swaref_ntype", "swaref_ptype", "swaref_startup", CORE)
-SCHEMATIC = CORE_BLOCKS + ("swaref_buffer", "swaref")
 PREFIX = "sky130_fd_pr__"
 TERMINALS = ("d", "g", "s", "b")
 
@@ -92,14 +91,14 @@ def stage_lines(devices, node, name):
 
 
 def schematic_deck(title, header, netlist, root, measures):
-    """A deck of operating-point measures on the schematic of the whole IP.
+    """A deck of operating-point measures on the core's schematic.
 
     Device currents need the schematic's device names, which an extraction
-    renumbers, so every block comes from netlist/ and the supplied netlist
-    keeps only what none of them defines.
+    renumbers, so the core's blocks come from netlist/ and only the rest
+    (the buffer) from the netlist that sign-off supplies.
     """
-    lines = [f"* {title}, from the schematic", f".include {header}", f".include {netlist}"]
-    lines += [f".include {Path(root) / 'netlist' / cell}.spice" for cell in SCHEMATIC]
+    lines = [f"* {title}, core from its schematic", f".include {header}", f".include {netlist}"]
+    lines += [f".include {Path(root) / 'netlist' / cell}.spice" for cell in CORE_BLOCKS + ("swaref",)]
     lines += [".param bit0=0 bit1=0 bit2=1", f".include {Path(root) / 'bench' / 'trim_fixture.sp'}",
               ".control", "set num_threads=1", "op"]
     lines += measures
@@ -119,7 +118,7 @@ def run_schematic_bench(program, name, deck_of, figure_names):
     try:
         supplied = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         others = folder / "others.spice"
-        others.write_text(kit.without_subcircuits(supplied, SCHEMATIC))
+        others.write_text(kit.without_subcircuits(supplied, CORE_BLOCKS))
         text = deck_of(Path(os.environ["SIGNOFF_HEADER"]).resolve(), others.resolve(), root)
         figures = run(text, folder, name)
     except (OSError, ValueError, SimulationError) as exc:

@@ -121,8 +121,9 @@ def sweep_code(folder, header, netlist, root, code, sweep, name, levels=LEVELS):
 def search(folder, header, netlist, root):
     folder = Path(folder)
 
-    # Levels that the supplied extraction already holds are left out
-    levels = kit.levels_for(Path(netlist).read_text()) if Path(netlist).is_file() else list(LEVELS)
+    # A drawn core comes extracted in the supplied netlist, so its schematic level is left out
+    defined = kit.subcircuit_names(Path(netlist).read_text()) if Path(netlist).is_file() else set()
+    levels = [level for level in LEVELS if level not in defined]
 
     cold, hot = {}, {}
     runs = [(code, PICK_SWEEP, f"code{code}") for code in CODES]

@@ -72,10 +72,10 @@ def test_a_garbled_netlist_fails(tmp_path, old, new):
         stage.core_devices(write(tmp_path, CORE.replace(old, new)))
 
 
-def test_the_deck_takes_every_block_from_its_schematic(tmp_path):
+def test_the_deck_takes_the_core_from_its_schematic(tmp_path):
     write(tmp_path, CORE)
     text = stage.deck(tmp_path / "header.spice", tmp_path / "others.spice", tmp_path)
     includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert includes[:2] == [str(tmp_path / "header.spice"), str(tmp_path / "others.spice")]
-    assert [Path(path).stem for path in includes[2:-1]] == list(stage.CORE_BLOCKS) + ["swaref_buffer", "swaref"]
+    assert [Path(path).stem for path in includes[2:-1]] == list(stage.CORE_BLOCKS) + ["swaref"]
     assert Path(includes[-1]).name == "trim_fixture.sp"

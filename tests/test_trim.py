@@ -247,12 +247,6 @@ def test_search_leaves_out_a_core_that_the_netlist_holds(tmp_path, monkeypatch):
     assert all("netlist/swaref.spice" in text for text in decks)
 
 
-def test_a_flat_extraction_of_swaref_takes_no_schematic_level():
-    assert kit.levels_for(".subckt swaref vdd vref trim0 trim1 trim2 vss\nX0 a b c d m\n.ends\n") == []
-    assert kit.levels_for(".subckt swaref_core vdd vss\n.ends\n") == ["swaref"]
-    assert kit.levels_for(".subckt swaref_buffer a b\n.ends\n") == list(kit.LEVELS)
-
-
 def test_subcircuits_are_taken_out_by_name():
     text = "* cells\n.subckt a x\nm1\n.ends a\n.subckt b y\nm2\n.ends\n.subckt c z\nm3\n.ends c\n"
     assert kit.subcircuit_names(text) == {"a", "b", "c"}

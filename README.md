@@ -41,15 +41,13 @@ and a dip deep enough to clear the start-up latch fires the kick again.
 
 ## Results
 
-Every row of `signoff/swaref.toml` now simulates the extracted IP: the
-extraction of the drawn top cell swaref (Magic, capacitance), with the wiring
-between the core and the buffer. The figures below are those of the sign-off
-run of CI at d874a31, in which the core was extracted and the buffer was its
-schematic, which sign-off's table words as "met on the schematic". Single
-bench runs on the extracted IP show the three step rows missed at fs_cold,
-0 C (1.36% to 1.41%, met at tt), which `signoff/pending` lists. Rows marked
-schematic read the hand-written netlists alone, and the model rows read the
-Verilog-A model.
+Figures from the sign-off run of CI at d874a31 (`signoff run
+signoff/swaref.toml`). In that run the core is the extraction of its layout
+(Magic, capacitance) and the buffer is its schematic, which sign-off's table
+words as "met on the schematic". The drawn buffer is signed off alone by
+`signoff run signoff/swaref_buffer.toml` and the drawn whole IP by
+`signoff run signoff/swaref_ip.toml`. Rows marked schematic read the
+hand-written netlists alone, and the model rows read the Verilog-A model.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
