@@ -1275,6 +1275,22 @@ These stand in ``signoff/pending`` with their figures.
   a spread of 1.16 mV, so one sample near three times the spread is within
   the draws, and the row needs a pair of lower offset, which has not been
   tried.
+* The project's rows have not moved onto the whole IP's extraction yet.
+  With swaref listed as the configuration's one cell, single bench runs
+  (extracted IP) gave supply_step 1.124% at tt, 0 C and 2.03% at fs_cold,
+  0 C, against 0.469% and 0.822% with the extracted core and the buffer's
+  schematic. VREG moved by the same 6 to 7 mV in both, but the buffer's
+  tail moved 13.3 mV against 3.4 mV. Scratch copies of the extraction
+  traced it to the buffer's bias node: its drawn wiring holds 13.9 fF to
+  VSS and 5.2 fF to the tail, while the 20/20 pfet to VDD, barely inverted
+  at a VSG of about 0.5 V, gives only about 1 pF, so the tail's VSG fell
+  17.4 mV in the step against 1.1 mV on the schematic and recovered on the
+  bias diode's picoamps. An lvt bias capacitor and a VDD bus beside the
+  bias bus gave 1.36% at fs_cold, 0 C and 0.80% at tt, 0 C, but
+  pfet_01v8_lvt is not among the devices that the specification allows, so
+  that change and the move were taken back. Removing every coupling of the
+  bias node but VDD's still left 0.95%. A larger bias capacitor of allowed
+  devices, or the bias wiring kept off the substrate, is the next step.
 * A supply ramp much slower than 10 us couples too little onto kick, and vg
   and the buffer's tail then come up on their sources alone. That case is
   not a bench yet.
