@@ -1265,7 +1265,11 @@ These stand in ``signoff/pending`` with their figures.
   gave 180.5 ppm/C (stretch limit 100) from seed 189, whose short runs
   fell back to a pseudo-transient operating point and gave code 1 and
   VREF 238.8 mV. The other 199 samples reach 67.4 ppm/C at worst (seed 3),
-  and the mean of all 200 is 41.1 ppm/C. vg's source and diode carry femtoamps at 0 C, within a few
+  and the mean of all 200 is 41.1 ppm/C. With vg's nodeset in the trim fixture
+  the CI sign-off run at b2d0a7b had no sample fall back: the population's
+  worst is 67.4 ppm/C (seed 3, mean 40.3, 95th percentile 57.5 ppm/C,
+  none over 100), against the aim of 70 ppm/C, and the trim searches gave
+  the same six single reversals as before. vg's source and diode carry femtoamps at 0 C, within a few
   times gmin, so the operating point there is poorly conditioned, while
   the start-up and dip benches, which reach the state from a supply ramp,
   settle to the working point.

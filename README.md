@@ -41,7 +41,7 @@ and a dip deep enough to clear the start-up latch fires the kick again.
 
 ## Results
 
-Figures from the sign-off run of CI at d874a31 (`signoff run
+Figures from the sign-off run of CI at b2d0a7b (`signoff run
 signoff/swaref.toml`). In that run the core is the extraction of its layout
 (Magic, capacitance) and the buffer is its schematic, which sign-off's table
 words as "met on the schematic". The drawn buffer is signed off alone by
@@ -54,7 +54,7 @@ hand-written netlists alone, and the model rows read the Verilog-A model.
 | VREF (vref) | 100 to 400 mV at tt, 80 to 450 mV at every corner | 204.3 mV | 112.8 mV at fs_cold |
 | Buffer error (vref) | at most 5 mV | 0.93 mV | 1.37 mV at fs_cold |
 | Buffer error, 50 mismatch samples, 27 C (vref) | at most 5 mV in every sample | 5.61 mV in sample 27, not met | |
-| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.4 ppm/C | 67.0 ppm/C at fs_cold |
+| TC after trim, box method (trim_tc) | at most 60 ppm/C at tt, 120 ppm/C at every corner | 36.3 ppm/C | 66.9 ppm/C at fs_cold |
 | TC after each sample's own trim, 20 samples at every corner (trim_mismatch) | at most 120 ppm/C | 56.5 ppm/C | 90.1 ppm/C at fs_cold |
 | Code steps that turn VREF or its slope back, 20 samples at every corner (trim_mismatch) | none | 1 in 1 of 20 samples | 1 in 6 of 100 samples, not met |
 | Load forward bias (trim_tc) | at most 150 mV | 19.4 mV | 108.3 mV at sf_hot |
@@ -74,7 +74,7 @@ hand-written netlists alone, and the model rows read the Verilog-A model.
 | Stage over junction current, 0 and 70 C (stage_currents, core schematic) | at least 10 | | n-type 6.1 at fs_cold, 70 C, not met |
 | Model agreement, model against extracted core (model) | at most 1.5 mV | 0.076 mV | |
 | Trim unit loads against one M8 unit, and each code's load (trim_weights) | at most 10% | 0.08% | 0.73% at sf_hot |
-| TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 180.5 ppm/C from one sample whose operating point fell back, 67.4 ppm/C in the other 199, not met | |
+| TC after each sample's own trim, 200 samples (trim_population, model, stretch) | at most 100 ppm/C | 67.4 ppm/C (seed 3) | |
 
 The drawn core (`signoff run signoff/swaref_core.toml`) has zero DRC errors
 in KLayout and Magic, matches its schematic in LVS, covers 24637 um2 and gives
