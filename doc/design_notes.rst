@@ -1386,8 +1386,11 @@ after trim of 68.8 ppm/C (seed 84) against the stretch limit of 100, a mean
 of 40.7, a sigma of 10.1 and a 95th percentile of 58.6 ppm/C. 88 samples
 picked code 3, 105 code 4, 6 code 5 and 1 code 6. The run took 14 minutes
 and 39 minutes of CPU. On the extracted core the CI sign-off run gave
-67.3 ppm/C. The bench now runs a worker on every core that it may use,
-because it is the longest bench of a sign-off run.
+67.3 ppm/C, and with the monitor of attempts 48 to 50 and vg's nodeset
+the CI sign-off run at b2d0a7b gave 67.4 ppm/C (seed 3). make mc-trim runs
+the same bench and was not run again apart from CI. The bench runs a worker
+on every core that it may use, because it is the longest bench of a
+sign-off run.
 
 With the binary trim the trim_weights figure was 3.0% at tt and 9.57% at
 ff_hot in the CI sign-off run, most of it a common scale of the three bit
