@@ -983,6 +983,9 @@ fs_cold, 0 C, where a 1 ms dip to 0.69 V never settles. On the extracted core a 
 the whole of CI on a fresh clone took 29 and 31 minutes in two runs on
 8 cores, over CI's 30-minute aim in the second, the dip decks,
 the trim population and trim_mismatch at five corners the longest part.
+With the bisection inside the grid's bracket (13 or 14 runs a deck against
+19) and the trim search's eight codes in one ngspice session, CI on a fresh
+clone with an empty HOME took 21.7 minutes at b2d0a7b on 8 cores.
 
 ==============  ==========  ==========  ==========  ==========
 Point           edges       100 us      1 ms        10 ms
@@ -1013,7 +1016,7 @@ Every point meets 25 ms. The slowest are the monitor's trip at fs_cold and
 where the buffer's bias node recovers on its own (20.2 ms after 100 us at
 0.28 V). The decks that bisect inside the grid's bracket gave the same
 figures at fs_cold and sf_hot, 0 C in 13 runs a deck. The 0.1 V grid of
-``make dips`` has not been run with these changes.
+``make dips`` follows the table.
 
 ==============  ================  ================  ================  ================
 Point           edges             100 us            1 ms              10 ms
@@ -1034,6 +1037,32 @@ fs_cold, 0 C    21.4 (0.48 V)     22.0 (0.64 V)     20.4 (0.70 V)     20.1 (0.20
 fs_cold, 27 C   5.0 (0.58 V)      3.1 (0.74 V)      3.0 (0.00 V)      3.1 (0.20 V)
 fs_cold, 70 C   0.5 (0.74 V)      0.4 (0.92 V)      0.3 (0.20 V)      0.3 (0.20 V)
 ==============  ================  ================  ================  ================
+
+``make dips`` on a fresh clone at b2d0a7b (the four decks on the 0.1 V grid
+at every corner at 0, 27 and 70 C, extracted core, the corners one after
+another with three runs at a time, 9.6 minutes on 8 cores beside a
+datasheet run) gave the worst recovery in ms below. Every point meets 25 ms,
+the slowest 22.4 ms at fs_cold, 0 C after 100 us.
+
+==============  ==========  ==========  ==========  ==========
+Point           edges       100 us      1 ms        10 ms
+==============  ==========  ==========  ==========  ==========
+tt, 0 C         6.0         6.6         6.3         6.0
+tt, 27 C        0.9         1.2         1.3         1.1
+tt, 70 C        0.2         0.2         0.1         0.1
+ss_cold, 0 C    14.6        14.7        14.7        14.7
+ss_cold, 27 C   2.3         2.5         2.4         2.5
+ss_cold, 70 C   0.3         0.3         0.3         0.3
+ff_hot, 0 C     2.7         4.0         2.6         2.7
+ff_hot, 27 C    0.5         0.6         0.7         0.5
+ff_hot, 70 C    0.1         0.1         0.1         0.1
+sf_hot, 0 C     19.8        20.0        19.3        15.5
+sf_hot, 27 C    3.7         3.7         3.4         2.3
+sf_hot, 70 C    0.5         0.5         0.4         0.4
+fs_cold, 0 C    21.8        22.4        20.8        19.9
+fs_cold, 27 C   5.3         3.2         3.0         3.0
+fs_cold, 70 C   0.5         0.3         0.3         0.3
+==============  ==========  ==========  ==========  ==========
 
 Monitor attempts
 ~~~~~~~~~~~~~~~~
