@@ -349,10 +349,11 @@ def signoff_rows(context):
     text = [
         "## Sign-off rows",
         "",
-        "Every row of both sign-off configurations, at its worst point, which is the point nearest its "
-        "limit. The margin is in the row's unit and is negative when the row is missed. The source is the "
-        "netlist column of sign-off's values. Sign-off marks every row of the swaref configuration "
-        "schematic because the buffer is not drawn, while the core in those runs is its extraction. The "
+        "Every row of the swaref and swaref_core configurations, at its worst point, which is the point "
+        "nearest its limit. The margin is in the row's unit and is negative when the row is missed. The "
+        "source is the netlist column of sign-off's values. Sign-off marks every row of the swaref "
+        "configuration schematic because that configuration still simulates the buffer from its "
+        "schematic, while the core in those runs is its extraction. The "
         "stage-current rows build the core from its schematic, as their words say, and the swaref_core "
         "row simulates the drawn core alone (layout).",
         "",

@@ -27,15 +27,15 @@ The key figures below are sign-off's, over its five corners (tt at 1.8 V and 27 
 |---|---|---|---|---|
 | VREF, typical | 204.3 | mV | tt | 100 to 400 |
 | VREF, every corner | 112.8 to 298.1 | mV | fs_cold | 80 to 450 |
-| TC after trim, typical | 36.3 | ppm/C | tt vdd=1.8 | at most 60 |
-| TC after trim, every corner | 33.25 to 65.46 | ppm/C | ss_cold vdd=1.8 | at most 120 |
-| Line sensitivity | 99.03 to 311.4 | ppm/V | fs_cold temp=70 | at most 1000 |
-| Whole-IP power, 1.8 V, 27 C | 12.65 | nW | tt temp=27 vdd=1.8 | at most 80 |
-| Buffer phase margin into 5 pF | 85.44 to 90.01 | deg | sf_hot | at least 55 |
-| Start-up to 1% | 0.05442 to 20 | ms | fs_cold temp=0 vdd=1.4 | at most 25 |
-| VREF excursion, 10 us supply drop | 0.1931 to 0.8479 | % | fs_cold temp=0 vdd=1.4 | at most 1 |
-| VREF excursion, 10 us supply rise | 0.1949 to 0.8481 | % | fs_cold temp=0 vdd=1.95 | at most 1 |
-| PSRR at 100 Hz | 55.13 to 94 | dB | ss_cold | at least 40 |
+| TC after trim, typical | 36.27 | ppm/C | tt vdd=1.8 | at most 60 |
+| TC after trim, every corner | 33.3 to 66.91 | ppm/C | fs_cold vdd=1.8 | at most 120 |
+| Line sensitivity | 93.33 to 452.2 | ppm/V | fs_cold temp=70 | at most 1000 |
+| Whole-IP power, 1.8 V, 27 C | 12.86 | nW | tt temp=27 vdd=1.8 | at most 80 |
+| Buffer phase margin into 5 pF | 85.48 to 90.04 | deg | sf_hot | at least 55 |
+| Start-up to 1% | 0.0516 to 19.65 | ms | fs_cold temp=0 vdd=1.4 | at most 25 |
+| VREF excursion, 10 us supply drop | 0.1979 to 0.8835 | % | fs_cold temp=0 vdd=1.4 | at most 1 |
+| VREF excursion, 10 us supply rise | 0.1978 to 0.9166 | % | fs_cold temp=0 vdd=1.95 | at most 1 |
+| PSRR at 100 Hz | 54.81 to 93.89 | dB | ss_cold | at least 40 |
 
 ## Pins
 
@@ -43,7 +43,7 @@ The key figures below are sign-off's, over its five corners (tt at 1.8 V and 27 
 |---|---|---|---|
 | vdd | supply | supply of every block | 1.4 to 1.95 V |
 | vss | supply | ground | 0 V |
-| vref | output | buffered reference into 5 pF, 204 mV at tt; DC load up to 10.8 pA drawn or 10.9 pA pushed in, for 1 mV | 113 to 298 mV over the corners |
+| vref | output | buffered reference into 5 pF, 204 mV at tt; DC load up to 10.9 pA drawn or 10.8 pA pushed in, for 1 mV | 113 to 298 mV over the corners |
 | trim0 | input | TC trim code, bit 0; code c selects c of seven equal load units | 0 or VDD |
 | trim1 | input | TC trim code, bit 1; code c selects c of seven equal load units | 0 or VDD |
 | trim2 | input | TC trim code, bit 2; code c selects c of seven equal load units | 0 or VDD |
@@ -55,7 +55,7 @@ VREF is specified into 5 pF with no DC load. The follower's output resistance is
 | Corner | Code | Conditions | Unloaded VREF (mV) | Drawn from VREF | Pushed into VREF | 1 mV over the drawn current |
 |---|---|---|---|---|---|---|
 | tt | 3 | 1.8 V, 27 C | 207.75 | 80.9 pA | 80.9 pA | 12 Mohm |
-| ss_cold | 0 | 1.4 V, 0 C | 228.33 | 10.8 pA | 10.9 pA | 92 Mohm |
+| ss_cold | 0 | 1.4 V, 0 C | 228.32 | 10.9 pA | 10.8 pA | 92 Mohm |
 
 ## VREF against temperature and the model
 
@@ -64,10 +64,10 @@ The Verilog-A model (model/swaref.va, compiled with OpenVAF) gives VREF from the
 | Corner | Code | Model error, 8 codes (mV) | Model error, 1.4 and 1.95 V (mV) | TC after trim, model (ppm/C) | TC after trim, extracted (ppm/C) | C3 at 35 C | Unit weights, 1 to 7 (units) |
 |---|---|---|---|---|---|---|---|
 | tt | 3 | 0.076 | 0.074 | 35.7 | 36.3 | 0.242 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 |
-| ss_cold | 0 | 0.084 | 0.077 | 67.4 | 65.4 | 0.232 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 |
-| ff_hot | 6 | 0.076 | 0.078 | 61.3 | 61.8 | 0.251 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 |
-| sf_hot | 5 | 0.102 | 0.104 | 35.0 | 33.2 | 0.242 | 0.99 / 0.99 / 0.99 / 0.99 / 0.99 / 0.99 / 0.99 |
-| fs_cold | 2 | 0.192 | 0.189 | 45.8 | 63.5 | 0.231 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 |
+| ss_cold | 0 | 0.082 | 0.077 | 66.5 | 63.8 | 0.232 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 |
+| ff_hot | 6 | 0.076 | 0.078 | 60.8 | 61.2 | 0.251 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 |
+| sf_hot | 5 | 0.105 | 0.103 | 35.0 | 33.3 | 0.242 | 0.99 / 0.99 / 0.99 / 0.99 / 0.99 / 0.99 / 0.99 |
+| fs_cold | 2 | 0.190 | 0.188 | 48.5 | 66.9 | 0.231 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 1.00 |
 
 Model errors are the largest |model - transistors| over 0 to 70 C in 5 C steps. The model's TC is taken on its 1 C grid and the extracted TC on the 5 C points (datasheet run model, extracted core, schematic buffer). The sign-off row model_agreement holds the tt figure to 1.5 mV.
 
@@ -87,21 +87,21 @@ Each corner runs at its own code from the trim search on the extracted core at 1
 | ss_cold | 0 | -1.12 mV at 0 C | -1.79 mV at 0 C | 0.265 to 0.279 | -7 to 50 mV |
 | ff_hot | 6 | +0.48 mV at 70 C | -1.07 mV at 0 C | 0.252 to 0.267 | -62 to -5 mV |
 | sf_hot | 5 | -1.93 mV at 0 C | -2.14 mV at 0 C | 0.261 to 0.283 | 47 to 108 mV |
-| fs_cold | 2 | +4.21 mV at 70 C | +2.86 mV at 70 C | 0.250 to 0.263 | -125 to -72 mV |
+| fs_cold | 2 | +4.21 mV at 70 C | +2.87 mV at 70 C | 0.250 to 0.263 | -125 to -72 mV |
 
 ![VREF, VCORE, VB, the replica and the prediction at tt, code 3, 1.8 V, 0 to 70 C (prediction sweep, extracted core, schematic replica)](prediction_tt.png)
 
 The tables cover forward bias from 0 to 0.2 V and reference VSG from 0.2 to 0.3 V. Where the well sits above the source (VCORE - VB below zero) C3 takes the value of the first 50 mV step, and a VCORE outside 0.2 to 0.3 V takes the nearest reference VSG.
 
-The tables give the load's C3 at a fixed current. In the stage, VCORE is also M9's source, and M9's own body effect and DIBL lower its current as VCORE rises, so VCORE follows the well less than the tables say. A second sweep measures the coupling in place. Two more replicas have their wells on VB and on VB + 10 mV, and C3 follows from the slope s of their outputs as s/(1 - s). At fs_cold, where the difference is largest, the measured C3 is 0.83 times the tables' on average. With the measured C3 in the formula, the difference is at most 1.44 mV at every corner. The replica on VB checks the schematic replica against the extracted stage at the same VB and VREG, and the two wells load VB by the shift given (both against the prediction sweep). The replica with its well at its source draws current from VREG, which moves VREG and VCORE by the last two columns (against a sweep without any replica).
+The tables give the load's C3 at a fixed current. In the stage, VCORE is also M9's source, and M9's own body effect and DIBL lower its current as VCORE rises, so VCORE follows the well less than the tables say. A second sweep measures the coupling in place. Two more replicas have their wells on VB and on VB + 10 mV, and C3 follows from the slope s of their outputs as s/(1 - s). At fs_cold, where the difference is largest, the measured C3 is 0.83 times the tables' on average. With the measured C3 in the formula, the difference is at most 1.42 mV at every corner. The replica on VB checks the schematic replica against the extracted stage at the same VB and VREG, and the two wells load VB by the shift given (both against the prediction sweep). The replica with its well at its source draws current from VREG, which moves VREG and VCORE by the last two columns (against a sweep without any replica).
 
 | Corner | C3 measured | Predicted - VCORE, measured C3 | Replica on VB - VCORE | VB shift | VREG shift | VCORE shift |
 |---|---|---|---|---|---|---|
-| tt | 0.230 to 0.247 | +0.31 mV at 25 C | +0.41 mV at 70 C | -0.45 mV at 70 C | -7.40 mV at 70 C | -0.13 mV at 70 C |
-| ss_cold | 0.225 to 0.241 | +0.80 mV at 70 C | +0.86 mV at 70 C | -0.46 mV at 70 C | -6.13 mV at 70 C | -0.11 mV at 70 C |
-| ff_hot | 0.234 to 0.252 | -0.41 mV at 70 C | -0.02 mV at 15 C | -0.47 mV at 70 C | -8.92 mV at 70 C | -0.17 mV at 70 C |
-| sf_hot | 0.257 to 0.277 | -1.44 mV at 0 C | -0.08 mV at 0 C | -0.14 mV at 70 C | -4.00 mV at 70 C | -0.08 mV at 70 C |
-| fs_cold | 0.205 to 0.220 | -0.24 mV at 70 C | +0.85 mV at 70 C | -1.72 mV at 70 C | -17.25 mV at 70 C | -0.27 mV at 70 C |
+| tt | 0.230 to 0.247 | +0.31 mV at 25 C | +0.41 mV at 70 C | -0.46 mV at 70 C | -7.45 mV at 70 C | -0.13 mV at 70 C |
+| ss_cold | 0.225 to 0.241 | +0.80 mV at 70 C | +0.86 mV at 70 C | -0.47 mV at 70 C | -6.22 mV at 70 C | -0.11 mV at 70 C |
+| ff_hot | 0.234 to 0.252 | -0.41 mV at 70 C | -0.02 mV at 15 C | -0.47 mV at 70 C | -8.96 mV at 70 C | -0.17 mV at 70 C |
+| sf_hot | 0.257 to 0.277 | -1.42 mV at 0 C | -0.07 mV at 0 C | -0.14 mV at 70 C | -4.01 mV at 70 C | -0.08 mV at 70 C |
+| fs_cold | 0.205 to 0.220 | -0.24 mV at 65 C | +0.85 mV at 70 C | -1.87 mV at 70 C | -17.87 mV at 70 C | -0.28 mV at 70 C |
 
 ## Load forward bias
 
@@ -110,10 +110,10 @@ The load's n-well sits at VB and its source at VCORE, so VCORE - VB is the forwa
 | Corner | Code | TC after trim (ppm/C) | Largest VCORE - VB (mV) | at (C) | Margin (mV) |
 |---|---|---|---|---|---|
 | tt | 3 | 36.3 | 19.4 | 0 | 130.6 |
-| ss_cold | 0 | 65.5 | 50.0 | 0 | 100.0 |
-| ff_hot | 6 | 61.8 | -5.1 | 0 | 155.1 |
-| sf_hot | 5 | 33.2 | 108.3 | 0 | 41.7 |
-| fs_cold | 2 | 63.4 | -72.1 | 0 | 222.1 |
+| ss_cold | 0 | 64.8 | 50.1 | 0 | 99.9 |
+| ff_hot | 6 | 61.2 | -5.1 | 0 | 155.1 |
+| sf_hot | 5 | 33.3 | 108.3 | 0 | 41.7 |
+| fs_cold | 2 | 66.9 | -72.1 | 0 | 222.1 |
 
 The TC is the search's box TC over 0 to 70 C in 5 C steps. The forward bias comes from a sweep in 1 C steps at the same code (datasheet runs codes and well_forward, extracted core). A negative value is a reverse bias.
 
@@ -125,22 +125,22 @@ VREF is swept against the supply from 1.4 to 1.95 V in 25 mV steps at 27 and 70 
 
 | Corner | Code | Temperature (C) | VREF at 1.8 V (mV) | Line sensitivity (ppm/V) | VREG movement (mV) |
 |---|---|---|---|---|---|
-| tt | 3 | 27 | 207.75 | 119 | 0.28 |
-| tt | 3 | 70 | 207.99 | 118 | 0.44 |
-| ss_cold | 0 | 27 | 228.79 | 108 | 0.25 |
-| ss_cold | 0 | 70 | 228.81 | 100 | 0.38 |
-| ff_hot | 6 | 27 | 191.23 | 136 | 0.32 |
-| ff_hot | 6 | 70 | 192.04 | 156 | 0.50 |
-| sf_hot | 5 | 27 | 293.85 | 135 | 0.28 |
-| sf_hot | 5 | 70 | 294.38 | 157 | 0.44 |
-| fs_cold | 2 | 27 | 118.76 | 170 | 0.34 |
-| fs_cold | 2 | 70 | 118.58 | 272 | 0.57 |
+| tt | 3 | 27 | 207.75 | 120 | 0.28 |
+| tt | 3 | 70 | 207.98 | 133 | 0.51 |
+| ss_cold | 0 | 27 | 228.79 | 118 | 0.25 |
+| ss_cold | 0 | 70 | 228.78 | 129 | 0.54 |
+| ff_hot | 6 | 27 | 191.23 | 137 | 0.32 |
+| ff_hot | 6 | 70 | 192.04 | 165 | 0.54 |
+| sf_hot | 5 | 27 | 293.85 | 131 | 0.28 |
+| sf_hot | 5 | 70 | 294.37 | 171 | 0.47 |
+| fs_cold | 2 | 27 | 118.76 | 162 | 0.34 |
+| fs_cold | 2 | 70 | 118.55 | 407 | 1.11 |
 
 ![VREF against VDD at 27 C (solid) and 70 C (dashed), moved to its value at 1.8 V (datasheet run line, extracted core, schematic buffer)](line.png)
 
 ## Start-up
 
-Start-up is slowest at fs_cold and 0 C, where sign-off's startup row reads 20.0 ms after a 10 us ramp to 1.4 V. The datasheet repeats that ramp with the trim pins rising with the supply at the corner's own code 2. VREF settles to 119.1 mV and stays within 1% of it from 19.7 ms on, against the specification's 25 ms. The final values come from an operating point at the same conditions.
+Start-up is slowest at fs_cold and 0 C, where sign-off's startup row reads 19.6 ms after a 10 us ramp to 1.4 V. The datasheet repeats that ramp with the trim pins rising with the supply at the corner's own code 2. VREF settles to 119.1 mV and stays within 1% of it from 19.4 ms on, against the specification's 25 ms. The final values come from an operating point at the same conditions.
 
 ![Start-up at fs_cold, 0 C, 1.4 V, code 2, with the 1% band around VREF's final value (datasheet run startup, extracted core, schematic buffer)](startup.png)
 
@@ -150,8 +150,8 @@ The supply falls from 1.95 to 1.4 V, or rises from 1.4 to 1.95 V, in 10 us, with
 
 | Step | Corner | Temperature | Code | Excursion (%) | Sign-off row (%) | VREG movement (mV) | Kick node peak (mV) |
 |---|---|---|---|---|---|---|---|
-| drop | fs_cold | 0 C | 2 | 0.937 | 0.848 | 7.6 | 0.00 |
-| rise | fs_cold | 0 C | 2 | 0.934 | 0.848 | 7.8 | 0.21 |
+| drop | fs_cold | 0 C | 2 | 0.975 | 0.883 | 7.6 | 0.00 |
+| rise | fs_cold | 0 C | 2 | 1.004 | 0.917 | 8.2 | 2.46 |
 
 The sign-off rows run at code 4, with only trim bit 2 following the supply.
 
@@ -163,24 +163,24 @@ PSRR is the ratio of a small supply signal at the source (before the 10 ohm feed
 
 | Corner | Code | Conditions | PSRR at 100 Hz (dB) | at 1 Hz (dB) | at 10 kHz (dB) |
 |---|---|---|---|---|---|
-| tt | 3 | 1.8 V, 27 C | 74.9 | 93.5 | 62.1 |
-| ss_cold | 0 | 1.4 V, 0 C | 53.4 | 87.9 | 75.8 |
-| ff_hot | 6 | 1.95 V, 70 C | 94.1 | 92.8 | 59.8 |
-| sf_hot | 5 | 1.4 V, 70 C | 84.4 | 84.0 | 55.5 |
-| fs_cold | 2 | 1.95 V, 0 C | 55.2 | 95.6 | 70.8 |
+| tt | 3 | 1.8 V, 27 C | 74.8 | 93.5 | 61.6 |
+| ss_cold | 0 | 1.4 V, 0 C | 53.1 | 87.8 | 76.0 |
+| ff_hot | 6 | 1.95 V, 70 C | 94.0 | 92.3 | 59.6 |
+| sf_hot | 5 | 1.4 V, 70 C | 84.2 | 83.6 | 55.3 |
+| fs_cold | 2 | 1.95 V, 0 C | 54.9 | 95.6 | 70.5 |
 
 ![PSRR against frequency, 100 Hz marked (datasheet run psrr, extracted core, schematic buffer)](psrr.png)
 
 ## Buffer loop gain
 
-The buffer's loop is broken at its inverting input with a series voltage and a shunt current injected at the same cut, which leaves the DC point alone and takes the gate load on VREF into account. The whole IP level is kept (its wire loads and M1's deep n-well diode), with VREF into 5 pF. Each corner runs at its own supply, temperature and code. The specification asks for at least 55 degrees of phase margin.
+The buffer's loop is broken at its inverting input with a series voltage and a shunt current injected at the same cut, which leaves the DC point alone and takes the gate load on VREF into account. The whole IP level is kept, with the deep n-well diodes beside it, and VREF into 5 pF. Each corner runs at its own supply, temperature and code. The specification asks for at least 55 degrees of phase margin.
 
 | Corner | Code | Conditions | Gain at 0.1 Hz (dB) | Unity-gain frequency | Phase margin (degrees) |
 |---|---|---|---|---|---|
 | tt | 3 | 1.8 V, 27 C | 43.7 | 2.33 kHz | 88.2 |
-| ss_cold | 0 | 1.4 V, 0 C | 44.9 | 315 Hz | 88.5 |
-| ff_hot | 6 | 1.95 V, 70 C | 41.9 | 20.5 kHz | 87.4 |
-| sf_hot | 5 | 1.4 V, 70 C | 44.7 | 7.99 kHz | 85.6 |
+| ss_cold | 0 | 1.4 V, 0 C | 44.9 | 316 Hz | 88.5 |
+| ff_hot | 6 | 1.95 V, 70 C | 41.9 | 20.6 kHz | 87.3 |
+| sf_hot | 5 | 1.4 V, 70 C | 44.7 | 8.03 kHz | 85.5 |
 | fs_cold | 2 | 1.95 V, 0 C | 38.1 | 1.08 kHz | 90.1 |
 
 ![Loop gain and phase of the buffer into 5 pF, unity gain marked (datasheet run loop, extracted core, schematic buffer)](loop.png)
@@ -191,11 +191,11 @@ The whole IP's supply current at 1.8 V, each corner at its own code. It is the m
 
 | Corner | Code | 0 C (nA) | 27 C (nA) | 70 C (nA) | Power at 27 C (nW) | Power at 70 C (nW) |
 |---|---|---|---|---|---|---|
-| tt | 3 | 2.00 | 7.03 | 39.35 | 12.6 | 71 |
-| ss_cold | 0 | 0.80 | 2.97 | 18.26 | 5.3 | 33 |
-| ff_hot | 6 | 5.07 | 16.87 | 86.18 | 30.4 | 155 |
-| sf_hot | 5 | 1.81 | 7.37 | 49.81 | 13.3 | 90 |
-| fs_cold | 2 | 2.56 | 8.15 | 39.02 | 14.7 | 70 |
+| tt | 3 | 2.02 | 7.15 | 40.63 | 12.9 | 73 |
+| ss_cold | 0 | 0.81 | 3.03 | 18.92 | 5.4 | 34 |
+| ff_hot | 6 | 5.11 | 17.11 | 88.58 | 30.8 | 159 |
+| sf_hot | 5 | 1.86 | 7.70 | 52.93 | 13.9 | 95 |
+| fs_cold | 2 | 2.57 | 8.20 | 39.50 | 14.8 | 71 |
 
 ![Supply current against temperature at 1.8 V (datasheet run current, extracted core, schematic buffer)](current.png)
 
@@ -205,11 +205,11 @@ The whole IP's supply current at 1.8 V, each corner at its own code. It is the m
 
 | Worst (ppm/C) | Mean | Sigma | Median | 95th percentile | Over 100 ppm/C |
 |---|---|---|---|---|---|
-| 67.3 (seed 162) | 41.1 | 10.1 | 40.1 | 57.1 | 0 |
+| 67.4 (seed 3) | 40.3 | 9.7 | 39.6 | 57.5 | 0 |
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Samples | 0 | 0 | 0 | 105 | 89 | 6 | 0 | 0 |
+| Samples | 0 | 1 | 0 | 106 | 87 | 6 | 0 | 0 |
 
 ![TC after trim over 200 mismatch samples, tt (model, from the sign-off run)](population.png)
 
@@ -219,9 +219,9 @@ VREF's noise sets the threshold jitter of the brown-out comparator. It comes fro
 
 | Corner | Code | Supply, temperature | 10 Hz (uV/sqrt(Hz)) | 1 kHz (uV/sqrt(Hz)) | 0.1 to 10 Hz (uV rms) | 0.1 to 10 Hz, integral of the plot (uV rms) | 0.1 Hz to 100 kHz (uV rms) |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 1.8 V, 27 C | 2.92 | 1.001 | 17.16 | 17.16 | 66.7 |
-| ss_cold | 0 | 1.4 V, 0 C | 3.75 | 0.741 | 20.14 | 20.15 | 58.8 |
-| fs_cold | 2 | 1.95 V, 0 C | 2.91 | 0.965 | 16.63 | 16.63 | 58.9 |
+| tt | 3 | 1.8 V, 27 C | 2.92 | 1.010 | 17.16 | 17.16 | 67.0 |
+| ss_cold | 0 | 1.4 V, 0 C | 3.75 | 0.744 | 20.15 | 20.15 | 59.1 |
+| fs_cold | 2 | 1.95 V, 0 C | 2.91 | 0.969 | 16.63 | 16.63 | 59.1 |
 
 ![Output noise density at vref, .noise runs at tt, ss_cold, fs_cold (extracted core)](noise.png)
 
@@ -229,58 +229,58 @@ The 0.1 to 10 Hz figure is ngspice's own total from a second .noise run over tha
 
 These are small-signal figures at the operating point. ngspice's devices make no noise in a transient run, so no transient check of the noise exists. The deck selects the sparse solver (.options sparse), because ngspice 45 refuses .noise under KLU.
 
-The buffer's devices carry nrd = nrs = 0, which keeps its transients from stalling. A noise analysis gives the kit's devices internal drain and source nodes, and with zero resistance ngspice ties them with 1000 S, which the operating point cannot resolve at abstol = 1e-17. ngspice then falls back to a pseudo-transient point with the core far from its working point, without an error. The noise runs therefore use a copy of the netlist in which the buffer's 17 devices take the kit's default nrd and nrs. Every noise run keeps its own operating point, and the section fails if VREF, VCORE, VB or VREG there is more than 0.1 mV from an operating point of the netlist as signed off. The largest difference was 9.9 uV.
+The buffer's devices carry nrd = nrs = 0, which keeps its transients from stalling. A noise analysis gives the kit's devices internal drain and source nodes, and with zero resistance ngspice ties them with 1000 S, which the operating point cannot resolve at abstol = 1e-17. ngspice then falls back to a pseudo-transient point with the core far from its working point, without an error. The noise runs therefore use a copy of the netlist in which the buffer's 17 devices take the kit's default nrd and nrs. Every noise run keeps its own operating point, and the section fails if VREF, VCORE, VB or VREG there is more than 0.1 mV from an operating point of the netlist as signed off. The largest difference was 11.2 uV.
 
 ## Layout
 
-The core, swaref_core, is drawn by a gdstk script (make layout). Its bounding box is 106.13 x 258.17 um, or 27399 um2, as gdstk reads it from the drawn GDS. The buffer is not drawn yet and is simulated from its schematic.
+swaref is drawn as one cell by gdstk scripts (make layout): the core and the buffer with the wiring between them, VDD along the top edge and VSS along the bottom edge. Its bounding box is 151.02 x 168.46 um, or 25441 um2, as gdstk reads it from the drawn GDS.
 
-![Layout of swaref_core (layout/png.py, drawn GDS)](layout.png)
+![Layout of swaref (layout/png.py, drawn GDS)](layout.png)
 
 ## Sign-off rows
 
-Every row of both sign-off configurations, at its worst point, which is the point nearest its limit. The margin is in the row's unit and is negative when the row is missed. The source is the netlist column of sign-off's values. Sign-off marks every row of the swaref configuration schematic because the buffer is not drawn, while the core in those runs is its extraction. The stage-current rows build the core from its schematic, as their words say, and the swaref_core row simulates the drawn core alone (layout).
+Every row of the swaref and swaref_core configurations, at its worst point, which is the point nearest its limit. The margin is in the row's unit and is negative when the row is missed. The source is the netlist column of sign-off's values. Sign-off marks every row of the swaref configuration schematic because that configuration still simulates the buffer from its schematic, while the core in those runs is its extraction. The stage-current rows build the core from its schematic, as their words say, and the swaref_core row simulates the drawn core alone (layout).
 
 | Configuration | Row | About | Limit | Worst | Unit | Margin | Where | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
 | swaref | vref_typical | buffered reference into 5 pF, typical | 100 to 400 | 204.3 | mV | 104.3 | tt | met | schematic |
 | swaref | vref_corners | buffered reference into 5 pF, every corner | 80 to 450 | 112.8 | mV | 32.78 | fs_cold | met | schematic |
 | swaref | buffer_error | magnitude of buffered output minus core output; the buffer keeps its headroom down to 1.4 V and 0 C at the slow corner | at most 5 | 1.369 | mV | 3.631 | fs_cold | met | schematic |
-| swaref | tc_typical | TC after trim, box method, 0 to 70 C at 1.8 V, typical (extracted core) | at most 60 | 36.3 | ppm/C | 23.7 | tt vdd=1.8 | met | schematic |
-| swaref | tc_corners | TC after trim with each corner's own code, box method, 0 to 70 C at 1.8 V (extracted core) | at most 120 | 65.46 | ppm/C | 54.54 | ss_cold vdd=1.8 | met | schematic |
+| swaref | tc_typical | TC after trim, box method, 0 to 70 C at 1.8 V, typical (extracted core) | at most 60 | 36.27 | ppm/C | 23.73 | tt vdd=1.8 | met | schematic |
+| swaref | tc_corners | TC after trim with each corner's own code, box method, 0 to 70 C at 1.8 V (extracted core) | at most 120 | 66.91 | ppm/C | 53.09 | fs_cold vdd=1.8 | met | schematic |
 | swaref | well_forward_bias | largest forward bias of the load's source-to-well junction, 0 to 70 C | at most 150 | 108.3 | mV | 41.68 | sf_hot vdd=1.8 | met | schematic |
-| swaref | line_sensitivity | line sensitivity, box method, 1.4 to 1.95 V (extracted core) | at most 1000 | 311.4 | ppm/V | 688.6 | fs_cold temp=70 | met | schematic |
-| swaref | vref_spread | sigma/mean of VREF under mismatch, untrimmed, 27 C (schematic) | at most 0.03 | 0.01686 |  | 0.01314 | tt temp=27, sigma/mean of 50 samples | met | schematic |
-| swaref | phase_margin | buffer phase margin into 5 pF (schematic) | at least 55 | 85.44 | deg | 30.44 | sf_hot | met | schematic |
-| swaref | startup | time to within 1% of final value after a 10 us supply ramp to 1.4 V (extracted core) | at most 25 | 20 | ms | 5.003 | fs_cold temp=0 vdd=1.4 | met | schematic |
-| swaref | power | whole-IP power at 1.8 V and 27 C, typical | at most 80 | 12.65 | nW | 67.35 | tt temp=27 vdd=1.8 | met | schematic |
-| swaref | model_agreement | largest difference between the Verilog-A model and the extracted transistors, 0 to 70 C at 1.8 V, typical | at most 1.5 | 0.07624 | mV | 1.424 | tt | met | schematic |
-| swaref | psrr_100hz (stretch) | PSRR at 100 Hz into 5 pF (transistors) | at least 40 | 55.13 | dB | 15.13 | ss_cold | met | schematic |
-| swaref | tc_trimmed_population (stretch) | TC after per-sample trim over 200 mismatch samples (model) | at most 100 | 67.31 | ppm/C | 32.69 | tt | met | schematic |
-| swaref | supply_step | largest VREF excursion within 30 ms of a supply drop from 1.95 V to 1.4 V in 10 us | at most 1 | 0.8479 | % | 0.1521 | fs_cold temp=0 vdd=1.4 | met | schematic |
+| swaref | line_sensitivity | line sensitivity, box method, 1.4 to 1.95 V (extracted core) | at most 1000 | 452.2 | ppm/V | 547.8 | fs_cold temp=70 | met | schematic |
+| swaref | vref_spread | sigma/mean of VREF under mismatch, untrimmed, 27 C (schematic) | at most 0.03 | 0.02002 |  | 0.009979 | tt temp=27, sigma/mean of 50 samples | met | schematic |
+| swaref | phase_margin | buffer phase margin into 5 pF (schematic) | at least 55 | 85.48 | deg | 30.48 | sf_hot | met | schematic |
+| swaref | startup | time to within 1% of final value after a 10 us supply ramp to 1.4 V (extracted core) | at most 25 | 19.65 | ms | 5.354 | fs_cold temp=0 vdd=1.4 | met | schematic |
+| swaref | power | whole-IP power at 1.8 V and 27 C, typical | at most 80 | 12.86 | nW | 67.14 | tt temp=27 vdd=1.8 | met | schematic |
+| swaref | model_agreement | largest difference between the Verilog-A model and the extracted transistors, 0 to 70 C at 1.8 V, typical | at most 1.5 | 0.076 | mV | 1.424 | tt | met | schematic |
+| swaref | psrr_100hz (stretch) | PSRR at 100 Hz into 5 pF (transistors) | at least 40 | 54.81 | dB | 14.81 | ss_cold | met | schematic |
+| swaref | tc_trimmed_population (stretch) | TC after per-sample trim over 200 mismatch samples (model) | at most 100 | 67.43 | ppm/C | 32.57 | tt | met | schematic |
+| swaref | supply_step | largest VREF excursion within 30 ms of a supply drop from 1.95 V to 1.4 V in 10 us | at most 1 | 0.8835 | % | 0.1165 | fs_cold temp=0 vdd=1.4 | met | schematic |
 | swaref | supply_step_applied | supply drop that the step bench applied | at least 0.5 | 0.55 | V | 0.05 | tt temp=0 vdd=1.4 | met | schematic |
-| swaref | supply_rise | largest VREF excursion within 30 ms of a supply rise from 1.4 V to 1.95 V in 10 us | at most 1 | 0.8481 | % | 0.1519 | fs_cold temp=0 vdd=1.95 | met | schematic |
-| swaref | supply_rise_applied | supply rise that the rise bench applied | at least 0.5 | 0.549 | V | 0.04902 | tt temp=0 vdd=1.95 | met | schematic |
-| swaref | supply_dip | largest VREF excursion through a supply dip from 1.95 V to 1.4 V and back, 10 us edges, until 30 ms after it | at most 1 | 0.8477 | % | 0.1523 | fs_cold temp=0 vdd=1.95 | met | schematic |
+| swaref | supply_rise | largest VREF excursion within 30 ms of a supply rise from 1.4 V to 1.95 V in 10 us | at most 1 | 0.9166 | % | 0.08344 | fs_cold temp=0 vdd=1.95 | met | schematic |
+| swaref | supply_rise_applied | supply rise that the rise bench applied | at least 0.5 | 0.5491 | V | 0.04906 | sf_hot temp=0 vdd=1.95 | met | schematic |
+| swaref | supply_dip | largest VREF excursion through a supply dip from 1.95 V to 1.4 V and back, 10 us edges, until 30 ms after it | at most 1 | 0.8836 | % | 0.1164 | fs_cold temp=0 vdd=1.95 | met | schematic |
 | swaref | supply_dip_applied | depth of the dip that the dip bench applied | at least 0.5 | 0.55 | V | 0.05 | tt temp=0 vdd=1.95 | met | schematic |
-| swaref | dip_recovery_edges | worst time after the supply is back at its value until VREF stays within 1%, dips from the supply to 0 to 1.3 V with 10 us edges and the edges alone, bisection band at the monitor's trip | at most 25 |  | ms |  |  | not measured |  |
-| swaref | dip_recovery_100us | worst time after the supply is back at its value until VREF stays within 1%, dips from the supply to 0 to 1.3 V with 10 us edges and a hold of 100 us, bisection band at the monitor's trip | at most 25 |  | ms |  |  | not measured |  |
-| swaref | dip_recovery_1ms | worst time after the supply is back at its value until VREF stays within 1%, dips from the supply to 0 to 1.3 V with 10 us edges and a hold of 1 ms, bisection band at the monitor's trip | at most 25 |  | ms |  |  | not measured |  |
-| swaref | dip_recovery_10ms | worst time after the supply is back at its value until VREF stays within 1%, dips from the supply to 0 to 1.3 V with 10 us edges and a hold of 10 ms, bisection band at the monitor's trip | at most 25 |  | ms |  |  | not measured |  |
-| swaref | monitor_vg_load | DC current between vg and the monitor, either sign (schematic) | at most 14 | 143.3 | fA | -129.3 | fs_cold temp=70 | missed, pending | schematic |
-| swaref | monitor_current | supply current of the start-up block with its vg monitor, typical (schematic) | at most 0.5 | 0.1244 | nA | 0.3756 | tt temp=27 | met | schematic |
-| swaref | startup_top | time to within 1% of final value after a 10 us supply ramp to 1.95 V | at most 25 | 20.03 | ms | 4.969 | fs_cold temp=0 vdd=1.95 | met | schematic |
-| swaref | buffer_error_mismatch | buffer error in every one of 50 mismatch samples, 27 C | at most 5 | 4.192 | mV | 0.808 | tt temp=27 sample 43 | met | schematic |
-| swaref | trim_mismatch | TC after each sample's own trim code, box method, 0 to 70 C at 1.8 V | at most 120 | 106 | ppm/C | 13.99 | fs_cold vdd=1.8 sample 12 | met | schematic |
-| swaref | trim_reversals | code steps at which VREF at 0 C, VREF at 70 C or their difference turns against the step from code 0 to 7 | at most 0 | 1 |  | -1 | tt vdd=1.8 sample 4 | missed, pending | schematic |
-| swaref | power_hot (stretch) | whole-IP power at 1.8 V and 70 C, typical | at most 80 | 70.83 | nW | 9.169 | tt temp=70 vdd=1.8 | met | schematic |
-| swaref | gmin_shift | largest node movement when gmin and abstol are 1000 times smaller | at most 0.05 | 0.001128 | mV | 0.04887 | ss_cold | met | schematic |
-| swaref | off_gate | unselected trim gate against VREG, codes 0 to 7 and back to 0 | at most 10 | 0.0001214 | mV | 10 | sf_hot | met | schematic |
-| swaref | stage_floor_ptype | p-type stage current, the floor that keeps start-up within its budget (core schematic) | at least 4 | 3.881 | pA | -0.1193 | ss_cold temp=0 | missed, pending | schematic |
-| swaref | stage_floor_ntype | n-type stage current, the floor that keeps start-up within its budget (core schematic) | at least 4 | 4.501 | pA | 0.5012 | ss_cold temp=0 | met | schematic |
-| swaref | stage_over_leakage_ptype | p-type stage current over the junction current on VCORE (core schematic) | at least 10 | 10.07 |  | 0.0745 | ss_cold temp=70 | met | schematic |
-| swaref | stage_over_leakage_ntype | n-type stage current over the junction current on VB (core schematic) | at least 10 | 6.113 |  | -3.887 | fs_cold temp=70 | missed, pending | schematic |
-| swaref | trim_weights | largest error of a trim unit's measured load against one M8 unit, or of a code's load against its units (load runs) | at most 10 | 0.7228 | % | 9.277 | sf_hot | met | schematic |
+| swaref | dip_recovery_edges | worst time after the supply is back at its value until VREF stays within 1%, dips from the supply to 0 to 1.3 V with 10 us edges and the edges alone, bisection band at the monitor's trip | at most 25 | 21.8 | ms | 3.199 | fs_cold temp=0 | met | schematic |
+| swaref | dip_recovery_100us | worst time after the supply is back at its value until VREF stays within 1%, dips from the supply to 0 to 1.3 V with 10 us edges and a hold of 100 us, bisection band at the monitor's trip | at most 25 | 22.37 | ms | 2.628 | fs_cold temp=0 | met | schematic |
+| swaref | dip_recovery_1ms | worst time after the supply is back at its value until VREF stays within 1%, dips from the supply to 0 to 1.3 V with 10 us edges and a hold of 1 ms, bisection band at the monitor's trip | at most 25 | 20.82 | ms | 4.177 | fs_cold temp=0 | met | schematic |
+| swaref | dip_recovery_10ms | worst time after the supply is back at its value until VREF stays within 1%, dips from the supply to 0 to 1.3 V with 10 us edges and a hold of 10 ms, bisection band at the monitor's trip | at most 25 | 19.82 | ms | 5.179 | fs_cold temp=0 | met | schematic |
+| swaref | monitor_vg_load | DC current between vg and the monitor, either sign (schematic) | at most 14 | 143.6 | fA | -129.6 | fs_cold temp=70 | missed, pending | schematic |
+| swaref | monitor_current | supply current of the start-up block with its vg monitor, typical (schematic) | at most 0.5 | 0.2464 | nA | 0.2536 | tt temp=27 | met | schematic |
+| swaref | startup_top | time to within 1% of final value after a 10 us supply ramp to 1.95 V | at most 25 | 19.73 | ms | 5.273 | fs_cold temp=0 vdd=1.95 | met | schematic |
+| swaref | buffer_error_mismatch | buffer error in every one of 50 mismatch samples, 27 C | at most 5 | 5.611 | mV | -0.6114 | tt temp=27 sample 27 | missed, pending | schematic |
+| swaref | trim_mismatch | TC after each sample's own trim code, box method, 0 to 70 C at 1.8 V | at most 120 | 90.12 | ppm/C | 29.88 | fs_cold vdd=1.8 sample 14 | met | schematic |
+| swaref | trim_reversals | code steps at which VREF at 0 C, VREF at 70 C or their difference turns against the step from code 0 to 7 | at most 0 | 1 |  | -1 | tt vdd=1.8 sample 3 | missed, pending | schematic |
+| swaref | power_hot (stretch) | whole-IP power at 1.8 V and 70 C, typical | at most 80 | 73.13 | nW | 6.871 | tt temp=70 vdd=1.8 | met | schematic |
+| swaref | gmin_shift | largest node movement when gmin and abstol are 1000 times smaller | at most 0.05 | 0.002945 | mV | 0.04706 | ss_cold | met | schematic |
+| swaref | off_gate | unselected trim gate against VREG, codes 0 to 7 and back to 0 | at most 10 | 0.0001213 | mV | 10 | sf_hot | met | schematic |
+| swaref | stage_floor_ptype | p-type stage current, the floor that keeps start-up within its budget (core schematic) | at least 4 | 3.881 | pA | -0.1192 | ss_cold temp=0 | missed, pending | schematic |
+| swaref | stage_floor_ntype | n-type stage current, the floor that keeps start-up within its budget (core schematic) | at least 4 | 4.501 | pA | 0.5014 | ss_cold temp=0 | met | schematic |
+| swaref | stage_over_leakage_ptype | p-type stage current over the junction current on VCORE (core schematic) | at least 10 | 10.07 |  | 0.072 | ss_cold temp=70 | met | schematic |
+| swaref | stage_over_leakage_ntype | n-type stage current over the junction current on VB (core schematic) | at least 10 | 6.11 |  | -3.89 | fs_cold temp=70 | missed, pending | schematic |
+| swaref | trim_weights | largest error of a trim unit's measured load against one M8 unit, or of a code's load against its units (load runs) | at most 10 | 0.7338 | % | 9.266 | sf_hot | met | schematic |
 | swaref_core | core_vcore | core output VCORE of the extracted core alone, trim code 3, loaded by the buffer's input (extracted core) | 80 to 450 | 203.1 | mV | 123.1 | ff_hot | met | layout |
 
 What is not met or not built stands in the pending list, as follows.
@@ -289,12 +289,8 @@ What is not met or not built stands in the pending list, as follows.
 # What is not met or not built yet, one row each; sign-off prints this list.
 swaref:spec:stage_floor_ptype          3.88 pA at ss_cold, 0 C (floor 4 pA, core schematic): a wider M9 meets it only by moving the trim centre, which cost 13 ppm/C of tc_typical's margin, so it stays after three recorded attempts (design notes)
 swaref:spec:stage_over_leakage_ntype   6.1 at fs_cold, 70 C and 8.1 at ss_cold, 70 C (at least 10): M7's own source junction grows with its width as its channel current does, and halving the source diffusion broke the TC rows, so it stays after three recorded attempts (design notes)
-swaref:spec:monitor_vg_load            143 fA at fs_cold, 70 C and 66 to 80 fA at the other corners, 70 C (at most 14 fA; under 0.1 fA at 0 C, monitor bench, schematic): the re-lift pfet's minimum drain junction alone leaks 66 fA at 70 C, which the first monitor's bench did not count (design notes, monitor attempt 45)
-swaref:spec:dip_recovery_edges         27.0 ms at fs_cold, 0 C, and never within 30 ms at sf_hot, 0 C after edges alone to 70 mV (extracted core, CI sign-off run; met on the schematic at 18.4 ms): the extraction's capacitance slows x's fall to the trip level when cold, and at sf_hot the deepest dips sit at the edge of the latch clear (design notes, monitor attempt 46)
-swaref:spec:dip_recovery_100us         26.7 ms at fs_cold, 0 C, and never within 30 ms at sf_hot, 0 C after 100 us at 0.21 V (extracted core, CI sign-off run; met on the schematic at 23.6 ms): the extraction's capacitance slows x's fall to the trip level when cold, and at sf_hot the deepest dips sit at the edge of the latch clear (design notes, monitor attempt 46)
-swaref:spec:dip_recovery_1ms           never within 30 ms at fs_cold, 0 C after 1 ms at 0.69 V and at sf_hot, 0 C after 1 ms at 0.27 V (extracted core, CI sign-off run; met on the schematic at 19.8 ms): the extraction's capacitance slows x's fall to the trip level when cold, and at sf_hot the deepest dips sit at the edge of the latch clear (design notes, monitor attempt 46)
-swaref:spec:dip_recovery_10ms          never within 30 ms at sf_hot, 0 C after 10 ms at 0.33 V; 20.0 ms at fs_cold, 0 C (extracted core, CI sign-off run; met on the schematic at 17.7 ms): at sf_hot the deepest dips sit at the edge of the latch clear (design notes, monitor attempt 46)
-swaref:spec:trim_reversals             one reversal in 16 of 100 samples (3 at tt, 4 at ss_cold, 2 at ff_hot, 3 at sf_hot, 4 at fs_cold; extracted core, CI sign-off run): a unit with a low threshold adds far more load when cold than when hot, so its step lowers VREF but raises the slope; the thermometer code keeps VREF monotonic in the code, not its slope (design notes, failure 47)
-swaref_buffer                          not drawn yet: its configuration with the buffer_alone_error row, DRC, LVS and a planted layout fault is not built, and every row marked (extracted core) simulates the buffer's schematic with estimated wires
-swaref_ip                              not drawn yet: the top cell, its configuration with the ip_vref row, DRC, LVS and the LEF, and the views an integrating team takes are not built
+swaref:spec:monitor_vg_load            143 fA at fs_cold, 70 C and 66 to 80 fA at the other corners, 70 C (at most 14 fA; under 0.1 fA at 0 C, monitor bench, schematic): the re-lift pfet's drain junction alone leaks 66 fA at 70 C. Magic allows no gate around the drain and a shared drain still leaks 40 fA. A thick-oxide switch in series gave 2.27 fA at worst on a scratch schematic but is not drawn, and its operating point at tt, 0 C failed (design notes, monitor attempts 45, 51 to 53)
+swaref:spec:buffer_error_mismatch      5.61 mV in sample 27 of 50 at tt, 27 C (at most 5 mV; extracted core, schematic buffer, CI sign-off runs at d874a31 and b2d0a7b): 4.07 mV at worst in earlier CI runs with the same buffer sizes, and one sample now lands near three times the spread of 1.16 mV; a pair of lower offset has not been tried yet (design notes, open cases)
+swaref:spec:trim_reversals             one reversal in 6 of 100 samples (tt sample 3, ss_cold 3 and 13, sf_hot 3, fs_cold 3 and 13; extracted core, CI sign-off runs at d874a31 and b2d0a7b) and in 16 of 100 in earlier CI runs: a unit with a low threshold adds far more load when cold than when hot, so its step lowers VREF but raises the slope. An earlier run also counted six at fs_cold where the operating point at 0 C fell back to a pseudo-transient solution with vg near VDD. Units of two strings of three devices counted none, but cost stage_over_leakage_ptype (9.45 against 10), doubled the trim population past sign-off's 30 minutes and were taken out (design notes, failures 47 and 55 to 58, open cases)
+swaref_ip                              drawn and signed off alone with its LEF (signoff/swaref_ip.toml: DRC, LVS, LEF, ip_vref at three corners); left are the rows of signoff/swaref.toml moved onto the whole IP's extraction, so the rows marked (extracted core) still simulate the buffer's schematic. On that extraction supply_step read 2.03% at fs_cold, 0 C (single bench runs), because the drawn bias node of the buffer lags the supply; an lvt bias capacitor brought it to 1.36% but is not among the specification's devices (design notes, open cases); the buffer's bias node couples 0.287 fF onto VCORE (0.249 fF of it inside the buffer cell) against about 0.2 fF (layout/coupling.py, whole IP)
 ```
