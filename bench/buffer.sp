@@ -3,8 +3,10 @@ swaref buffer alone, a follower into 5 pF with its input forced to {vin}
 
 * Supply ramp, with kick up through power-up as the core gives it
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vkick kick 0 dc 0 pwl(0 0 10u {vdd} 200u {vdd} 210u 0)
-vforce vin 0 {vin}
+vkick drivekick 0 dc 0 pwl(0 0 10u {vdd} 200u {vdd} 210u 0)
+rkick drivekick kick 1k
+vforce drivein 0 {vin}
+rin drivein vin 1k
 xdut vdd vin vout vout kick 0 swaref_buffer
 cload vout 0 5p
 
