@@ -466,6 +466,7 @@ def startup(context):
 STEP_PROBES = "v(vsup) v(vref) v(xdut.vcore) v(xdut.vreg) v(xdut.xbuffer.tail) v(xdut.kick)"
 STEP_NODES = ("vsup", "vref", "vcore", "vreg", "tail", "kick")
 STEP_START = 1e-3
+STEP_LIMIT_PCT = 1.0
 
 
 def step_run(context, netlist, kind, corner, temp, code):
@@ -490,6 +491,7 @@ def steps(context):
 
     plot, axes = figure(4.2, 2)
     rows = []
+    misses = []
     for axis, job, (times, traces, figures) in zip((axes[0][0], axes[1][0]), jobs, found):
         kind, row, corner, temp, signoff_pct = job
         final = traces["vref"][-1]
@@ -501,6 +503,8 @@ def steps(context):
         axis.grid(True, alpha=0.3)
         rows.append([kind, corner, f"{temp:g} C", codes[corner], f"{figures['step_dev_pct']:.3f}",
                      f"{signoff_pct:.3f}", f"{figures['vreg_dev_mv']:.1f}", f"{figures['kick_mv']:.2f}"])
+        if figures["step_dev_pct"] > STEP_LIMIT_PCT:
+            misses.append(f"the {kind} at code {codes[corner]}")
     axes[1][0].set_xlabel("time after the step starts (ms)")
     name = save(context, plot, "steps.png")
 
@@ -516,12 +520,23 @@ def steps(context):
         table(["Step", "Corner", "Temperature", "Code", "Excursion (%)", "Sign-off row (%)",
                "VREG movement (mV)", "Kick node peak (mV)"], rows),
         "",
+        step_misses(misses) + "These runs use the buffer's schematic, and on the drawn IP the drop reads "
+        "2.03% at fs_cold and 0 C (pending).",
+        "",
         "The sign-off rows run at code 4, with only trim bit 2 following the supply.",
         "",
         image(f"VREF through a 10 us supply drop (top) and rise (bottom), in percent of its final value "
               f"(datasheet run steps, {EXTRACTED})", name),
     ]
     return "\n".join(text)
+
+
+def step_misses(misses):
+    """The sentence that names the datasheet's steps over 1%, or nothing."""
+    if not misses:
+        return ""
+    names = " and ".join(misses)
+    return f"{names[0].upper()}{names[1:]} {'misses' if len(misses) == 1 else 'miss'} the 1%. "
 
 
 # Supply rejection
@@ -562,6 +577,9 @@ def psrr(context):
         "PSRR is the ratio of a small supply signal at the source (before the 10 ohm feed) to the signal "
         "at VREF into 5 pF. Each corner runs at its own supply, temperature and code. The specification's "
         "stretch row asks for 40 dB at 100 Hz.",
+        "",
+        "These figures use the buffer's schematic. The drawn buffer gives a lower PSRR, which has not been "
+        "run on the whole IP's extraction.",
         "",
         table(["Corner", "Code", "Conditions", "PSRR at 100 Hz (dB)", "at 1 Hz (dB)", "at 10 kHz (dB)"], rows),
         "",

@@ -250,6 +250,13 @@ def test_limit_text():
     assert datasheet.limit_text({"name": "a", "min": 55}) == "at least 55"
 
 
+def test_step_misses_names_each_step_over_the_limit():
+    assert curves.step_misses([]) == ""
+    assert curves.step_misses(["the rise at code 2"]) == "The rise at code 2 misses the 1%. "
+    assert curves.step_misses(["the drop at code 2", "the rise at code 2"]) == \
+        "The drop at code 2 and the rise at code 2 miss the 1%. "
+
+
 # Decks and layout
 
 def test_bits_of_a_code():

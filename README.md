@@ -9,11 +9,12 @@ p-type 2T reference, so the concave curve of one cancels the convex curve of
 the other (Azimi, Habibi and Crovetto, "A Two-Stage Sub-Threshold Voltage
 Reference Generator Using Body Bias Curvature Compensation", Sections 3 and 5).
 A 3-bit trim, decoded into seven equal load units as a thermometer code, sets
-each part's TC. Only nfet_01v8, nfet_01v8_lvt and pfet_01v8 are used. VREF
-holds within 1% through 10 us supply steps across the whole supply range, so
-it can set a brown-out threshold while the supply moves. After a dip below the
-range, a monitor of the pre-regulator's cascode headroom lifts its gate back,
-and a dip deep enough to clear the start-up latch fires the kick again.
+each part's TC. Only nfet_01v8, nfet_01v8_lvt and pfet_01v8 are used. With
+the buffer's schematic, VREF stays within 1% through 10 us supply steps at the
+sign-off code (0.92% at fs_cold, 0 C). The drawn IP moves by up to 2.03% at
+fs_cold and 0 C and misses that 1% (pending). After a dip below the range, a
+monitor of the pre-regulator's cascode headroom lifts its gate back, and a dip
+deep enough to clear the start-up latch fires the kick again.
 
 ```
  vdd ──┬────────────────────┬─────────────────────────┬─────────────┐
@@ -119,9 +120,9 @@ LEF.
 
 Route nothing over the macro, on any metal. The core runs on picoamps, and a
 wire that swings over VCORE, VB or VREG couples straight onto the reference:
-at fs and 0 C about 0.6 fF from VDD onto VCORE uses the rest of the 1% that
-the supply-step rows allow. The trim pins are signed off as static levels,
-so set the code before VREF is used and keep it there.
+at fs and 0 C about 0.6 fF from VDD onto VCORE adds to a step excursion that
+already misses 1% on the drawn IP. The trim pins are signed off as static
+levels, so set the code before VREF is used and keep it there.
 
 ## Getting started
 

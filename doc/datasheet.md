@@ -153,6 +153,8 @@ The supply falls from 1.95 to 1.4 V, or rises from 1.4 to 1.95 V, in 10 us, with
 | drop | fs_cold | 0 C | 2 | 0.975 | 0.883 | 7.6 | 0.00 |
 | rise | fs_cold | 0 C | 2 | 1.004 | 0.917 | 8.2 | 2.46 |
 
+The rise at code 2 misses the 1%. These runs use the buffer's schematic, and on the drawn IP the drop reads 2.03% at fs_cold and 0 C (pending).
+
 The sign-off rows run at code 4, with only trim bit 2 following the supply.
 
 ![VREF through a 10 us supply drop (top) and rise (bottom), in percent of its final value (datasheet run steps, extracted core, schematic buffer)](steps.png)
@@ -160,6 +162,8 @@ The sign-off rows run at code 4, with only trim bit 2 following the supply.
 ## Supply rejection
 
 PSRR is the ratio of a small supply signal at the source (before the 10 ohm feed) to the signal at VREF into 5 pF. Each corner runs at its own supply, temperature and code. The specification's stretch row asks for 40 dB at 100 Hz.
+
+These figures use the buffer's schematic. The drawn buffer gives a lower PSRR, which has not been run on the whole IP's extraction.
 
 | Corner | Code | Conditions | PSRR at 100 Hz (dB) | at 1 Hz (dB) | at 10 kHz (dB) |
 |---|---|---|---|---|---|
