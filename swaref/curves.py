@@ -514,8 +514,8 @@ def steps(context):
         "The supply falls from 1.95 to 1.4 V, or rises from 1.4 to 1.95 V, in 10 us, with the trim pins "
         "following it. Each step is run at the corner and temperature where its sign-off row is worst, at "
         "that corner's own code. The excursion is the largest distance of VREF from its value before the "
-        "step, within 30 ms of the edge, and the project holds it to 1%. The plot gives VREF in percent "
-        "of its final value.",
+        f"step, within 30 ms of the edge, and the project holds it to {STEP_LIMIT_PCT:g}%. The plot gives "
+        "VREF in percent of its final value.",
         "",
         table(["Step", "Corner", "Temperature", "Code", "Excursion (%)", "Sign-off row (%)",
                "VREG movement (mV)", "Kick node peak (mV)"], rows),
@@ -532,11 +532,11 @@ def steps(context):
 
 
 def step_misses(misses):
-    """The sentence that names the datasheet's steps over 1%, or nothing."""
+    """The sentence that names the datasheet's steps over the project's limit, or nothing."""
     if not misses:
         return ""
     names = " and ".join(misses)
-    return f"{names[0].upper()}{names[1:]} {'misses' if len(misses) == 1 else 'miss'} the 1%. "
+    return f"{names[0].upper()}{names[1:]} {'misses' if len(misses) == 1 else 'miss'} the {STEP_LIMIT_PCT:g}%. "
 
 
 # Supply rejection
